@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# build.py    draw every cell and write GDS and LEF
+# ----------------------------------------------------------------------------
+
+import os
+import tempfile
+from pathlib import Path
+
+from scarpad.layers import Layers
+from scarpad.lef import write_cell_lef, write_site_lef
+from scarpad.rows import ROW_CELLS
+from scarpad.kit import DEFAULT_KIT
+from scarpad.rules import RULE_TABLE, load_rules
+
+
+def replace_atomically(path, write):
+    """Write through a temporary file, so that a failure leaves no half file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    os.close(handle)
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def draw_all(rules):
+    return {name: draw(rules) for name, draw in ROW_CELLS.items()}
+
+
+def build(out="build", rule_table=None, kit=None):
+    rules = load_rules(rule_table or RULE_TABLE, kit=kit)
+    layers = Layers(kit or DEFAULT_KIT)
+    cells = draw_all(rules)
+    out = Path(out)
+    for name, cell in cells.items():
+        replace_atomically(out / "gds" / f"{name}.gds", lambda path, cell=cell: cell.write_gds(path, layers))
+        replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_cell_lef(cell, rules, path))
+    replace_atomically(out / "lef" / "scarpad_hv_site.lef", lambda path: write_site_lef(rules, path))
+    return cells

@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# geometry.py    cell geometry in nanometres, written to GDS
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from scarpad import ScarpadError
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ScarpadError(f"empty rectangle {self}")
+
+    @property
+    def um(self):
+        return tuple(value / 1000 for value in (self.x0, self.y0, self.x1, self.y1))
+
+
+def centred(x, y, width, height):
+    return Rect(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str = "SIGNAL"
+    shapes: list = field(default_factory=list)
+
+
+@dataclass
+class CellLayout:
+    name: str
+    width: int
+    height: int
+    shapes: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    obstructions: list = field(default_factory=list)
+
+    def add(self, layer, rect):
+        self.shapes.setdefault(layer, []).append(rect)
+        return rect
+
+    def add_pin(self, name, direction, rect, use="SIGNAL"):
+        pin = self.pins.setdefault(name, Pin(name, direction, use))
+        pin.shapes.append(rect)
+        self.add("Metal1.drawing", rect)
+        return rect
+
+    def add_obstruction(self, rect):
+        self.obstructions.append(rect)
+        self.add("Metal1.drawing", rect)
+        return rect
+
+    def to_gdstk(self, layers):
+        cell = gdstk.Cell(self.name)
+        for layer_name, rects in sorted(self.shapes.items()):
+            layer, datatype = layers[layer_name]
+            for rect in rects:
+                x0, y0, x1, y1 = rect.um
+                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        pin_layer, pin_type = layers["Metal1.pin"]
+        text_layer, text_type = layers["Metal1.text"]
+        for pin in self.pins.values():
+            for rect in pin.shapes:
+                x0, y0, x1, y1 = rect.um
+                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin_layer, datatype=pin_type))
+            x0, y0, x1, y1 = pin.shapes[0].um
+            cell.add(gdstk.Label(pin.name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text_layer, texttype=text_type))
+        boundary_layer, boundary_type = layers["prBoundary.boundary"]
+        cell.add(gdstk.rectangle((0, 0), (self.width / 1000, self.height / 1000),
+                                 layer=boundary_layer, datatype=boundary_type))
+        return cell
+
+    def write_gds(self, path, layers):
+        library = gdstk.Library("scarpad", unit=1e-6, precision=1e-9)
+        library.add(self.to_gdstk(layers))
+        library.write_gds(str(path))
