@@ -4,6 +4,7 @@
 
 import re
 import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 from scarpad import ScarpadError
 from scarpad.kit import DEFAULT_KIT, layer_properties
@@ -32,7 +33,7 @@ def read_layer_map(lyp):
 
 class Layers:
     def __init__(self, kit=DEFAULT_KIT, lyp=None):
-        self.lyp = lyp or layer_properties(kit)
+        self.lyp = Path(lyp) if lyp else layer_properties(kit)
         self.table = read_layer_map(self.lyp)
 
     def __getitem__(self, name):

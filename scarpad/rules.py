@@ -2,6 +2,7 @@
 # rules.py    rule table loader, checked against the kit's decks
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -91,7 +92,7 @@ def load_rules(path=RULE_TABLE, kit=None):
             if key not in entry or entry[key] in (None, ""):
                 _refuse(path, name, f"has no {key}")
         value = entry["value"]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             _refuse(path, name, f"value {value!r} is not a number")
         if abs(value * 1000 / GRID_NM - round(value * 1000 / GRID_NM)) > 1e-6:
             _refuse(path, name, f"value {value} is off the {GRID_NM} nm grid")
@@ -108,7 +109,8 @@ def load_rules(path=RULE_TABLE, kit=None):
         for key in ("value", "unit", "section"):
             if key not in entry or entry[key] in (None, ""):
                 _refuse(path, name, f"has no {key}")
-        if isinstance(entry["value"], bool) or not isinstance(entry["value"], (int, float)):
+        if (isinstance(entry["value"], bool) or not isinstance(entry["value"], (int, float))
+                or not math.isfinite(entry["value"])):
             _refuse(path, name, f"value {entry['value']!r} is not a number")
 
     return Rules(entries, electrical, path)

@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# Makefile    build and test the scarpad_hv library
+# ----------------------------------------------------------------------------
+
+VENV      ?= .venv
+PYTHON    := $(VENV)/bin/python
+SCARPAD   := PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
+SIGNOFF   ?= signoff
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all build views test pytest signoff pending clean
+
+all: build
+
+# Python environment
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check \
+	    "gdstk>=0.9" numpy "PyYAML>=6" "klayout>=0.30" "pytest>=7"
+	touch $(PYTHON)
+
+# Layout and abstracts
+build: $(PYTHON)
+	$(SCARPAD) build --out build
+
+# Copy built views over the committed ones, after a change that moves them
+views: build
+	cp build/lef/*.lef lef/
+
+# Tests and sign-off
+test: build
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
+
+pytest: $(PYTHON)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(MAKE) --no-print-directory pending
+	$(SIGNOFF) run signoff/scarpad.toml
+
+pending:
+	@echo "---- signoff/pending ----"
+	@grep -v -E '^\s*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf build

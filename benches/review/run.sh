@@ -1,0 +1,43 @@
+#!/bin/sh
+# ----------------------------------------------------------------------------
+# run.sh    review case decks, run into a given folder
+# ----------------------------------------------------------------------------
+set -eu
+
+if [ $# -ne 1 ]; then
+    echo "usage: $0 OUTPUT_FOLDER" >&2
+    exit 2
+fi
+
+here=$(cd "$(dirname "$0")" && pwd)
+repo=$(cd "$here/../.." && pwd)
+mkdir -p "$1"
+out=$(cd "$1" && pwd)
+case "$out/" in
+    "$repo"/*)
+        echo "run.sh: $out is inside the repository" >&2
+        exit 2
+        ;;
+esac
+
+# kit setup
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+export PDK=ihp-sg13g2
+cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$out/"
+cd "$out"
+
+run() {
+    echo "$2"
+    timeout 900 ngspice -b "$1" > "$2.log" 2>&1
+}
+
+# decks at tt, 25 C
+for deck in case2_igg_small case2_igg_sized case5_clamp_leak case5_ring_supply; do
+    run "$here/$deck.sp" "$deck"
+done
+
+# Rewrite the small clamp deck for ss at 125 C in the output folder, because
+# ngspice reads the corner section once per deck.
+sed -e 's/ mos_tt$/ mos_ss/' -e 's/^\.temp 25$/.temp 125/' \
+    "$here/case2_igg_small.sp" > case2_igg_small_ss.sp
+run case2_igg_small_ss.sp case2_igg_small_ss
