@@ -6,6 +6,7 @@ VENV      ?= .venv
 PYTHON    := $(VENV)/bin/python
 SCARPAD   := PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
 SIGNOFF   ?= signoff
+STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -15,14 +16,14 @@ all: build
 
 # Python environment
 $(PYTHON): pyproject.toml
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check \
+	$(STAGE) venv fixed python3 -m venv $(VENV)
+	$(STAGE) pip fixed $(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check \
 	    "gdstk>=0.9" numpy "PyYAML>=6" "klayout>=0.30" "pytest>=7"
 	touch $(PYTHON)
 
 # Layout and abstracts
 build: $(PYTHON)
-	$(SCARPAD) build --out build
+	$(STAGE) draw fixed $(SCARPAD) build --out build
 
 # Copy built views over the committed ones, after a change that moves them
 views: build
@@ -30,15 +31,16 @@ views: build
 
 # Tests and sign-off
 test: build
-	$(MAKE) --no-print-directory pytest
-	$(MAKE) --no-print-directory signoff
+	$(STAGE) pytest fixed env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
+	@$(MAKE) --no-print-directory pending
 
 pytest: $(PYTHON)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(MAKE) --no-print-directory pending
 	$(SIGNOFF) run signoff/scarpad.toml
+	@$(MAKE) --no-print-directory pending
 
 pending:
 	@echo "---- signoff/pending ----"

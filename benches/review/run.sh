@@ -11,14 +11,14 @@ fi
 
 here=$(cd "$(dirname "$0")" && pwd)
 repo=$(cd "$here/../.." && pwd)
-mkdir -p "$1"
-out=$(cd "$1" && pwd)
+out=$(realpath -m "$1")
 case "$out/" in
     "$repo"/*)
         echo "run.sh: $out is inside the repository" >&2
         exit 2
         ;;
 esac
+mkdir -p "$out"
 
 # kit setup
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"

@@ -1,0 +1,36 @@
+# Scarpad
+
+Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm). The datasheet is `doc/datasheet.rst`.
+
+## Build and test
+
+On a fresh machine, two commands do all the set-up and the work:
+
+    make          # Python environment in .venv, then every cell's GDS and LEF in build/
+    make test     # pytest, then signoff run signoff/scarpad.toml, then the pending list
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
+
+## Tools the project needs
+
+The following tools must be on the machine, as they are on the project's machines. The Makefile installs the Python packages, and `.ci/run` installs the Debian packages.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and fault checks |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | layer map, KLayout DRC decks, ngspice models |
+| KLayout, Magic, Netgen, ngspice | called by `signoff` and by the project's own checks |
+| Python 3.11 | the generator, with gdstk, NumPy, PyYAML, klayout and pytest from PyPI |
+
+## Layout of the repository
+
+The source folders are listed below.
+
+| folder | holds |
+|---|---|
+| `rules/` | the rule table, each entry citing its kit rule and section |
+| `scarpad/` | the generator: rule loader, layer reader, row template, cells, LEF writer, own checks |
+| `schematics/`, `verilog/`, `lef/` | the views, LEF generated and committed (`make views` refreshes it) |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` and `faults/` (planted test bugs) |
+| `doc/` | datasheet and design review |
