@@ -4,7 +4,7 @@
 
 VENV      ?= .venv
 PYTHON    := $(VENV)/bin/python
-SCARPAD   := PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
+SCARPAD   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
 SIGNOFF   ?= signoff
 STAGE     := tools/stage
 
