@@ -28,7 +28,7 @@ cd "$out"
 
 run() {
     echo "$2"
-    timeout 900 ngspice -b "$1" > "$2.log" 2>&1
+    ngspice -b "$1" > "$2.log" 2>&1
 }
 
 # decks at tt, 25 C

@@ -1,0 +1,160 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    failing cases of the plan and their fixes
+.. ---------------------------------------------------------------------------
+
+===============
+Design Review
+===============
+
+1. Cases
+========
+
+Each case below is a way in which the design, as first planned, fails. Rows 1
+to 8 come from the review of the plan before any design work. Rows 9 to 13 come
+from a second review of the plan, and each was run in the shortest simulation
+that shows it where the part exists. The table gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A row whose part is not built yet names the part and its row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - An ``htap`` that pulls its layers back on its outer half leaves an
+       abutted ``hinv_x2`` with no NWell (NW.e1) and no ThickGateOx (TGO.a)
+       beyond its ntap1 bar, and as a two-site end cap cannot meet NW.e1 and
+       Cnt.c at once.
+     - high
+     - Every row cell, ``htap`` included, runs NWell, pSD, ThickGateOx, rails
+       and bars to both side edges. A separate end cap ``hend`` sets back only
+       its bar Activ on the outer side (0.62 µm for ntap1, 0.27 µm for ptap1),
+       and the set-backs are rule-table entries.
+     - signoff ``drc`` of each cell between end caps and signoff ``abutment``
+       of ``hinv_x2``, ``htap`` and ``hend`` in every pair and flip, both
+       passing since the first run of 2026-12-19.
+   * - 2
+     - On two cores, pooled ngspice and DRC stages take four times their
+       eight-core wall time, and the first plan's 52 minutes become about
+       166.
+     - high
+     - Pooled stages are budgeted in core-minutes (92 in all). ``.ci/run``
+       prints each stage's wall and CPU time and the projected two-core
+       total.
+     - ``tools/stage_report`` at the end of every ``.ci/run``. The
+       characterisation and block stages come with their issues.
+   * - 3
+     - A ptap1 bar whose pSD equals its Activ is 0.30 µm wide (pSD.a),
+       encloses the Activ by 0 (pSD.c1) and the contact by 0.07 µm (Cnt.g2),
+       in every row cell.
+     - medium
+     - The bar pSD spans y −0.18 to 0.18 µm. The NMOS Activ at 0.58 µm and
+       the PMOS-region pSD edge at 4.86 µm then meet pSD.j1, pSD.i1 and
+       pSD.d1 exactly.
+     - signoff ``drc`` and ``abutment``, passing.
+   * - 4
+     - A loader that takes rule names from the kit's documentation tables
+       refuses NW.c1, NW.e1, Pad.eR and the per-layer Pad.fR and Seal.a
+       names, so the template itself cannot load.
+     - medium
+     - Accepted names are the ones that the kit's KLayout decks report, the
+       maximal deck included, with Ruby-built names (M#{n}.a) taken as
+       patterns. A recommended rule that no deck checks carries
+       ``checked: false``. The loader never compares values with minimums.
+     - ``tests/test_rules.py`` (the real table loads, NW.e1, Pad.fR_TM1,
+       M2.a, ``nokit`` refused) and the ``rule_below`` fault, caught by
+       signoff ``drc`` (Gat.a3).
+   * - 5
+     - With ``odrv_dmin`` tristated, the reverse channel carries over half the
+       current at every height of the noise sweep, so a junction-only hand
+       model holds at no height. The overshoot started at 3.3 V where ss is
+       3.0 V.
+     - high
+     - Two-path hand model (drain junction and reverse channel) in series with
+       the extracted drain resistance and 50 Ω. Overshoot starts at the
+       corner's supply. Misses are listed.
+     - Not built yet (``plan:study:noise_margin``, ``plan:study:hand_models``).
+   * - 6
+     - ``odrv`` was sized with currents at L = 0.45 and 0.40 µm while drawn at
+       0.60 µm, so the PMOS sources 77 % of the sink and the ss sink misses
+       20 mA at 3.0 V.
+     - high
+     - Currents per µm at both lengths and supplies. The PMOS has twice the
+       fingers at 1.55 W, giving 80 and 248 µm. The current bench feeds 3.3 V
+       at both corners.
+     - Not built yet (``plan:cell:odrv_dmin``, ``plan:study:odrv_datasheet``).
+   * - 7
+     - A block holding both the ring and the chain oscillates through every
+       transient, and 96 clock cycles cost about 19 core-minutes.
+     - high
+     - Two blocks, ``chain`` and ``ring``. The pattern test runs 48 bits on
+       the chain alone.
+     - Not built yet (``plan:block:chain``, ``plan:block:ring``,
+       ``plan:study:chain_pattern``).
+   * - 8
+     - Subtracting the load's C·V² from every transition makes a falling
+       ``hinv_x2`` entry about −300 fJ at 30 fF.
+     - medium
+     - C·V² is subtracted only where the supply charges the load (rising
+       output, ``odrv`` enabled high). Leakage is subtracted on both edges.
+     - Not built yet, comes with the characterisation of ``hinv_x2``
+       (``scarpad:arcs:run``, ``plan:study:hand_models``).
+   * - 9
+     - The die's wiring between the blocks, ``odrv``, pads and supplies is
+       checked by no schematic, so an open OE or a swapped pin passes every
+       row. The ``ring`` block is outside every LVS.
+     - high
+     - A die schematic with a pad list, written apart from the die generator,
+       and LVS of the whole die, ``ring`` included, binding in the die
+       sign-off. No simulation was run, because no die exists.
+     - Not built yet (``plan:review:die_lvs``).
+   * - 10
+     - An input clamp of 1 µm and 0.5 µm meets the delay and leakage rows
+       and clamps nothing. In a schematic run at tt with a −3 V, 2 µs pulse
+       from 50 Ω, PAD reaches −2.93 V and CORE −2.84 V with 0.94 mA in the
+       PAD clamp (not the 40 mA of the case). A 200 µm and 20 µm clamp holds
+       CORE at −1.09 V. Leakage of the small clamp at ss is 15.8 pA at PAD.
+     - high
+     - ``igg`` gets a binding row for CORE voltage and PAD clamp current under
+       that pulse, and a minimum width for both NMOS, because positive
+       clamping rests on snapback that the models lack.
+     - ``benches/review`` decks and the schematic study of review cases 2
+       and 5. The part is not built yet (``plan:review:igg_clamp``).
+   * - 11
+     - A two-site ``hend`` can hold its ntap1 contact only 0.19 µm from its
+       inner side, off the site grid. Where a row is cut, the next row shares
+       the bar and puts its contact 0.24 µm from the same line, and the two
+       merge into one oblong contact. The rectangular ``chain`` never shows
+       it.
+     - high
+     - ``hend`` is three sites wide and keeps only bar contacts on the site
+       grid. A two-site end cap in the same arrangement fails CntB.a1 in the
+       kit's deck.
+     - ``tests/test_row_cut.py``: a cut row between two full rows of
+       ``hinv_x2``, run through the kit's main and maximal decks, is clean,
+       and the two-site end cap is caught.
+   * - 12
+     - No kit cell is run through the project's benches, so the datasheet
+       cannot say whether ``odrv`` is faster or smaller than the kit's
+       sg13g2_io driver.
+     - medium
+     - The matching kit I/O and standard cells run through the same benches,
+       loads and corners, with area, delay and power beside the project's.
+       No simulation was run, because no driver exists yet.
+     - Not built yet (``plan:review:kit_comparison``).
+   * - 13
+     - The ring has no enable and shares VDD with the clamps. A 31-stage ring
+       of ``hinv_x2`` runs at 300 MHz and draws 0.553 mA (schematic run, tt),
+       while a 1000 µm clamp NMOS leaks 70 pA, so the ring hides the leakage
+       by a factor of about 8 million.
+     - medium
+     - The ring gets its own VDD pad, apart from the supply of the clamps
+       under test, or an enable through a gating row cell.
+     - ``benches/review`` decks and the schematic study of review cases 2
+       and 5. The part is not built yet (``plan:review:ring_supply``).
