@@ -12,6 +12,9 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all build views test pytest signoff pending clean
 
+SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
+BUILT     := build/.built
+
 all: build
 
 # Python environment
@@ -22,8 +25,11 @@ $(PYTHON): pyproject.toml
 	touch $(PYTHON)
 
 # Layout and abstracts
-build: $(PYTHON)
+build: $(BUILT)
+
+$(BUILT): $(PYTHON) $(SOURCES)
 	$(STAGE) draw fixed $(SCARPAD) build --out build
+	touch $@
 
 # Copy built views over the committed ones, after a change that moves them
 views: build

@@ -61,7 +61,6 @@ pSD of the PMOS region          y 2.24 to 4.86, full width             pSD.i1 (0
 NWell upper edge                y 5.81, full width                     NW.e1, 0.62 beyond the ntap1 bar (5.1)
 ThickGateOx                     y −0.42 to 5.46, full width            TGO.a, 0.27 beyond both bars (5.7)
 Activ to a side edge            0.105 at least                         half of Act.b (5.5)
-inner Metal1 to a side edge     0.16 at least                          above half of M1.b (5.16)
 gate                            L = 0.45, contacted pitch 0.96         Gat.a3 (5.8), Cnt.f (5.14)
 gate end cap                    0.18                                   Gat.c (5.8)
 signal pin                      0.29 wide, y 1.75 to 2.84              V1.c1, holds Via1 with end caps (5.19)
