@@ -86,8 +86,10 @@ rows sharing a bar always coincide, also where one of the rows is cut.
 Every signal pin is a Metal1 shape at least 0.29 µm wide and 1.09 µm tall,
 centred on a Metal2 column (x = 0.48 k inside the cell) and covering the Metal1
 tracks at y = 2.10 and 2.52 µm. It holds a Via1 with its end caps in either
-direction, so the router needs no Metal1 patch at the pin. All other Metal1 of a
-cell belongs to its supply pins, so the LEF needs no further obstruction.
+direction, so the router needs no Metal1 patch at the pin. The LEF pins are
+these pads and the two rails. All other Metal1 of a cell (the source straps, the
+drain strap and its link to the Y pad, the tie strap of ``htap``) lies under LEF
+obstructions, so the router never lands a via on a narrow wire.
 
 5. Row Cells
 ============

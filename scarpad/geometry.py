@@ -56,7 +56,8 @@ class CellLayout:
         self.add("Metal1.drawing", rect)
         return rect
 
-    def add_obstruction(self, rect):
+    def add_wire(self, rect):
+        """Metal1 of a net outside its pin, covered by an obstruction in LEF."""
         self.obstructions.append(rect)
         self.add("Metal1.drawing", rect)
         return rect

@@ -42,8 +42,8 @@ def draw_hinv_x2(rules):
     nmos_strap_top = nmos_rows[-1] + half + t.metal_endcap
     pmos_strap_bottom = pmos_rows[0] - half - t.metal_endcap
     for x in (columns["source_left"], columns["source_right"]):
-        cell.add_pin("VSS", "INOUT", Rect(x - half, 0, x + half, nmos_strap_top), use="GROUND")
-        cell.add_pin("VDD", "INOUT", Rect(x - half, pmos_strap_bottom, x + half, t.height), use="POWER")
+        cell.add_wire(Rect(x - half, 0, x + half, nmos_strap_top))
+        cell.add_wire(Rect(x - half, pmos_strap_bottom, x + half, t.height))
 
     # input: poly contact under a pad on the first Metal2 column
     pin_half = rules["pin_width"] // 2
@@ -64,6 +64,7 @@ def draw_hinv_x2(rules):
     output_x = 3 * t.site
     drain_bottom = nmos_rows[0] - half - t.metal_endcap
     drain_top = pmos_rows[-1] + half + t.metal_endcap
-    cell.add_pin("Y", "OUTPUT", Rect(drain - half, drain_bottom, drain + half, drain_top))
-    cell.add_pin("Y", "OUTPUT", Rect(drain - half, pin_bottom, output_x + pin_half, pin_top))
+    cell.add_wire(Rect(drain - half, drain_bottom, drain + half, drain_top))
+    cell.add_wire(Rect(drain - half, pin_bottom, output_x - pin_half, pin_top))
+    cell.add_pin("Y", "OUTPUT", Rect(output_x - pin_half, pin_bottom, output_x + pin_half, pin_top))
     return cell

@@ -32,5 +32,5 @@ def draw_htap(rules):
                                  column.x1 + psd_enclosure, column.y1 + psd_enclosure))
     for y in rows:
         cell.add("Cont.drawing", centred(x, y, t.contact, t.contact))
-    cell.add_pin("VSS", "INOUT", Rect(x - half, 0, x + half, rows[-1] + half + t.metal_endcap), use="GROUND")
+    cell.add_wire(Rect(x - half, 0, x + half, rows[-1] + half + t.metal_endcap))
     return cell
