@@ -41,3 +41,18 @@ done
 sed -e 's/ mos_tt$/ mos_ss/' -e 's/^\.temp 25$/.temp 125/' \
     "$here/case2_igg_small.sp" > case2_igg_small_ss.sp
 run case2_igg_small_ss.sp case2_igg_small_ss
+
+# hand checks
+run "$here/hand_stage.sp" hand_stage
+run "$here/hand_ioff.sp" hand_ioff
+sed -e 's/ mos_tt$/ mos_ss/' -e 's/^\.temp 27$/.temp 125/' \
+    "$here/hand_ioff.sp" > hand_ioff_ss.sp
+run hand_ioff_ss.sp hand_ioff_ss
+
+# Copy the ring deck with the slew lines ahead of its .endc. The copy runs
+# from the output folder, so its include path is made absolute.
+sed -e "s#^\.include \.\./\.\./#.include $repo/#" "$here/case5_ring_supply.sp" |
+    awk -v extra="$here/hand_ring_edges.sp" \
+        '/^\.endc$/ { while ((getline line < extra) > 0) print line } { print }' \
+        > case5_ring_edges.sp
+run case5_ring_edges.sp case5_ring_edges

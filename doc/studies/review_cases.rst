@@ -182,3 +182,167 @@ The case holds. The ring draws 0.553 mA, which is 7.9 million times the
 70.2 pA off-leakage of the clamp, so the clamp leakage cannot be measured on a
 VDD shared with a running ring. The leakage is 12 % below the 80 pA claimed,
 which does not change the conclusion.
+
+
+4  Hand Checks
+==============
+
+Every kind of figure in sections 2 and 3 is compared once with a hand
+calculation or a second simulation, closely enough to show a factor of two or a
+swapped sign. The ratio is the study value divided by the hand or second value,
+and a pair more than a factor of 1.5 apart is marked as a miss. Nothing was
+tuned after the comparison. The second simulations were made by the same
+command as the study, ``benches/review/run.sh /tmp/review_run``.
+
+4.1  Second Simulations
+-----------------------
+
+The decks added for the hand checks are listed in the following table.
+
+=============================  =========  ======  ================================
+Deck                           Corner     Temp.   Purpose
+=============================  =========  ======  ================================
+``hand_ioff.sp``               mos_tt     27 °C   off-current per µm, 10 µm, 1 µm
+                                                  and 0.5 µm wide
+``hand_ioff.sp`` (1)           mos_ss     125 °C  the same at ss
+``hand_stage.sp``              mos_tt     25 °C   hinv_x2 stage, fan-out 1, delay
+                                                  and supply charge
+``case5_ring_edges.sp`` (2)    mos_tt     25 °C   ring slews for ``hand_stage.sp``
+=============================  =========  ======  ================================
+
+(1) ``run.sh`` writes a copy with ``mos_ss`` and ``.temp 125`` into the run
+folder.
+
+(2) ``run.sh`` writes a copy of ``case5_ring_supply.sp`` with the lines of
+``hand_ring_edges.sp`` added to its control block.
+
+``hand_ioff.sp`` holds the test structure of the off-current in the SG13G2
+Process Specification (section 2.4, 10 µm × 0.45 µm at 27 °C, with
+Vds = 3.3 V and Vgs = Vbs = 0) beside the two igg clamp widths.
+
+``hand_stage.sp`` drives one hinv_x2 from a ramp, loaded by a second hinv_x2
+that drives a third, so that the load sees the Miller coupling of a switching
+output as in the ring. The ramps take the 20–80 % slews of the ring (61.5 ps
+rising, 39.1 ps falling), stretched to full-swing edges of 102.5 ps and
+65.2 ps. The stage returns output slews of 58.5 ps and 35.5 ps, within 10 % of
+its input, so the ramp stands in for a ring edge. The stage under test has its
+own 3.3 V source, whose charge is integrated over the second 4 ns period.
+
+4.2  Node Capacitance Estimate
+------------------------------
+
+The hand estimate of the ring supply current is I = N·C·V·f, with N = 31,
+V = 3.3 V and f = 300.1 MHz from section 3.3. C is the capacitance switched per
+stage, built from the SG13G2 Process Specification (sections 2.4, 2.5 and
+2.16) as given in the following table. The gate oxide of the load is taken
+over the effective channel length, 0.31 µm for the NMOS (LEFFNHV045) and
+0.35 µm for the PMOS (LEFFPHV04 at 0.40 µm, moved to the 0.45 µm drawn
+length). The overlap of the load's source side counts once, and the
+gate-to-drain overlap of the driving stage counts twice, because its two ends
+swing in opposite directions and the supply recharges it through 2·V every
+period. The drain area is the kit's schematic default of 0.34 µm per µm of
+width, taken at zero bias, and no sidewall value is given in the
+specification.
+
+================  ==========================================  ===================  ========
+Part              Specification value                         Size                 C
+================  ==========================================  ===================  ========
+gate oxide, NMOS  4.60 fF/µm² (TGOX1PW, 7.5 nm)               2.08 µm × 0.31 µm    2.97 fF
+gate oxide, PMOS  4.73 fF/µm² (TGOX1NW, 7.3 nm)               3.20 µm × 0.35 µm    5.30 fF
+overlap, NMOS     0.45 fF/µm (CMILLERNHV)                     3 × 2.08 µm          2.81 fF
+overlap, PMOS     0.35 fF/µm (CMILLERPHV)                     3 × 3.20 µm          3.36 fF
+drain junction    0.80 fF/µm² (CJUNCTIONNHV, CJUNCTIONPHV)    1.80 µm²             1.44 fF
+total                                                                              15.9 fF
+================  ==========================================  ===================  ========
+
+4.3  Results
+------------
+
+The pairs are given in the following table. The clamp currents are those of
+the sized variant with ng = 20 at the end of the −3 V top, where the CORE load
+current is nil because CORE has settled to within 0.1 mV. Both supply-current
+pairs use the study frequency, so they test the charge per period alone, and
+the frequency has its own pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 46 12
+
+   * - Figure
+     - Study
+     - Hand or second
+     - Obtained from
+     - Ratio
+   * - rclamp off-leakage, tt, 25 °C
+     - 70.2 pA
+     - 316 pA
+     - IOFFNHV045 target of 10\ :sup:`−12.5` A/µm (SG13G2 Process
+       Specification, section 2.4) × 1000 µm
+     - 0.22, miss
+   * - rclamp off-leakage, tt, 25 °C
+     - 70.2 pA
+     - 80 pA
+     - 0.08 pA/µm at tt and 25 °C (Scarpad Architecture, section 2)
+       × 1000 µm
+     - 0.88
+   * - PAD leakage, small, ss, 125 °C
+     - 15.8 pA
+     - 10.2 pA
+     - 6.8 pA/µm at ss and 125 °C (Scarpad Architecture, section 2)
+       × 1.5 µm
+     - 1.55, miss
+   * - PAD clamp plus CORE clamp current, sized
+     - 30.96 mA
+     - 30.96 mA
+     - 50 Ω source current, (−3 V − V\ :sub:`PAD`)/50 Ω, with
+       V\ :sub:`PAD` = −1.4519 V
+     - 1.000
+   * - CORE clamp current, sized
+     - 1.835 mA
+     - 1.835 mA
+     - current in the 200 Ω, (V\ :sub:`PAD` − V\ :sub:`CORE`)/200 Ω, with
+       V\ :sub:`CORE` = −1.0850 V
+     - 1.000
+   * - ring mean VDD current
+     - 0.553 mA
+     - 0.487 mA
+     - N·C·V·f with C = 15.9 fF from section 4.2
+     - 1.13
+   * - ring mean VDD current
+     - 0.553 mA
+     - 0.552 mA
+     - N·Q·f with Q = 59.3 fC per period of one stage from
+       ``hand_stage.sp``
+     - 1.00
+   * - ring frequency
+     - 300.1 MHz
+     - 312.6 MHz
+     - 1/(2·N·t\ :sub:`stage`) with t\ :sub:`stage` = 51.6 ps, the mean of
+       44.4 ps falling and 58.7 ps rising in ``hand_stage.sp``
+     - 0.96
+
+The Kirchhoff pairs close to better than 10\ :sup:`−5` for all three variants
+at tt, with every current flowing out of a clamp drain and into the source.
+A swapped sign on the CORE clamp would have given 27.3 mA against 30.96 mA at
+PAD. The hand capacitance holds 15.9 fF of the 18.0 fF that the second
+simulation switches per stage (59.3 fC at 3.3 V). The remainder is
+short-circuit charge and the junction sidewall, which the estimate leaves out.
+
+4.4  Misses
+-----------
+
+The off-leakage misses the target of the specification by a factor of 4.5.
+``hand_ioff.sp`` gives 0.0835 pA/µm for the specification's own test structure
+(log\ :sub:`10` = −13.08), so the kit model at tt lies 0.58 decade below the
+target, and the gap lies between the model and the specification, not in the
+study deck. The specification sets a maximum of 10\ :sup:`−11.0` A/µm and no
+minimum. At the target value the 1000 µm clamp would leak 316 pA, and the ring
+of section 3.3 would still draw 1.7 million times that, so the verdict of
+section 3.4 stands.
+
+The PAD leakage at ss and 125 °C misses the per-micrometre figure by a factor
+of 1.55, because narrow devices leak more per micrometre in the kit model.
+The ss copy of ``hand_ioff.sp`` gives 6.88 pA/µm at 10 µm, 9.86 pA/µm at 1 µm
+and 11.9 pA/µm at 0.5 µm, which reproduce the study's 9.86 pA and 5.93 pA for
+the two clamps. The figure of 15.8 pA stands, and per-micrometre scaling of the
+wide-device value undercounts narrow clamps.
