@@ -18,11 +18,12 @@ schematic level, with no extracted parasitics and no wiring capacitance.
 Every deck uses the kit PSP models from ``cornerMOShv.lib`` and is run with
 ngspice 45 in batch mode on one thread, with the kit ``.spiceinit`` copied into
 the run folder and ``PDK=ihp-sg13g2``. Devices are ``sg13_hv_nmos`` and
-``sg13_hv_pmos`` instances. The results below were made by this command.
+``sg13_hv_pmos`` instances. The results below were made by this command, with
+RUN_FOLDER any folder outside the repository.
 
 .. code-block:: sh
 
-   benches/review/run.sh /tmp/review_run
+   benches/review/run.sh RUN_FOLDER
 
 The decks are listed in the following table.
 
@@ -192,7 +193,7 @@ calculation or a second simulation, closely enough to show a factor of two or a
 swapped sign. The ratio is the study value divided by the hand or second value,
 and a pair more than a factor of 1.5 apart is marked as a miss. Nothing was
 tuned after the comparison. The second simulations were made by the same
-command as the study, ``benches/review/run.sh /tmp/review_run``.
+command as the study, ``benches/review/run.sh RUN_FOLDER``.
 
 4.1  Second Simulations
 -----------------------
