@@ -5,6 +5,7 @@
 VENV      ?= .venv
 PYTHON    := $(VENV)/bin/python
 SCARPAD   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
+PYTEST    := env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 SIGNOFF   ?= signoff
 STAGE     := tools/stage
 
@@ -37,12 +38,12 @@ views: build
 
 # Tests and sign-off
 test: build
-	$(STAGE) pytest fixed env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+	$(STAGE) pytest fixed $(PYTEST)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(PYTHON)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+	$(PYTEST)
 
 signoff: build
 	$(SIGNOFF) run signoff/scarpad.toml

@@ -8,12 +8,12 @@ import gdstk
 
 from scarpad import ScarpadError
 
-# (x_reflection, rotation) for each orientation, DEF names
+# (x_reflection, rotation) by (row mirrored, cell flipped): N, FN, FS and S
 ORIENTATIONS = {
-    "N": (False, 0.0),
-    "FN": (True, math.pi),
-    "FS": (True, 0.0),
-    "S": (False, math.pi),
+    (False, False): (False, 0.0),
+    (False, True): (True, math.pi),
+    (True, False): (True, 0.0),
+    (True, True): (False, math.pi),
 }
 
 
@@ -40,9 +40,7 @@ def place_rows(name, cells, rows, layers, site, height):
             if cell_name not in cells:
                 raise ScarpadError(f"arrangement {name}: no cell {cell_name}")
             width = cells[cell_name].width
-            orientation = {(False, False): "N", (False, True): "FN",
-                           (True, False): "FS", (True, True): "S"}[(mirrored, bool(flip))]
-            reflect, rotation = ORIENTATIONS[orientation]
+            reflect, rotation = ORIENTATIONS[(mirrored, bool(flip))]
             origin_x = x + width if flip else x
             origin_y = y + height if mirrored else y
             top.add(gdstk.Reference(drawn[cell_name], (origin_x / 1000, origin_y / 1000),

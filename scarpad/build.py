@@ -38,6 +38,6 @@ def build(out="build", rule_table=None, kit=None):
     out = Path(out)
     for name, cell in cells.items():
         replace_atomically(out / "gds" / f"{name}.gds", lambda path, cell=cell: cell.write_gds(path, layers))
-        replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_cell_lef(cell, rules, path))
+        replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_cell_lef(cell, path))
     replace_atomically(out / "lef" / "scarpad_hv_site.lef", lambda path: write_site_lef(rules, path))
     return cells

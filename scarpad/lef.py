@@ -62,6 +62,6 @@ def write_site_lef(rules, path):
         handle.write(site_text(rules))
 
 
-def write_cell_lef(cell, rules, path):
+def write_cell_lef(cell, path):
     with open(path, "w") as handle:
         handle.write(cell_text(cell))

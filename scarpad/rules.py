@@ -52,8 +52,7 @@ class Rules:
         return to_nm(self.entries[name]["value"])
 
     def um(self, name):
-        self[name]
-        return float(self.entries[name]["value"])
+        return self[name] / 1000
 
     def electrical(self, name):
         if name not in self.electrical_entries:
@@ -66,6 +65,17 @@ class Rules:
 
 def _refuse(path, name, reason):
     raise ScarpadError(f"{path.name}: entry {name}: {reason}")
+
+
+def _check_entry(path, name, entry, keys):
+    if not isinstance(entry, dict):
+        _refuse(path, name, "not a mapping")
+    for key in keys:
+        if key not in entry or entry[key] in (None, ""):
+            _refuse(path, name, f"has no {key}")
+    value = entry["value"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _refuse(path, name, f"value {value!r} is not a number")
 
 
 def load_rules(path=RULE_TABLE, kit=None):
@@ -86,14 +96,8 @@ def load_rules(path=RULE_TABLE, kit=None):
 
     entries = table["rules"]
     for name, entry in entries.items():
-        if not isinstance(entry, dict):
-            _refuse(path, name, "not a mapping")
-        for key in ("value", "rule", "section"):
-            if key not in entry or entry[key] in (None, ""):
-                _refuse(path, name, f"has no {key}")
+        _check_entry(path, name, entry, ("value", "rule", "section"))
         value = entry["value"]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            _refuse(path, name, f"value {value!r} is not a number")
         if abs(value * 1000 / GRID_NM - round(value * 1000 / GRID_NM)) > 1e-6:
             _refuse(path, name, f"value {value} is off the {GRID_NM} nm grid")
         checked = entry.get("checked", True)
@@ -104,13 +108,6 @@ def load_rules(path=RULE_TABLE, kit=None):
     if not isinstance(electrical, dict):
         raise ScarpadError(f"{path.name}: 'electrical' is not a mapping")
     for name, entry in electrical.items():
-        if not isinstance(entry, dict):
-            _refuse(path, name, "not a mapping")
-        for key in ("value", "unit", "section"):
-            if key not in entry or entry[key] in (None, ""):
-                _refuse(path, name, f"has no {key}")
-        if (isinstance(entry["value"], bool) or not isinstance(entry["value"], (int, float))
-                or not math.isfinite(entry["value"])):
-            _refuse(path, name, f"value {entry['value']!r} is not a number")
+        _check_entry(path, name, entry, ("value", "unit", "section"))
 
     return Rules(entries, electrical, path)
