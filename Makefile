@@ -11,7 +11,7 @@ STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views test pytest signoff pending clean
+.PHONY: all build views test pytest row-cut signoff pending clean
 
 SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
 BUILT     := build/.built
@@ -44,6 +44,10 @@ test: build
 
 pytest: $(PYTHON)
 	$(PYTEST)
+
+# Stand-in for the cut rows that signoff's abutment array never places
+row-cut: $(PYTHON)
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
 
 signoff: build
 	$(SIGNOFF) run signoff/scarpad.toml

@@ -119,5 +119,14 @@ bar, set back 0.62 µm on the outer side, leaves room for one contact only at
 0.19 µm from the inner side, off the site grid, where a row that runs on past a
 cut puts its own contact 0.24 µm from the same line. The two merge into one
 oblong contact. On three sites the bar holds a contact on the grid, and the outer
-contacts that cannot sit on the grid are left out. ``tests/test_row_cut.py`` runs
-the kit's decks on a cut row between two full rows of ``hinv_x2``.
+contacts that cannot sit on the grid are left out.
+
+The abutment array of ``signoff`` ends every row with end caps at the same x, so
+it never places a cut row beside a row that runs on. ``tests/test_row_cut.py``
+(``make row-cut``) stands in for that arrangement. It runs the kit's main and
+maximal decks on a cut row between two full rows of ``hinv_x2``, and the item
+stays open as ``plan:tool:row_cut`` in ``signoff/pending``. The planted fault
+``hend_off_grid`` moves the inner ntap1 contact of ``hend`` 0.05 µm off the site
+grid. ``signoff``'s ``drc`` and ``abutment`` pass it (``signoff run --only
+drc,abutment`` on a patched copy, 2026-12-19), and the row-cut test fails it on
+CntB.a1.

@@ -12,7 +12,8 @@ Design Review
 Each case below is a way in which the design, as first planned, fails. Rows 1
 to 8 come from the review of the plan before any design work. Rows 9 to 13 come
 from a second review of the plan, and each was run in the shortest simulation
-that shows it where the part exists. The table gives the failing case, its
+that shows it where the part exists. Rows 14 to 16 come from the review of the
+plan as revised after the first landing. The table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
 ``signoff/pending``.
@@ -44,9 +45,9 @@ A row whose part is not built yet names the part and its row in
        eight-core wall time, and the first plan's 52 minutes become about
        166.
      - high
-     - Pooled stages are budgeted in core-minutes (92 in all). ``.ci/run``
-       prints each stage's wall and CPU time and the projected two-core
-       total.
+     - Pooled stages are budgeted in core-minutes (80 in all since the
+       revision, row 16). ``.ci/run`` prints each stage's wall and CPU time
+       and the projected two-core total.
      - ``tools/stage_report`` at the end of every ``.ci/run``. The
        characterisation and block stages come with their issues.
    * - 3
@@ -131,14 +132,20 @@ A row whose part is not built yet names the part and its row in
        inner side, off the site grid. Where a row is cut, the next row shares
        the bar and puts its contact 0.24 µm from the same line, and the two
        merge into one oblong contact. The rectangular ``chain`` never shows
-       it.
+       it, and neither does the abutment array of ``signoff``, which ends
+       every row with end caps at the same x.
      - high
      - ``hend`` is three sites wide and keeps only bar contacts on the site
-       grid. A two-site end cap in the same arrangement fails CntB.a1 in the
-       kit's deck.
-     - ``tests/test_row_cut.py``: a cut row between two full rows of
-       ``hinv_x2``, run through the kit's main and maximal decks, is clean,
-       and the two-site end cap is caught.
+       grid.
+     - ``tests/test_row_cut.py`` (``make row-cut``): a cut row between two
+       full rows of ``hinv_x2``, run through the kit's main and maximal decks,
+       is clean. It stands in for ``signoff``, whose abutment array places no
+       cut, under the pending row ``plan:tool:row_cut``. The planted fault
+       ``hend_off_grid`` moves the inner ntap1 contact of ``hend`` 0.05 µm off
+       the grid. On 2026-12-19 ``signoff run --only drc,abutment`` on a copy
+       with that patch passed (drc 3 of 3, abutment 1 of 1), and the
+       row-cut test failed on CntB.a1, which the ``faults`` check of
+       ``signoff run signoff/scarpad.toml`` repeats on every landing.
    * - 12
      - No kit cell is run through the project's benches, so the datasheet
        cannot say whether ``odrv`` is faster or smaller than the kit's
@@ -158,3 +165,43 @@ A row whose part is not built yet names the part and its row in
        under test, or an enable through a gating row cell.
      - ``benches/review`` decks and the schematic study of review cases 2
        and 5. The part is not built yet (``plan:review:ring_supply``).
+   * - 14
+     - The die generator puts ``odrv_d5u`` in the slot that the pad list gives
+       ``odrv_d1u``, and the reverse. The two variants differ only in drain
+       area and perimeter, and LVS compares a MOS by W and L alone, so die
+       LVS matches and the silicon results of d = 1 µm and d = 5 µm are filed
+       under the wrong variant.
+     - high
+     - A pad-trace check of the project's own, ``scarpad check pads``,
+       follows each bond pad's net through the die's hierarchy to the PAD, A
+       and OE pins of the odrv instance, by cell name, that the pad list
+       names. Its pending row starts with 'tool:'.
+     - The ``variant_swap`` fault, which must fail the pad-trace check while
+       die LVS passes. Not built yet (``plan:check:pad_trace``,
+       ``plan:fault:variant_swap``, ``plan:die``).
+   * - 15
+     - The kit comparison prints unlike quantities side by side. The kit's
+       io Liberty measures transitions from 10 % to 90 % with no derate,
+       the project's from 20 % to 80 % scaled, so one edge reads 1.05 to 1.25
+       times slower in the project's file. Loads of 6 and 30 pF lie beyond
+       the kit pad's max_capacitance, the ss igg bench forward-biases the
+       kit's diode to VDD, and the 3.3 V supply pad was misnamed.
+     - medium
+     - The drivers are compared on one ngspice bench with one transition
+       definition, on the extracted output stages. The kit's Liberty is
+       quoted only at 2 pF, kit leakage is taken with PAD at the corner's
+       supply, and the rail clamp row names sg13g2_IOPadIOVdd. Kit rows gate
+       nothing and run in ``make study``.
+     - The kit comparison report of ``make study``, named in the datasheet.
+       Not built yet (``plan:study:kit_comparison``).
+   * - 16
+     - After the revision the CI budget added up to exactly 60 minutes on two
+       cores, with die LVS, the igg clamp bench, the row-cut case and the kit
+       comparison added and nothing removed, so any overrun fails a landing.
+     - medium
+     - The kit comparison and the fine sweeps leave CI for ``make study``, die
+       LVS and the pad trace get 4 core-minutes of their own, and the pooled
+       budget is 80 core-minutes, which closes at 54 minutes on two cores
+       with 6 in reserve.
+     - The stage times that ``.ci/run`` prints on every landing, with the
+       projected two-core total.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# kit_drc.py    kit's KLayout decks on an arrangement of cells
+# kit_drc.py    kit's DRC decks on the cut-row arrangement only
 # ----------------------------------------------------------------------------
 
 import shutil
