@@ -11,7 +11,7 @@ STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views test pytest row-cut signoff pending clean
+.PHONY: all build views test pytest row-cut rings signoff pending clean
 
 SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
 BUILT     := build/.built
@@ -35,10 +35,12 @@ $(BUILT): $(PYTHON) $(SOURCES)
 # Copy built views over the committed ones, after a change that moves them
 views: build
 	cp build/lef/*.lef lef/
+	cp build/schematics/*.spice schematics/
 
 # Tests and sign-off
 test: build
 	$(STAGE) pytest fixed $(PYTEST)
+	$(STAGE) rings fixed $(SCARPAD) check rings --gds-dir build/gds
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 
@@ -48,6 +50,10 @@ pytest: $(PYTHON)
 # Stand-in for the cut rows that signoff's abutment array never places
 row-cut: $(PYTHON)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
+
+# Guard rings of the output drivers
+rings: build
+	$(SCARPAD) check rings --gds-dir build/gds
 
 signoff: build
 	$(SIGNOFF) run signoff/scarpad.toml

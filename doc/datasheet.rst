@@ -13,8 +13,10 @@ scarpad_hv is a 3.3 V cell library for IHP SG13G2. Every device is a thick-oxide
 ``sg13_hv_nmos`` or ``sg13_hv_pmos``, and every dimension comes from the rule table
 ``rules/sg13g2.yaml``, in which each entry cites the rule of SG13G2 Layout Rules
 that it satisfies. The row cells share one site, ``scarpad_hv``, and one row
-template, and are placed by OpenROAD like any standard cell. Block cells (output
-driver, input clamp, rail clamp, pad and seal ring) follow in later releases.
+template, and are placed by OpenROAD like any standard cell. Block cells are
+delivered as LEF blocks with their wells tied inside. The output driver ``odrv``
+is the first of them, and the input clamp, rail clamp, pad and seal ring follow
+in later releases.
 
 The library is judged by ``signoff``, which runs the kit's KLayout DRC decks (main
 and maximal), Magic extraction with Netgen LVS, and the LEF, abutment and
@@ -130,3 +132,151 @@ stays open as ``plan:tool:row_cut`` in ``signoff/pending``. The planted fault
 grid. ``signoff``'s ``drc`` and ``abutment`` pass it (``signoff run --only
 drc,abutment`` on a patched copy, 2026-12-19), and the row-cut test fails it on
 CntB.a1.
+
+6. Output Driver odrv
+=====================
+
+``odrv`` is a three-state 3.3 V output slice in the guard-ringed finger style of
+ESD protection for CMOS output buffers in scaled-down VLSI (section 3.2 and Fig.
+6). A pre-driver forms the gate signals PG and NG from A and OE, so that PAD
+follows A while OE is high and floats while OE is low. The output NMOS has
+``fingers`` fingers of width W and the output PMOS twice as many of width 1.55 W,
+both at L = 0.60 µm, with shared source and drain diffusions. d is the space from
+each drain contact to its gate, and the source side stays at Cnt.f (0.11 µm).
+
+6.1 Pins
+--------
+
+The pins are listed in the following table. All metal that is not a pin lies
+under LEF obstructions, and Metal1 is obstructed over the whole block.
+
+====== ======================= ============== ==========================================
+pin    direction               layer          note
+====== ======================= ============== ==========================================
+A      input                   Metal2         track from the left edge into the pre-driver
+OE     input                   Metal2         track from the left edge into the pre-driver
+PAD    output, three-state     Metal3         both drain buses and the link between them
+VDD    supply                  Metal3         strap along the bottom edge, PMOS source bus
+VSS    supply                  Metal3         NMOS source bus, strap along the top edge
+====== ======================= ============== ==========================================
+
+6.2 Floor Plan
+--------------
+
+From the bottom edge up, the block holds the VDD strap, the output NMOS in its
+rings, the pre-driver, the output PMOS in its rings and the VSS strap. Over each
+output device the source bus covers the half away from the pre-driver and the PAD
+bus the half next to it, and a Metal3 link of at most 20 µm width joins the two
+PAD buses over the pre-driver, so that no metal is wider than 30 µm (Slt.c) and
+no slit is needed. Two vertical Metal2 straps on the right join the supply buses,
+the edge straps and the pre-driver's rails. The whole block is ThickGateOx.
+
+Each output device sits in two guard rings. The NMOS has an inner ptap1 ring to
+VSS and an outer ntap1 ring in an NWell annulus to VDD. The PMOS has an inner
+ntap1 ring to VDD inside its own NWell and an outer ptap1 ring to VSS. Every ring
+is a closed loop of tap Activ 0.50 µm wide with a contact on each corner and
+contacts along its centre line at most 0.40 µm apart, covered in Metal1 over its
+whole loop and strapped through Via1 and Via2 to its supply. The inner ring lies
+0.50 µm from the device's Activ and gate poly, and the two rings are 1.24 µm apart
+(NW.f1 plus NW.e1).
+
+6.3 Variants
+------------
+
+The three delivered variants are given in the following table. Areas are the
+``CELL.area_um2`` figures of ``signoff run signoff/scarpad.toml`` on 2026-12-19.
+The kit's 30 mA output stage (sg13g2_Clamp_N15N15D and sg13g2_Clamp_P15N15D) is
+2,482 µm² by the bounding boxes of its two cells in the kit's GDS (905.0 and
+1,576.7 µm², read on 2026-12-19).
+
+=========== ======= ====== ====== ========== ========== ================ ============
+variant     fingers W (µm) d (µm) NMOS (µm)  PMOS (µm)  size (µm)        area (µm²)
+=========== ======= ====== ====== ========== ========== ================ ============
+odrv_dmin   8       10.0   0.11   80         248        30.41 × 55.46    1,686.5
+odrv_d1u    8       10.0   1.0    80         248        41.36 × 55.46    2,293.8
+odrv_d5u    8       10.0   5.0    80         248        105.36 × 55.46   5,843.3
+=========== ======= ====== ====== ========== ========== ================ ============
+
+The PSP model of the kit holds no diffusion resistance between the drain contact
+and the gate, so d changes the drain junction's area and perimeter and the
+wiring, not a modelled ballast resistance. Currents, drain resistance, Liberty
+and the comparison with the kit's driver on the same benches come with the odrv
+figures and stand in ``signoff/pending`` until then.
+
+6.4 Pre-driver
+--------------
+
+The pre-driver is a NAND of A and OE that drives PG, a NOR of A and the inverted
+OE that drives NG, and the inverter of OE. Its devices are listed in the following
+table, all at L = 0.45 µm. The NAND and NOR are drawn as three units of four
+shared gates each, so that every input has six fingers.
+
+=============== ============== ============== ==============================
+stage           NMOS (µm)      PMOS (µm)      drives
+=============== ============== ============== ==============================
+NAND            2 × 6 × 3.4    2 × 6 × 4.7    PG, the gates of 248 µm PMOS
+NOR             2 × 6 × 1.4    2 × 6 × 4.7    NG, the gates of 80 µm NMOS
+inverter        2.0            4.0            OE inverted, to the NOR
+=============== ============== ============== ==============================
+
+The series pairs that turn an output device on (the NAND's NMOS for PG, the NOR's
+PMOS for NG) set the sizes. They were chosen so that the slowest of the four gate
+edges, 10 to 90 % of the supply, takes at most 25 % of PAD's 20 to 80 %
+transition into 30 pF, which keeps the output devices switching while PAD has
+barely moved and keeps the crowbar current of the crossing short. The bench
+``odrv_gate`` binds this on ``odrv_dmin`` at both corners. In ``signoff run
+signoff/scarpad.toml`` on 2026-12-19 it gave the following edges, with A driven
+by 0.1 ns ramps and OE high.
+
+====== ============ ============ ========== ========== ========== ========== ===========
+corner PAD rise     PAD fall     PG fall    PG rise    NG rise    NG fall    slowest
+       (ns)         (ns)         (ns)       (ns)       (ns)       (ns)       gate edge
+====== ============ ============ ========== ========== ========== ========== ===========
+tt     2.34         1.92         0.237      0.359      0.304      0.180      18.7 %
+ss     3.42         2.99         0.348      0.524      0.436      0.244      17.5 %
+====== ============ ============ ========== ========== ========== ========== ===========
+
+The inputs carry the pre-driver's gates, about 85 µm of gate on A and 55 µm on
+OE, so they should be driven by a buffer such as ``hbuf_x4``.
+
+6.5 Checks
+----------
+
+``signoff`` judges drc, lvs, pex, lef and original of all three variants, and
+all pass in ``signoff run signoff/scarpad.toml`` on 2026-12-19. The schematics
+are written by ``scarpad/netlist.py`` from the finger count and width alone, with
+one line per finger, so that LVS compares the drawn total widths with the
+intended ones. The planted fault ``finger_short`` draws ``odrv_dmin`` with one
+NMOS finger fewer and is caught by lvs.
+
+The ``logic`` check passes every driven state of PAD and misses every floating
+one, because its pull moves about 0.1 pF while PAD holds 0.14 pF (``odrv_dmin``)
+to about 1.8 pF (``odrv_d5u``) of drain junction. Its items stand open in
+``signoff/pending`` with a reason that starts with 'tool:'. The bench
+``odrv_float`` stands in. It holds OE low, pulls PAD through 10 kΩ to each rail
+for 200 ns with A at both levels, and requires PAD within 10 % of the rail, which
+all three variants meet at both corners with more than 99.99 %.
+
+``signoff``'s lvs takes ntap1 and ptap1 as wires. With the strap of each ring of
+``odrv_dmin`` cut in turn in a copy, lvs failed only for the PMOS inner ring,
+whose cut leaves the PMOS body on a well of its own. The ring check ``scarpad
+check rings`` (``make rings``) therefore judges every ring from the GDS. It
+merges the ring's tap Activ, requires exactly one closed ring of the right tap
+around the device with one hole, contacts along the whole loop with no step over
+0.40 µm, Metal1 over the whole loop, and a path through the vias to a label of
+its own supply and of no other net. It caught all four cut straps, it passes on
+all twelve rings of the three variants, and the planted fault ``ring_gap``, which
+leaves out one segment of the NMOS inner ring, is caught by it.
+
+6.6 Variants of Your Own
+------------------------
+
+``scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR``
+writes ``NAME.gds``, ``NAME.lef`` and ``NAME.spice`` for any variant with 2 to 32
+fingers, W from 2 to 20 µm and d from 0.11 to 5 µm, on the 5 nm grid. A value
+outside that range is refused with one line that names it, and nothing is
+written. The corners of the range (2 and 32 fingers at W = 2 and 20 µm, with d
+at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) passed
+``signoff``'s drc, lvs and lef on 2026-12-19 in a configuration written for that
+run, and are not run in CI.
+

@@ -13,7 +13,8 @@ Each case below is a way in which the design, as first planned, fails. Rows 1
 to 8 come from the review of the plan before any design work. Rows 9 to 13 come
 from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
-plan as revised after the first landing. The table gives the failing case, its
+plan as revised after the first landing. Rows 17 and 18 were found while
+``odrv`` was signed off. The table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
 ``signoff/pending``.
@@ -89,7 +90,10 @@ A row whose part is not built yet names the part and its row in
      - Currents per µm at both lengths and supplies. The PMOS has twice the
        fingers at 1.55 W, giving 80 and 248 µm. The current bench feeds 3.3 V
        at both corners.
-     - Not built yet (``plan:cell:odrv_dmin``, ``plan:study:odrv_datasheet``).
+     - The drawn widths of all three variants: signoff ``lvs`` against
+       schematics written from the finger count and width, and the
+       ``finger_short`` fault, caught by lvs. The currents are not built yet
+       (``plan:study:odrv_datasheet``).
    * - 7
      - A block holding both the ring and the chain oscillates through every
        transient, and 96 clock cycles cost about 19 core-minutes.
@@ -205,3 +209,31 @@ A row whose part is not built yet names the part and its row in
        with 6 in reserve.
      - The stage times that ``.ci/run`` prints on every landing, with the
        projected two-core total.
+   * - 17
+     - signoff's lvs takes a tap as a wire. With the strap of each ring of
+       ``odrv_dmin`` cut in turn, lvs failed only for the PMOS inner ring and
+       passed the NMOS inner, NMOS outer and PMOS outer rings unstrapped, so
+       an open or floating guard ring can be signed off.
+     - high
+     - The ring check ``scarpad check rings`` reads the GDS and requires, for
+       each of the four rings, one closed ring of the right tap around the
+       device, contacts along the whole loop, Metal1 over the loop and a via
+       path to its own supply only. It stands in under
+       ``plan:tool:ring_lvs``.
+     - ``make rings`` in every ``make test``, passing on all twelve rings;
+       the ``ring_gap`` fault, caught by it; the cut-strap probe of
+       2026-12-19, in which it caught all four cuts.
+   * - 18
+     - signoff's logic check pulls a floating output through a conductance
+       that moves about 0.1 pF in its window, while the PAD of ``odrv``
+       holds 0.14 to 1.8 pF, so every floating step of PAD fails although
+       the driver floats.
+     - medium
+     - None in the design, whose PAD capacitance is its drain junction. The
+       items stand open with a reason that starts with 'tool:', and the bench
+       ``odrv_float`` pulls PAD through 10 kΩ for 200 ns to each rail with
+       OE low and both levels of A.
+     - Spec rows ``odrv_*_float_up`` and ``odrv_*_float_down`` at both
+       corners, met with more than 99.99 % in ``signoff run
+       signoff/scarpad.toml`` on 2026-12-19.
+

@@ -4,8 +4,11 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from scarpad import ScarpadError
+
+RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u"]
 
 
 def command_build(arguments):
@@ -22,6 +25,49 @@ def command_rules(arguments):
           f"{len(rules.unchecked())} not checked by a deck")
 
 
+def command_odrv(arguments):
+    from scarpad.blocks.odrv import draw_odrv
+    from scarpad.build import replace_atomically
+    from scarpad.kit import DEFAULT_KIT
+    from scarpad.layers import Layers
+    from scarpad.lef import write_block_lef
+    from scarpad.netlist import write_odrv_netlist
+    from scarpad.rules import RULE_TABLE, load_rules
+    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
+    layers = Layers(arguments.kit or DEFAULT_KIT)
+
+    # everything is drawn before anything is written
+    cell = draw_odrv(rules, arguments.name, arguments.fingers, arguments.width, arguments.drain_space)
+    out = Path(arguments.out)
+    replace_atomically(out / f"{cell.name}.gds", lambda path: cell.write_gds(path, layers))
+    replace_atomically(out / f"{cell.name}.lef", lambda path: write_block_lef(cell, path))
+    replace_atomically(out / f"{cell.name}.spice",
+                       lambda path: write_odrv_netlist(path, cell.name, arguments.fingers, arguments.width))
+    print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
+
+
+def command_check_rings(arguments):
+    from scarpad.checks.rings import check_rings, odrv_ring_specs
+    from scarpad.kit import DEFAULT_KIT
+    from scarpad.layers import Layers
+    from scarpad.rules import RULE_TABLE, load_rules
+    specs = odrv_ring_specs(load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit))
+    layers = Layers(arguments.kit or DEFAULT_KIT)
+
+    # a missing or unreadable cell fails the run but the rest are still checked
+    failed = False
+    for cell in arguments.cells:
+        try:
+            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, specs, layers)
+        except ScarpadError as error:
+            print(f"scarpad: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print("\n".join(report.lines()))
+        failed = failed or not report.passed
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scarpad")
     parser.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: the rule table's)")
@@ -32,13 +78,27 @@ def main(argv=None):
     build.set_defaults(run=command_build)
     rules = commands.add_parser("rules", help="load and check the rule table")
     rules.set_defaults(run=command_rules)
+    odrv = commands.add_parser("odrv", help="draw an output driver of your own: GDS, LEF and schematic")
+    odrv.add_argument("--fingers", type=int, required=True, help="output NMOS fingers, 2 to 32")
+    odrv.add_argument("--width", type=float, required=True, help="NMOS finger width in um, 2 to 20")
+    odrv.add_argument("--drain-space", type=float, default=None,
+                      help="drain contact to gate in um (default: the rule minimum)")
+    odrv.add_argument("--name", default="odrv", help="cell name (default: odrv)")
+    odrv.add_argument("--out", required=True, help="folder for NAME.gds, NAME.lef and NAME.spice")
+    odrv.set_defaults(run=command_odrv)
+    check = commands.add_parser("check", help="the project's own layout checks")
+    checks = check.add_subparsers(dest="check", required=True)
+    rings = checks.add_parser("rings", help="guard-ring closure, contacts and straps")
+    rings.add_argument("--gds-dir", default="build/gds")
+    rings.add_argument("cells", nargs="*", metavar="CELL", default=RING_CELLS)
+    rings.set_defaults(run=command_check_rings)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except ScarpadError as error:
         print(f"scarpad: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -20,6 +20,9 @@ class Rect:
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ScarpadError(f"empty rectangle {self}")
 
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
     @property
     def um(self):
         return tuple(value / 1000 for value in (self.x0, self.y0, self.x1, self.y1))
@@ -35,6 +38,7 @@ class Pin:
     direction: str
     use: str = "SIGNAL"
     shapes: list = field(default_factory=list)
+    layer: str = "Metal1"
 
 
 @dataclass
@@ -50,11 +54,19 @@ class CellLayout:
         self.shapes.setdefault(layer, []).append(rect)
         return rect
 
-    def add_pin(self, name, direction, rect, use="SIGNAL"):
-        pin = self.pins.setdefault(name, Pin(name, direction, use))
+    def add_pin(self, name, direction, rect, use="SIGNAL", layer="Metal1"):
+        pin = self.pins.setdefault(name, Pin(name, direction, use, layer=layer))
+        if pin.layer != layer:
+            raise ScarpadError(f"{self.name}: pin {name} on {layer} and {pin.layer}")
         pin.shapes.append(rect)
-        self.add("Metal1.drawing", rect)
+        self.add(f"{layer}.drawing", rect)
         return rect
+
+    def merge(self, other, dx, dy):
+        """Every shape of another layout, moved by dx, dy."""
+        for layer, rects in other.shapes.items():
+            for rect in rects:
+                self.add(layer, rect.moved(dx, dy))
 
     def add_wire(self, rect):
         """Metal1 of a net outside its pin, covered by an obstruction in LEF."""
@@ -69,9 +81,9 @@ class CellLayout:
             for rect in rects:
                 x0, y0, x1, y1 = rect.um
                 cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-        pin_layer, pin_type = layers["Metal1.pin"]
-        text_layer, text_type = layers["Metal1.text"]
         for pin in self.pins.values():
+            pin_layer, pin_type = layers[f"{pin.layer}.pin"]
+            text_layer, text_type = layers[f"{pin.layer}.text"]
             for rect in pin.shapes:
                 x0, y0, x1, y1 = rect.um
                 cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin_layer, datatype=pin_type))

@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------------
+# odrv.py    three-state output driver slice in double guard rings
+# ----------------------------------------------------------------------------
+
+import math
+import numbers
+
+from scarpad import ScarpadError
+from scarpad.blocks.predriver import draw_predriver
+from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, grown,
+                                       ring_sides, strap_ring_side, via_field)
+from scarpad.geometry import CellLayout, Rect
+
+FINGERS = (2, 32)
+WIDTH_UM = (2.0, 20.0)
+
+# the three delivered variants: fingers, W (um), d (um, None at the rule minimum)
+VARIANTS = {
+    "odrv_dmin": (8, 10.0, None),
+    "odrv_d1u":  (8, 10.0, 1.0),
+    "odrv_d5u":  (8, 10.0, 5.0),
+}
+
+
+# ----------------------------------------------------------------------------
+# parameters
+# ----------------------------------------------------------------------------
+
+def on_grid_nm(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ScarpadError(f"odrv: {name} {value!r} is not a number")
+    nm = value * 1000
+    if abs(nm / GRID - round(nm / GRID)) > 1e-6:
+        raise ScarpadError(f"odrv: {name} {value} um is off the {GRID} nm grid")
+    return int(round(nm))
+
+
+def odrv_parameters(rules, fingers, width, drain_space=None):
+    """Checked fingers, W and d, the lengths in nanometres."""
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral):
+        raise ScarpadError(f"odrv: fingers {fingers!r} is not a whole number")
+    if not FINGERS[0] <= fingers <= FINGERS[1]:
+        raise ScarpadError(f"odrv: fingers {fingers} is outside {FINGERS[0]} to {FINGERS[1]}")
+    width_nm = on_grid_nm("width", width)
+    if not WIDTH_UM[0] * 1000 <= width_nm <= WIDTH_UM[1] * 1000:
+        raise ScarpadError(f"odrv: width {width} um is outside {WIDTH_UM[0]:g} to {WIDTH_UM[1]:g} um")
+    least, most = rules["contact_gate_space"], rules["odrv_drain_space_max"]
+    if drain_space is None:
+        drain_nm = least
+    else:
+        drain_nm = on_grid_nm("drain space", drain_space)
+        if not least <= drain_nm <= most:
+            raise ScarpadError(f"odrv: drain space {drain_space} um is outside "
+                               f"{least / 1000:g} to {most / 1000:g} um")
+    return int(fingers), width_nm, drain_nm
+
+
+def pmos_finger_width(width_nm):
+    """1.55 times the NMOS finger, to the nearest grid point."""
+    return (width_nm * 155 + 250) // 500 * GRID
+
+
+# ----------------------------------------------------------------------------
+# output devices
+# ----------------------------------------------------------------------------
+
+def output_device(dim, rules, kind, fingers, width, drain):
+    """An output device in its two rings, drawn about its own origin."""
+    part = CellLayout(kind, 0, 0)
+    source = "VSS" if kind == "nmos" else "VDD"
+    nets = [source if k % 2 == 0 else "PAD" for k in range(fingers + 1)]
+    spaces = [dim.contact_gate if net == source else drain for net in nets]
+    bus_side = "top" if kind == "nmos" else "bottom"
+    device = draw_fingers(part, dim, 0, 0, nets, width, rules["odrv_gate_length"], spaces, bus=bus_side)
+
+    # rings: ptap then ntap around the NMOS, ntap then ptap around the PMOS
+    inner_tap, outer_tap = ("ptap", "ntap") if kind == "nmos" else ("ntap", "ptap")
+    inner = draw_ring(part, dim, grown(device.core, dim.ring_device_space), inner_tap)
+    outer_hole = grown(inner, dim.nwell_ptap + dim.nwell_ntap)
+    outer = draw_ring(part, dim, outer_hole, outer_tap)
+    if kind == "nmos":
+        for side in ring_sides(grown(outer_hole, -dim.nwell_ntap), dim.ring_width + 2 * dim.nwell_ntap):
+            part.add("NWell.drawing", side)
+        extent = grown(outer, dim.nwell_ntap)
+    else:
+        part.add("NWell.drawing", grown(inner, dim.nwell_ntap))
+        part.add("pSD.drawing", grown(device.core, rules["psd_gate_enclosure"]))
+        extent = grown(outer, dim.psd_tap)
+
+    # source bus on the half away from the gate bus, PAD bus on the other
+    activ = device.activ
+    middle = (activ.y0 + activ.y1) // 2 // GRID * GRID
+    low = (activ.y0, middle - dim.wide_space // 2)
+    high = (middle + dim.wide_space - dim.wide_space // 2, activ.y1)
+    buses = {source: low, "PAD": high} if kind == "nmos" else {"PAD": low, source: high}
+
+    # diffusion strips up to Metal2, and to Metal3 under their bus
+    for strip, net in device.strips:
+        metal2 = part.add("Metal2.drawing", grown(strip, 0, -dim.via_endcap))
+        via_field(part, "Via1.drawing", grown(metal2, 0, -dim.via_endcap), dim.via1, dim.via_pitch)
+        bus_low, bus_high = buses[net]
+        area = Rect(metal2.x0, max(metal2.y0, bus_low) + dim.via_endcap,
+                    metal2.x1, min(metal2.y1, bus_high) - dim.via_endcap)
+        via_field(part, "Via2.drawing", area, dim.via2, dim.via_pitch)
+
+    # gate bus in Metal2 over the Metal1 bus
+    gate_metal2 = part.add("Metal2.drawing", device.gate_bus)
+    via_field(part, "Via1.drawing", grown(device.gate_bus, -dim.via_endcap), dim.via1, dim.via_pitch)
+
+    # inner ring to the source bus at both sides, outer ring to the strap
+    for side in ("left", "right"):
+        strap_ring_side(part, dim, inner, side, buses[source])
+    strap_ring_side(part, dim, outer, "bottom" if kind == "nmos" else "top", (outer.x0, outer.x1))
+    return part, {"activ": activ, "gate": gate_metal2, "inner": inner, "outer": outer,
+                  "extent": extent, "buses": buses}
+
+
+def moved_anchors(anchors, dx, dy):
+    moved = {}
+    for key, value in anchors.items():
+        if isinstance(value, Rect):
+            moved[key] = value.moved(dx, dy)
+        elif key == "buses":
+            moved[key] = {net: (lo + dy, hi + dy) for net, (lo, hi) in value.items()}
+    return moved
+
+
+# ----------------------------------------------------------------------------
+# block
+# ----------------------------------------------------------------------------
+
+def draw_odrv(rules, name, fingers, width, drain_space=None):
+    fingers, width, drain = odrv_parameters(rules, fingers, width, drain_space)
+    dim = Dimensions(rules)
+    edge = rules["block_edge_space"]
+    gap = rules["block_part_space"]
+    strap = rules["supply_strap_width"]
+    link = rules["gate_link_width"]
+    cell = CellLayout(name, 0, 0)
+
+    # output NMOS at the bottom, its outer ring over the VDD strap
+    nmos_part, nmos = output_device(dim, rules, "nmos", fingers, width, drain)
+    dx, dy = edge - nmos["extent"].x0, edge - nmos["outer"].y0
+    cell.merge(nmos_part, dx, dy)
+    nmos = moved_anchors(nmos, dx, dy)
+
+    # pre-driver above it
+    rail_y = nmos["extent"].y1 + gap + rules["bar_half_height"]
+    pre = draw_predriver(cell, dim, rules, edge + dim.nwell_ntap, rail_y)
+
+    # output PMOS above the pre-driver
+    pmos_part, pmos = output_device(dim, rules, "pmos", 2 * fingers, pmos_finger_width(width), drain)
+    dx, dy = edge - pmos["extent"].x0, pre.outline.y1 + gap - pmos["extent"].y0
+    cell.merge(pmos_part, dx, dy)
+    pmos = moved_anchors(pmos, dx, dy)
+
+    # gate links from the pre-driver tracks to the output gate buses
+    link_x = pre.outline.x1 + gap + link // 2
+    for net, device, toward in (("NG", nmos, "down"), ("PG", pmos, "up")):
+        track = pre.tracks[net]
+        gate = device["gate"]
+        cell.add("Metal2.drawing", Rect(track.x0, track.y0, link_x + link // 2, track.y1))
+        if toward == "down":
+            cell.add("Metal2.drawing", Rect(link_x - link // 2, gate.y0, link_x + link // 2, track.y1))
+        else:
+            cell.add("Metal2.drawing", Rect(link_x - link // 2, track.y0, link_x + link // 2, gate.y1))
+        cell.add("Metal2.drawing", Rect(min(gate.x0, link_x - link // 2), gate.y0,
+                                        max(gate.x1, link_x + link // 2), gate.y1))
+
+    # supply straps at the right
+    parts_right = max(nmos["extent"].x1, pmos["extent"].x1, link_x + link // 2)
+    vdd_x = parts_right + gap
+    vss_x = vdd_x + strap + dim.wide_space
+    right = vss_x + strap + edge
+    top = pmos["outer"].y1 + edge
+    bottom_strap = Rect(0, 0, right, nmos["outer"].y0 + dim.ring_width)
+    top_strap = Rect(0, pmos["outer"].y1 - dim.ring_width, right, top)
+    nmos_vss = Rect(nmos["inner"].x0, nmos["buses"]["VSS"][0], right, nmos["buses"]["VSS"][1])
+    pmos_vdd = Rect(pmos["inner"].x0, pmos["buses"]["VDD"][0], right, pmos["buses"]["VDD"][1])
+    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, bottom_strap.y0 + dim.via_endcap, vdd_x + strap, pmos_vdd.y1))
+    vss_strap = cell.add("Metal2.drawing", Rect(vss_x, nmos_vss.y0, vss_x + strap, top_strap.y1 - dim.via_endcap))
+    for metal2, metal3 in ((vdd_strap, bottom_strap), (vdd_strap, pmos_vdd),
+                           (vss_strap, nmos_vss), (vss_strap, top_strap)):
+        overlap = Rect(metal2.x0, max(metal2.y0, metal3.y0), metal2.x1, min(metal2.y1, metal3.y1))
+        via_field(cell, "Via2.drawing", grown(overlap, -dim.via_endcap), dim.via2, dim.via_pitch)
+
+    # pre-driver rails out to their straps
+    for rail, metal2 in ((pre.vss_rail, vss_strap), (pre.vdd_rail, vdd_strap)):
+        cell.add("Metal1.drawing", Rect(rail.x0, rail.y0, metal2.x1, rail.y1))
+        overlap = Rect(metal2.x0, rail.y0, metal2.x1, rail.y1)
+        via_field(cell, "Via1.drawing", grown(overlap, -dim.via_endcap), dim.via1, dim.via_pitch)
+
+    # PAD: the two drain buses and a link over the pre-driver
+    pad_low, pad_high = nmos["buses"]["PAD"], pmos["buses"]["PAD"]
+    pad_nmos = Rect(nmos["activ"].x0, pad_low[0], nmos["activ"].x1, pad_low[1])
+    pad_pmos = Rect(pmos["activ"].x0, pad_high[0], pmos["activ"].x1, pad_high[1])
+    link_x0 = max(pad_nmos.x0, pad_pmos.x0)
+    link_x1 = min(pad_nmos.x1, pad_pmos.x1, link_x0 + rules["metal_slit_free_width"] * 2 // 3)
+    pad_link = Rect(link_x0, pad_nmos.y0, link_x1, pad_pmos.y1)
+
+    # pins
+    for net in ("A", "OE"):
+        track = pre.tracks[net]
+        cell.add_pin(net, "INPUT", Rect(0, track.y0, track.x1, track.y1), layer="Metal2")
+    for rect in (pad_nmos, pad_link, pad_pmos):
+        cell.add_pin("PAD", "OUTPUT TRISTATE", rect, layer="Metal3")
+    for rect in (bottom_strap, pmos_vdd):
+        cell.add_pin("VDD", "INOUT", rect, use="POWER", layer="Metal3")
+    for rect in (nmos_vss, top_strap):
+        cell.add_pin("VSS", "INOUT", rect, use="GROUND", layer="Metal3")
+
+    # oxide over the whole block
+    cell.width, cell.height = right, top
+    cell.add("ThickGateOx.drawing", Rect(0, 0, right, top))
+    return cell
+
+
+def draw_variants(rules):
+    return {name: draw_odrv(rules, name, *parameters) for name, parameters in VARIANTS.items()}

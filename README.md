@@ -1,13 +1,15 @@
 # Scarpad
 
-Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm). The datasheet is `doc/datasheet.rst`.
+Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm) and the three-state output driver `odrv` in three variants, a block in double guard rings. The datasheet is `doc/datasheet.rst`.
 
 ## Build and test
 
 On a fresh machine, two commands do all the set-up and the work:
 
     make          # Python environment in .venv, then every cell's GDS and LEF in build/
-    make test     # pytest, then signoff run signoff/scarpad.toml, then the pending list
+    make test     # pytest, the guard-ring check, signoff run signoff/scarpad.toml, then the pending list
+
+An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
 
@@ -29,8 +31,9 @@ The source folders are listed below.
 | folder | holds |
 |---|---|
 | `rules/` | the rule table, each entry citing its kit rule and section |
-| `scarpad/` | the generator: rule loader, layer reader, row template, cells, LEF writer, own checks |
-| `schematics/`, `verilog/`, `lef/` | the views, LEF generated and committed (`make views` refreshes it) |
+| `scarpad/` | the generator: rule loader, layer reader, row template, row cells, blocks, LEF and netlist writers, own checks |
+| `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv schematics are generated and committed (`make views` refreshes them) |
+| `benches/` | ngspice decks that `signoff` runs, and the review-case study decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` and `faults/` (planted test bugs) |
 | `doc/` | datasheet and design review |
