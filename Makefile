@@ -11,12 +11,18 @@ STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build views test pytest row-cut rings signoff pending clean
+.PHONY: all build lib verilog views test pytest row-cut rings signoff pending clean
 
 SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
 BUILT     := build/.built
+EXTRACTED := build/extracted/.extracted
+LIBERTY   := build/lib/.characterised
+MODELS    := build/verilog/.written
 
-all: build
+# cells with a characterisation recipe
+CHARACTERISED := hinv_x2
+
+all: build lib verilog
 
 # Python environment
 $(PYTHON): pyproject.toml
@@ -32,13 +38,33 @@ $(BUILT): $(PYTHON) $(SOURCES)
 	$(STAGE) draw fixed $(SCARPAD) build --out build
 	touch $@
 
+# Extracted netlists and Liberty at every locked corner
+lib: $(LIBERTY)
+
+$(EXTRACTED): $(BUILT)
+	$(STAGE) extract fixed $(SIGNOFF) extract signoff/scarpad.toml $(CHARACTERISED)
+	touch $@
+
+$(LIBERTY): $(EXTRACTED) signoff/scarpad.limits.toml
+	$(STAGE) characterise pooled $(SCARPAD) characterise --out build/lib $(CHARACTERISED)
+	touch $@
+
+# Verilog models, with specify delays from the committed Liberty
+verilog: $(MODELS)
+
+$(MODELS): $(PYTHON) $(SOURCES) $(wildcard lib/*.lib) $(wildcard verilog/functions/*.v)
+	$(STAGE) verilog fixed $(SCARPAD) verilog --lib lib --out build/verilog
+	touch $@
+
 # Copy built views over the committed ones, after a change that moves them
-views: build
+views: all
 	cp build/lef/*.lef lef/
 	cp build/schematics/*.spice schematics/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # Tests and sign-off
-test: build
+test: all
 	$(STAGE) pytest fixed $(PYTEST)
 	$(STAGE) rings fixed $(SCARPAD) check rings --gds-dir build/gds
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
@@ -55,7 +81,7 @@ row-cut: $(PYTHON)
 rings: build
 	$(SCARPAD) check rings --gds-dir build/gds
 
-signoff: build
+signoff: all
 	$(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 

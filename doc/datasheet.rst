@@ -35,8 +35,17 @@ tt     tt      3.30      25               typ    typ    ``lib/scarpad_hv_tt_3p30
 ss     ss      3.00      125              wcs    wcs    ``lib/scarpad_hv_ss_3p00V_125C.lib``
 ====== ======= ========= ================ ====== ====== ==================================
 
-The Liberty files come with the characterisation of ``hinv_x2`` and are not
-delivered yet.
+Both Liberty files hold ``hinv_x2``. They are written by ``scarpad characterise``
+from ngspice runs on the netlists that ``signoff extract`` writes, with the model
+sections that ``signoff`` selects for each corner. Delays are taken at 50 % of
+the supply. Slews are taken from 20 % to 80 % and scaled by the Liberty's
+``slew_derate_from_library`` of 0.6, so that an input ramp of index s is a
+straight full-swing ramp of length s. Internal energy is the supply energy of
+the transition, less leakage over the same window, less the load's C·V² only
+where the output rises. Pin capacitance is the charge that the input source
+delivers during its ramp, and after it while the output settles, divided by the
+swing, at the middle of the grid (0.4 ns, 30 fF). Leakage is taken in each input
+state from an operating point.
 
 3. Row Template
 ===============
@@ -110,6 +119,42 @@ hend      row end cap         3       1.44 × 5.04    7.26       none, bars set 
 The pins of ``hinv_x2`` are A on the Metal2 column at x = 0.48 µm and Y at
 x = 1.44 µm. The sources of both fingers sit at the side edges and are strapped
 to the rails, and the shared drain is in the middle.
+
+The timing of ``hinv_x2`` at an input slew of 0.15 ns into 30 fF is given in the
+following table, with its pin capacitance and leakage. The figures are read from
+the committed Liberty files, written by ``scarpad characterise`` on 2026-12-19,
+and the ``arcs`` check of ``signoff run signoff/scarpad.toml`` on the same day
+simulated them again and agreed within its bounds of 5 % or 2 ps (delay and
+slew) and a factor of 1.35 (capacitance, leakage, energy).
+
+====== ============ ============ ============ ============ ============ =============================
+corner cell_rise    cell_fall    rise slew    fall slew    A (fF)       leakage, !A and A (pW)
+       (ps)         (ps)         (ps)         (ps)
+====== ============ ============ ============ ============ ============ =============================
+tt     122.4        81.2         196.2        119.3        10.35        0.80 and 1.18
+ss     173.2        109.3        308.8        163.0        9.89         53.9 and 173.7
+====== ============ ============ ============ ============ ============ =============================
+
+The fanout-of-four delay of ``hinv_x2`` at tt is 136.6 ps (rise 166.9 ps, fall
+106.3 ps), found from the tt tables by ``scarpad.studies.fo4`` at a load of four
+input capacitances (41.4 fF) and the stage's own output slew. A chain of
+extracted inverters in ngspice gives 127.7 ps (``tests/test_fo4.py``, run on
+2026-12-19). The kit's 1.2 V ``sg13g2_inv_2`` at its typical corner gives
+58.7 ps by the same procedure on the kit's typical Liberty, as context only,
+because it is a thin-oxide cell at a third of the supply.
+
+One entry of each energy table (0.05 ns, 30 fF, tt) is compared with a hand sum
+of the wiring, junction and overlap capacitances of node Y and the simulated
+charge of the device that turns off, in ``tests/test_hand_energy.py``. The
+Liberty gives 81.6 fJ for the rise and −25.1 fJ for the fall against 75.7 and
+−20.6 fJ by hand (run of 2026-12-19).
+
+The internal energy of the falling output is negative at fast inputs and small
+loads (−25 fJ at 0.05 ns and 30 fF, tt), because the rising input returns to VDD
+the charge held between A and VDD (the wiring capacitance to VDD and the gate
+of the conducting PMOS, whose channel is tied to VDD). The rising output draws
+that charge again, and the sum of the two edges, which
+``signoff`` compares, is positive at every grid point.
 
 ``htap`` carries, besides its bar contacts, a column of four extra substrate-tie
 contacts at x = 0.48 µm rising from the ptap1 bar to the top of the NMOS band.

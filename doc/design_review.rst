@@ -49,8 +49,9 @@ A row whose part is not built yet names the part and its row in
      - Pooled stages are budgeted in core-minutes (80 in all since the
        revision, row 16). ``.ci/run`` prints each stage's wall and CPU time
        and the projected two-core total.
-     - ``tools/stage_report`` at the end of every ``.ci/run``. The
-       characterisation and block stages come with their issues.
+     - ``tools/stage_report`` at the end of every ``.ci/run``, which shows
+       the extraction and characterisation stages since ``hinv_x2`` was
+       characterised. The block stages come with their issues.
    * - 3
      - A ptap1 bar whose pSD equals its Activ is 0.30 µm wide (pSD.a),
        encloses the Activ by 0 (pSD.c1) and the contact by 0.07 µm (Cnt.g2),
@@ -108,8 +109,16 @@ A row whose part is not built yet names the part and its row in
      - medium
      - C·V² is subtracted only where the supply charges the load (rising
        output, ``odrv`` enabled high). Leakage is subtracted on both edges.
-     - Not built yet, comes with the characterisation of ``hinv_x2``
-       (``scarpad:arcs:run``, ``plan:study:hand_models``).
+     - The ``arcs`` check of signoff compares the sum of the rise and fall
+       energy of ``hinv_x2`` with ngspice at both corners, passing on
+       2026-12-19. ``tests/test_hand_energy.py`` compares the rise and fall
+       entries at 0.05 ns and 30 fF (tt) with a hand sum of the wiring,
+       junction and overlap capacitances and the simulated charge of the
+       device that turns off (ratios 1.08 and 1.22 against a band of a
+       factor of 1.41), and shows that a doubled, halved or negated entry,
+       C·V² left in on the rise or subtracted on the fall each fail it. The
+       fall entry is negative at fast inputs (−25 fJ), which is physical: the
+       rising input returns the PMOS gate charge to VDD.
    * - 9
      - The die's wiring between the blocks, ``odrv``, pads and supplies is
        checked by no schematic, so an open OE or a swapped pin passes every

@@ -46,6 +46,26 @@ def command_odrv(arguments):
     print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
 
 
+def command_characterise(arguments):
+    from scarpad.characterise.library import CELLS, characterise
+    names = arguments.cells or list(CELLS)
+    written, seconds = characterise(names, arguments.out, arguments.work, arguments.extracted,
+                                    arguments.lef, arguments.jobs)
+    for path in written:
+        print(f"wrote {path}")
+    for name, value in seconds.items():
+        print(f"{name:12s} {value / 60:.2f} core-minutes")
+
+
+def command_verilog(arguments):
+    from scarpad.characterise.corners import load_corners
+    from scarpad.verilog import FUNCTIONS, write_models
+    cells = arguments.cells or sorted(path.stem for path in FUNCTIONS.glob("*.v"))
+    libraries = [Path(arguments.lib) / f"{corner.liberty_name}.lib" for corner in load_corners()]
+    for path in write_models(cells, libraries, arguments.out):
+        print(f"wrote {path}")
+
+
 def command_check_rings(arguments):
     from scarpad.checks.rings import check_rings, odrv_ring_specs
     from scarpad.kit import DEFAULT_KIT
@@ -86,6 +106,19 @@ def main(argv=None):
     odrv.add_argument("--name", default="odrv", help="cell name (default: odrv)")
     odrv.add_argument("--out", required=True, help="folder for NAME.gds, NAME.lef and NAME.spice")
     odrv.set_defaults(run=command_odrv)
+    characterise = commands.add_parser("characterise", help="Liberty at every locked corner, from ngspice")
+    characterise.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every one with a recipe)")
+    characterise.add_argument("--out", default="build/lib")
+    characterise.add_argument("--work", default="build/characterise", help="run folders")
+    characterise.add_argument("--extracted", default="build/extracted", help="netlists of signoff extract")
+    characterise.add_argument("--lef", default="lef", help="LEF folder, for the cell areas")
+    characterise.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the cores)")
+    characterise.set_defaults(run=command_characterise)
+    verilog = commands.add_parser("verilog", help="cell models with specify delays from the Liberty")
+    verilog.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every function body)")
+    verilog.add_argument("--lib", default="lib", help="folder of the Liberty files, one per locked corner")
+    verilog.add_argument("--out", default="build/verilog")
+    verilog.set_defaults(run=command_verilog)
     check = commands.add_parser("check", help="the project's own layout checks")
     checks = check.add_subparsers(dest="check", required=True)
     rings = checks.add_parser("rings", help="guard-ring closure, contacts and straps")

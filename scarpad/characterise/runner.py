@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# runner.py    ngspice runs, one folder and one thread each
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from pathlib import Path
+
+from scarpad import ScarpadError
+
+# ngspice reports most faults in its log and still exits 0
+FAULT = re.compile(r"^\s*(error|fatal|.*could not find|.*not found|.*singular matrix|.*timestep too small)",
+                   re.IGNORECASE | re.MULTILINE)
+
+OPTIONS = ".option method=gear reltol=1e-4"
+
+
+def write_spice_init(folder, kit="ihp-sg13g2"):
+    """An ngspice start-up file that loads the kit's compiled models, for
+    SPICE_USERINIT_DIR, so that no run depends on HOME."""
+    from scarpad.kit import kit_root
+    osdi = sorted((kit_root(kit) / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise ScarpadError(f"kit {kit} has no compiled OSDI models")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_ngspice(folder, deck, label, init):
+    """Run one deck in its own folder; the log is folder/run.log."""
+    if shutil.which("ngspice") is None:
+        raise ScarpadError(f"{label}: ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    log = folder / "run.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "cpu_seconds").write_text(f"{after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.3f}\n")
+    text = log.read_text(errors="replace")
+    fault = FAULT.search(text)
+    if result.returncode != 0 or fault:
+        reason = fault.group(0).strip() if fault else f"exit status {result.returncode}"
+        raise ScarpadError(f"{label}: ngspice failed ({reason}), see {log}")
+    return text
+
+
+def printed_value(text, name, label):
+    """A value that the deck printed as 'name = number'."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise ScarpadError(f"{label}: ngspice printed no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise ScarpadError(f"{label}: {name} = {match.group(1)} is not a number") from None
+
+
+def run_pool(tasks, jobs):
+    """Call each (function, arguments) in a process pool; the first failure
+    stops the rest and is raised."""
+    jobs = max(1, min(jobs, len(tasks)))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in tasks]
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in futures:
+            if future.done() and not future.cancelled() and future.exception() is not None:
+                raise future.exception()
+        return [future.result() for future in futures]

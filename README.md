@@ -11,6 +11,12 @@ On a fresh machine, two commands do all the set-up and the work:
 
 An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
 
+`make` also extracts the characterised cells with `signoff extract`, writes their Liberty files to `build/lib` with `scarpad characterise`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
+
+## Characterisation engine
+
+The project's own runner (`scarpad/characterise/`) is the engine. `lctime` from PyPI was to be tried first, but this machine's PyPI refuses it (HTTP 403), so it could not be run. A reading of a public copy of its source showed further that it reads a cell through KLayout's SPICE reader, which keeps MOS devices only, while the kit's devices are subcircuits (`X... sg13_hv_nmos`), that it writes no leakage, and that it writes no enable and disable arcs of a three-state output. The runner uses the netlists of `signoff extract`, the model sections and compiled OSDI models that `signoff` uses, one ngspice thread and one run folder per run, and a process pool over the cores.
+
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Tools the project needs
