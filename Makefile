@@ -20,7 +20,7 @@ LIBERTY   := build/lib/.characterised
 MODELS    := build/verilog/.written
 
 # cells with a characterisation recipe
-CHARACTERISED := hinv_x2
+CHARACTERISED := hinv_x2 hdff_x1
 
 all: build lib verilog
 

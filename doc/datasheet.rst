@@ -114,6 +114,7 @@ cell      function            sites   size (µm)      area (µm²) devices
 hinv_x2   Y = !A              5       2.40 × 5.04    12.10      2 NMOS fingers (1.04/0.45), 2 PMOS fingers (1.60/0.45)
 htap      ties                2       0.96 × 5.04    4.84       none, one column of four substrate-tie contacts
 hend      row end cap         3       1.44 × 5.04    7.26       none, bars set back on the outer side
+hdff_x1   Q = D on rising CLK 32      15.36 × 5.04   77.41      10 NMOS (0.50/0.45), 10 PMOS (0.70/0.45)
 ========= =================== ======= ============== ========== ==================================================
 
 The pins of ``hinv_x2`` are A on the Metal2 column at x = 0.48 µm and Y at
@@ -160,6 +161,49 @@ that charge again, and the sum of the two edges, which
 contacts at x = 0.48 µm rising from the ptap1 bar to the top of the NMOS band.
 The NWell side has no extra tie, because the PMOS-region pSD must run unbroken to
 both side edges and leaves no room for an ntap1 between it and the bar.
+
+``hdff_x1`` is a rising-edge master-slave flip-flop without reset. Transmission
+gates pass D into the master while CLK is low and the master into the slave while
+CLK is high, and a clocked inverter closes each latch in the other phase. Two
+inverters make the inner phases CN and CP from CLK. Q is the slave latch node
+itself, driven by the slave's forward inverter, so no output buffer adds area or
+delay, and a heavy load on Q slows the cell (3.8 ns into 300 fF at tt). Every
+gate is shared by its NMOS and PMOS, so the poly runs straight through both
+devices. All inner wiring is Metal1 on the 0.42 µm track grid, with poly jumpers
+in four Activ breaks where a net must pass under another. The routes were found
+by ``tools/route_hdff.py``, whose output is committed in ``scarpad/rows/hdff.py``
+and compared with it by ``tests/test_route_hdff.py``. The pins are Metal1 pads of
+0.29 × 0.32 µm on Metal2 columns: CLK at x = 14.40 µm, D at 0.96 µm and Q at
+10.08 µm.
+
+The timing of ``hdff_x1`` is given in the following table at a clock slew of
+0.15 ns into 30 fF (clock-to-Q) and at data and clock slews of 0.4 ns
+(constraints), from the committed Liberty files of ``scarpad characterise`` on
+2026-12-19. The ``arcs`` check of ``signoff run signoff/scarpad.toml`` on the
+same day simulated the clock-to-Q tables again, and ran the cell at one grid
+point of each constraint and pulse width and 30 % short of it, which it passed.
+
+====== ========= ========= ========= ========= ========= ========= ========= =========
+corner CLK to Q  CLK to Q  setup D   setup D   hold D    hold D    pulse     pulse
+       rise (ps) fall (ps) rise (ps) fall (ps) rise (ps) fall (ps) high (ps) low (ps)
+====== ========= ========= ========= ========= ========= ========= ========= =========
+tt     797       598       −68       81        137       −19       269       383
+ss     1233      896       −113      123       188       −10       387       512
+====== ========= ========= ========= ========= ========= ========= ========= =========
+
+Setup, hold and minimum pulse width are the least values at which clock-to-Q
+stays within 10 % of its value with the data or the pulse far from the edge,
+into 8 fF. Each is found by bisection in 12 halvings of an interval that grows
+with the two slews, after one run at each end of it. The Liberty header states
+the same. The pin capacitance is 3.04 fF on CLK and 10.6 fF on D (tt), the D
+figure taken with CLK low, while the master follows D. Characterising
+``hdff_x1`` at both corners took 5.9 core-minutes in that run.
+
+The kit's 1.2 V ``sg13g2_dfrbp_1`` is given here as context, from its typical
+Liberty interpolated at the same points. Its area is 52.62 µm², its clock-to-Q
+into 30 fF is 323 ps (rise) and 294 ps (fall), its setup at 0.4 ns slews is
+171 and 157 ps and its hold −118 and −79 ps, for rising and falling D. It is a
+thin-oxide cell at 1.2 V with a reset, so these are not like-for-like figures.
 
 ``hend`` is three sites wide, one more than first planned. On two sites its ntap1
 bar, set back 0.62 µm on the outer side, leaves room for one contact only at

@@ -12,9 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 FUNCTIONS = ROOT / "verilog" / "functions"
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
 def timing_arcs(library, cell_name, name):
-    """{(related pin, output pin): (cell_rise, cell_fall)} of one cell, or
-    None where the library has no such cell."""
+    """{(timing type, related pin, pin): {table kind: rows}} of one cell,
+    or None where the library has no such cell."""
     cell = library.child("cell", cell_name)
     if cell is None:
         return None
@@ -22,12 +26,15 @@ def timing_arcs(library, cell_name, name):
     for pin in cell.children("pin"):
         for timing in pin.children("timing"):
             related = timing.attributes.get("related_pin")
-            tables = {kind: timing.child(kind) for kind in ("cell_rise", "cell_fall")}
+            kind = timing.attributes.get("timing_type", "combinational")
+            wanted = CONSTRAINT_TABLES if kind in ("setup_rising", "hold_rising", "min_pulse_width") \
+                else DELAY_TABLES
+            tables = {table: timing.child(table) for table in wanted}
             if related is None or None in tables.values():
-                raise ScarpadError(f"{name}: {cell_name}/{pin.arguments[0]} has a timing group without "
-                                   "related_pin, cell_rise or cell_fall")
-            arcs[(related, pin.arguments[0])] = (table_values(tables["cell_rise"], name),
-                                                 table_values(tables["cell_fall"], name))
+                raise ScarpadError(f"{name}: {cell_name}/{pin.arguments[0]} has a {kind} timing group without "
+                                   f"related_pin or {' or '.join(wanted)}")
+            arcs[(kind, related, pin.arguments[0])] = {table: table_values(group, name)
+                                                      for table, group in tables.items()}
     return arcs
 
 
@@ -35,9 +42,24 @@ def middle(values):
     return values[len(values) // 2][len(values[0]) // 2]
 
 
-def specify_lines(cell_name, libraries):
+def flat(rows):
+    return [entry for row in rows for entry in row]
+
+
+def within_every_corner(value, per_corner, key, tables, what):
+    """The value, moved into the range that every corner's tables share;
+    where the corners share none, the typical value as it is."""
+    low = max(min(min(flat(arcs[key][table])) for table in tables) for arcs in per_corner.values())
+    high = min(max(max(flat(arcs[key][table])) for table in tables) for arcs in per_corner.values())
+    if low > high:
+        return value
+    return min(max(value, low), high)
+
+
+def specify_lines(cell_name, libraries, data_pin=None):
     """Delays at the middle of the typical tables, checked against the
-    range of every corner's table."""
+    range of every corner's table; constraints likewise, the larger of the
+    rising and falling data edge."""
     per_corner = {Path(path).name: timing_arcs(read_liberty(path), cell_name, Path(path).name)
                   for path in libraries}
     present = [name for name, arcs in per_corner.items() if arcs is not None]
@@ -54,19 +76,46 @@ def specify_lines(cell_name, libraries):
         return []
 
     lines = ["", "  specify"]
-    for (related, output), (rise, fall) in typical.items():
-        delays = []
-        for position, kind, table in ((0, "cell_rise", rise), (1, "cell_fall", fall)):
-            value = middle(table)
-            for name, arcs in per_corner.items():
-                flat = [entry for row in arcs[(related, output)][position] for entry in row]
-                if not min(flat) <= value <= max(flat):
-                    raise ScarpadError(f"{cell_name}: {related} to {output} {kind} {value} ns lies outside "
-                                       f"the table of {name}")
-            delays.append(f"{value:.3f}")
-        lines.append(f"    ({related} => {output}) = ({', '.join(delays)});")
+    for key, tables in typical.items():
+        kind, related, pin = key
+        what = f"{cell_name}: {kind} of {pin} from {related}"
+        if kind in ("combinational", "rising_edge"):
+            delays = []
+            for table in DELAY_TABLES:
+                value = middle(tables[table])
+                for name, arcs in per_corner.items():
+                    entries = flat(arcs[key][table])
+                    if not min(entries) <= value <= max(entries):
+                        raise ScarpadError(f"{what}: {table} {value} ns lies outside the table of {name}")
+                delays.append(f"{value:.3f}")
+            if kind == "combinational":
+                lines.append(f"    ({related} => {pin}) = ({', '.join(delays)});")
+            else:
+                if data_pin is None:
+                    raise ScarpadError(f"{what}: no data pin for the edge path")
+                lines.append(f"    (posedge {related} => ({pin} +: {data_pin})) = ({', '.join(delays)});")
+            continue
+        if kind == "min_pulse_width":
+            for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                value = within_every_corner(middle(tables[table]), per_corner, key, (table,), what)
+                lines.append(f"    $width({edge} {related}, {value:.3f});")
+            continue
+        value = max(middle(tables[table]) for table in CONSTRAINT_TABLES)
+        value = within_every_corner(value, per_corner, key, CONSTRAINT_TABLES, what)
+        if kind == "setup_rising":
+            lines.append(f"    $setup({pin}, posedge {related}, {value:.3f});")
+        elif kind == "hold_rising":
+            lines.append(f"    $hold(posedge {related}, {pin}, {value:.3f});")
+        else:
+            raise ScarpadError(f"{what}: no Verilog form for this timing type")
     lines.append("  endspecify")
     return lines
+
+
+def next_state_pin(library_path, cell_name):
+    cell = read_liberty(library_path).child("cell", cell_name)
+    flip_flop = cell.child("ff") if cell is not None else None
+    return flip_flop.attributes.get("next_state") if flip_flop is not None else None
 
 
 def cell_model(cell_name, libraries, functions=FUNCTIONS):
@@ -79,7 +128,7 @@ def cell_model(cell_name, libraries, functions=FUNCTIONS):
     names = ", ".join(Path(path).name for path in libraries)
     shown = source.relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
     header = f"// generated by scarpad.verilog from {shown} and {names}; do not edit\n"
-    specify = specify_lines(cell_name, libraries)
+    specify = specify_lines(cell_name, libraries, next_state_pin(libraries[0], cell_name))
     if specify:
         body = re.sub(r"^(\s*)endmodule\b", "\n".join(specify) + "\n\\1endmodule", body, count=1, flags=re.MULTILINE)
     return header + body

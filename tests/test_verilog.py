@@ -126,7 +126,7 @@ def test_middle_just_inside_the_slow_range(tmp_path, minimum):
 
 def test_middle_just_below_the_slow_range_raises(tmp_path, functions):
     paths = libraries(tmp_path, [("A", slow_rise_from(0.5001), TYPICAL_FALL)])
-    with pytest.raises(ScarpadError, match="inv: A to Y cell_rise 0.5 ns lies outside"):
+    with pytest.raises(ScarpadError, match="inv: combinational of Y from A: cell_rise 0.5 ns lies outside"):
         cell_model("inv", paths, functions=functions)
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 from scarpad.characterise import combinational as comb
+from scarpad.characterise import sequential as seq
 from scarpad.characterise.corners import load_corners
 from scarpad.characterise.liberty import Cell, Pin, Power, Table, Timing, library_text
 from scarpad.characterise.runner import run_pool, write_spice_init
@@ -24,11 +25,21 @@ ROW_TEMPLATES = {
                    ROW_SLEWS, ROW_LOADS),
 }
 
+# flip-flop constraints: data slew by clock slew, and clock pulses by clock slew
+CONSTRAINT_SLEWS = [0.05, 0.4, 2.5]
+SEQUENTIAL_TEMPLATES = {
+    "constraint_3x3": ("lu_table_template", "constrained_pin_transition", "related_pin_transition",
+                       CONSTRAINT_SLEWS, CONSTRAINT_SLEWS),
+    "pulse_3": ("lu_table_template", "constrained_pin_transition", None, CONSTRAINT_SLEWS, None),
+}
+DATA_CAPACITANCE_SLEW = 0.4
+
 # pin capacitance is taken at the middle of the grid
 MIDDLE = (2, 2)
 
 CELLS = {
     "hinv_x2": comb.OneInputCell("hinv_x2", "A", "Y", "!A", inverting=True),
+    "hdff_x1": seq.FlipFlop("hdff_x1", "CLK", "D", "Q", slave="s1", master="m1"),
 }
 
 
@@ -118,6 +129,111 @@ def one_input_cell(cell, corner, results, area):
     return Cell(cell.name, area, [input_pin, output_pin], leakage)
 
 
+def flip_flop_tasks(cell, corner, netlist, work, init):
+    netlist = Path(netlist).resolve()
+    work = Path(work).resolve() / corner.name / cell.name
+    ports = subcircuit_ports(netlist, cell.name)
+    common = (cell, ports, str(netlist), corner)
+    key = (cell.name, corner.name)
+    tasks = []
+    for row, slew_ns in enumerate(ROW_SLEWS):
+        for column, load_pf in enumerate(ROW_LOADS):
+            tasks.append((key + ("grid", row, column), seq.clock_to_q_point,
+                          common + (slew_ns, load_pf, init, work / f"grid_{row}_{column}")))
+    for kind in ("setup", "hold"):
+        for rises in (True, False):
+            for row, data_slew in enumerate(CONSTRAINT_SLEWS):
+                for column, clock_slew in enumerate(CONSTRAINT_SLEWS):
+                    edge = "rise" if rises else "fall"
+                    tasks.append((key + (kind, edge, row, column), seq.constraint_search,
+                                  common + (kind, rises, clock_slew, data_slew, init,
+                                            work / f"{kind}_{edge}_{row}_{column}")))
+    for high in (True, False):
+        for row, clock_slew in enumerate(CONSTRAINT_SLEWS):
+            pulse = "high" if high else "low"
+            tasks.append((key + ("pulse", pulse, row), seq.pulse_width_search,
+                          common + (high, clock_slew, init, work / f"pulse_{pulse}_{row}")))
+    for clock in (0, 1):
+        for data in (0, 1):
+            for q in (0, 1):
+                tasks.append((key + ("leakage", clock, data, q), seq.leakage_state,
+                              common + (clock, data, q, init, work / f"leakage_{clock}{data}{q}")))
+    tasks.append((key + ("data_capacitance",), seq.data_charge,
+                  common + (DATA_CAPACITANCE_SLEW, init, work / "data_capacitance")))
+    return tasks
+
+
+def flip_flop_cell(cell, corner, results, area):
+    """Liberty cell of a rising-edge flip-flop from its results at one corner."""
+    vdd = corner.vdd
+    key = (cell.name, corner.name)
+
+    def leakage(clock, data, q):
+        return results[key + ("leakage", clock, data, q)]
+
+    # after Q rises the clock and data are high; after it falls the data is low
+    after = {"rise": leakage(1, 1, 1), "fall": leakage(1, 0, 0)}
+
+    def grid_table(template, edge, quantity):
+        rows = []
+        for row in range(len(ROW_SLEWS)):
+            values = []
+            for column, load_pf in enumerate(ROW_LOADS):
+                point = results[key + ("grid", row, column)][edge]
+                if quantity == "energy":
+                    energy = point["energy"] - after[edge] * point["window"]
+                    if edge == "rise":
+                        energy -= load_pf * 1e-12 * vdd ** 2
+                    values.append(energy * 1e12)
+                else:
+                    values.append(point[quantity] * 1e9)
+            rows.append(values)
+        return Table(template, ROW_SLEWS, ROW_LOADS, rows)
+
+    def constraint_table(kind, edge):
+        rows = [[results[key + (kind, edge, row, column)]["value"] for column in range(len(CONSTRAINT_SLEWS))]
+                for row in range(len(CONSTRAINT_SLEWS))]
+        return Table("constraint_3x3", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, rows)
+
+    def pulse_table(pulse):
+        return Table("pulse_3", CONSTRAINT_SLEWS, None,
+                     [[results[key + ("pulse", pulse, row)]["value"] for row in range(len(CONSTRAINT_SLEWS))]])
+
+    clock_to_q = Timing(cell.clock, "non_unate", {
+        "cell_rise": grid_table("delay_5x5", "rise", "delay"),
+        "rise_transition": grid_table("delay_5x5", "rise", "slew"),
+        "cell_fall": grid_table("delay_5x5", "fall", "delay"),
+        "fall_transition": grid_table("delay_5x5", "fall", "slew"),
+    }, kind="rising_edge")
+    power = Power(cell.clock, {"rise_power": grid_table("energy_5x5", "rise", "energy"),
+                               "fall_power": grid_table("energy_5x5", "fall", "energy")})
+    setup = Timing(cell.clock, None, {"rise_constraint": constraint_table("setup", "rise"),
+                                      "fall_constraint": constraint_table("setup", "fall")}, kind="setup_rising")
+    hold = Timing(cell.clock, None, {"rise_constraint": constraint_table("hold", "rise"),
+                                     "fall_constraint": constraint_table("hold", "fall")}, kind="hold_rising")
+    pulse = Timing(cell.clock, None, {"rise_constraint": pulse_table("high"),
+                                      "fall_constraint": pulse_table("low")}, kind="min_pulse_width")
+
+    middle = results[key + ("grid",) + MIDDLE]
+    clock_rise = middle["rise"]["clock_charge"] / vdd * 1e12
+    clock_fall = middle["clock_fall_charge"] / vdd * 1e12
+    data = results[key + ("data_capacitance",)]
+    data_rise, data_fall = data["rise"] * 1e12, data["fall"] * 1e12
+    clock_pin = Pin(cell.clock, "input", {"clock": True, "capacitance": (clock_rise + clock_fall) / 2,
+                                         "rise_capacitance": clock_rise, "fall_capacitance": clock_fall,
+                                         "max_transition": ROW_SLEWS[-1]}, timings=[pulse])
+    data_pin = Pin(cell.data, "input", {"capacitance": (data_rise + data_fall) / 2, "rise_capacitance": data_rise,
+                                       "fall_capacitance": data_fall, "max_transition": ROW_SLEWS[-1]},
+                   timings=[setup, hold])
+    output_pin = Pin(cell.output, "output", {"function": "IQ", "max_capacitance": ROW_LOADS[-1]},
+                     timings=[clock_to_q], powers=[power])
+    level = {0: "!", 1: ""}
+    states = [(f"{level[c]}{cell.clock}&{level[d]}{cell.data}&{level[q]}{cell.output}", leakage(c, d, q) * 1e12)
+              for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    return Cell(cell.name, area, [clock_pin, data_pin, output_pin], states,
+                flip_flop={"clocked_on": cell.clock, "next_state": cell.data})
+
+
 def characterise(names, out, work, extracted, lef_dir, jobs=None):
     corners = load_corners()
     unknown = [name for name in names if name not in CELLS]
@@ -128,7 +244,12 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
     keyed = []
     for corner in corners:
         for name in names:
-            keyed += one_input_tasks(CELLS[name], corner, Path(extracted) / f"{name}.spice", work, init)
+            recipe = CELLS[name]
+            netlist = Path(extracted) / f"{name}.spice"
+            if isinstance(recipe, seq.FlipFlop):
+                keyed += flip_flop_tasks(recipe, corner, netlist, work, init)
+            else:
+                keyed += one_input_tasks(recipe, corner, netlist, work, init)
     results = run_pool([(function, arguments) for _, function, arguments in keyed], jobs or os.cpu_count())
     by_key = {key: result for (key, _, _), result in zip(keyed, results)}
 
@@ -139,10 +260,15 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
 
     written = []
     for corner in corners:
-        cells = [one_input_cell(CELLS[name], corner, by_key, lef_area(Path(lef_dir) / f"{name}.lef", name))
-                 for name in names]
+        cells = []
+        for name in names:
+            recipe, area = CELLS[name], lef_area(Path(lef_dir) / f"{name}.lef", name)
+            if isinstance(recipe, seq.FlipFlop):
+                cells.append(flip_flop_cell(recipe, corner, by_key, area))
+            else:
+                cells.append(one_input_cell(recipe, corner, by_key, area))
         path = out / f"{corner.liberty_name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(library_text(corner, cells, ROW_TEMPLATES))
+        path.write_text(library_text(corner, cells, {**ROW_TEMPLATES, **SEQUENTIAL_TEMPLATES}))
         written.append(path)
     return written, seconds

@@ -81,3 +81,61 @@ def run_pool(tasks, jobs):
             if future.done() and not future.cancelled() and future.exception() is not None:
                 raise future.exception()
         return [future.result() for future in futures]
+
+
+class Session:
+    """One ngspice process in pipe mode, for a search that runs many
+    transients of one deck; each step writes its waveforms to a file."""
+
+    def __init__(self, folder, deck, label, init):
+        if shutil.which("ngspice") is None:
+            raise ScarpadError(f"{label}: ngspice is not on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(deck)
+        self.label = label
+        self.log = open(self.folder / "run.log", "w")
+        self.count = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+
+    def run(self, commands):
+        """Send commands, wait for them to finish and return what ngspice printed."""
+        self.count += 1
+        marker = f"scarpad_step_{self.count}_done"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                text = "".join(lines)
+                fault = FAULT.search(text)
+                if fault:
+                    raise ScarpadError(f"{self.label}: ngspice failed ({fault.group(0).strip()}), "
+                                       f"see {self.folder / 'run.log'}")
+                return text
+            lines.append(line)
+        raise ScarpadError(f"{self.label}: ngspice ended before step {self.count}, see {self.folder / 'run.log'}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        (self.folder / "cpu_seconds").write_text(
+            f"{after.ru_utime + after.ru_stime - self.before.ru_utime - self.before.ru_stime:.3f}\n")
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if exception[0] is not None and self.process.poll() is None:
+            self.process.kill()
+        self.close()

@@ -1,6 +1,6 @@
 # Scarpad
 
-Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm) and the three-state output driver `odrv` in three variants, a block in double guard rings. The datasheet is `doc/datasheet.rst`.
+Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hdff_x1`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm) and the three-state output driver `odrv` in three variants, a block in double guard rings. The datasheet is `doc/datasheet.rst`.
 
 ## Build and test
 
@@ -42,4 +42,5 @@ The source folders are listed below.
 | `benches/` | ngspice decks that `signoff` runs, and the review-case study decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` and `faults/` (planted test bugs) |
+| `tools/` | stage timer and its report, and `route_hdff.py`, which found the Metal1 routes of `hdff_x1` |
 | `doc/` | datasheet and design review |
