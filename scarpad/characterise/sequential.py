@@ -117,6 +117,40 @@ def clock_to_q_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folde
 # constraints by bisection
 # ----------------------------------------------------------------------------
 
+def edge_search(folder, body, text, init, stop, low, high, parameter, measure):
+    """Bisect a deck parameter in one ngspice session.  measure(wave) gives
+    clock-to-Q of a step, or None where Q failed to follow."""
+    results = {}
+    with Session(folder, body, text, init) as session:
+        def delay(value):
+            if value not in results:
+                step = len(results)
+                session.run(["set wr_singlescale", f"alterparam {parameter(value)}", "reset",
+                             f"tran {SEARCH_STEP_PS}p {stop + 0.5:g}n", f"wrdata step{step}.txt v(clk) v(q)"])
+                results[value] = measure(Waveforms(folder / f"step{step}.txt", ["clk", "q"]))
+            return results[value]
+
+        reference = delay(high)
+        if reference is None:
+            raise ScarpadError(f"{text}: Q does not follow even at {high:g} ns")
+        tolerance = (high - low) / 2 ** STEPS
+        value = bisect(lambda v: delay(v) is not None and delay(v) <= PUSH_OUT * reference,
+                       low, high, tolerance, name=text)
+    return {"value": value, "reference": reference, "steps": len(results)}
+
+
+def follows(wave, vdd, window, direction, launch):
+    """Clock-to-Q from the launching clock edge, or None where Q does not
+    cross or does not settle at the far rail by the end of the window."""
+    try:
+        t_edge = launch(wave)
+        moved = crossing(wave.time, wave["q"], DELAY_LEVEL * vdd, direction, *window) - t_edge
+    except ScarpadError:
+        return None
+    target = vdd if direction == 1 else 0.0
+    return moved if settled(wave.time, wave["q"], target, SETTLE_TOLERANCE * vdd, window[1]) else None
+
+
 def constraint_search(cell, ports, netlist, corner, kind, data_rises, clock_slew_ns, data_slew_ns, init, folder):
     """Setup or hold of a rising or falling data edge, the least value at
     which clock-to-Q stays within PUSH_OUT of its value far from the edge."""
@@ -145,41 +179,17 @@ def constraint_search(cell, ports, netlist, corner, kind, data_rises, clock_slew
                 params=[".param td=1e-9"]) + ".end\n"
 
     vdd = corner.vdd
-    results = {}
+    window = (t_clock * 1e-9, stop * 1e-9)
 
-    with Session(folder, body, text, init) as session:
-        def delay(value):
-            if value in results:
-                return results[value]
-            if kind == "setup":
-                data_time = clock_half - value - data_ramp / 2
-            else:
-                data_time = clock_half + value - data_ramp / 2
-            step = len(results)
-            session.run(["set wr_singlescale", f"alterparam td={data_time * 1e-9:.6e}", "reset",
-                         f"tran {SEARCH_STEP_PS}p {stop + 0.5:g}n",
-                         f"wrdata step{step}.txt v(clk) v(q)"])
-            wave = Waveforms(folder / f"step{step}.txt", ["clk", "q"])
-            window = (t_clock * 1e-9, stop * 1e-9)
-            target = vdd if q_direction == 1 else 0.0
-            try:
-                t_edge = crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, *window)
-                t_q = crossing(wave.time, wave["q"], DELAY_LEVEL * vdd, q_direction, *window)
-                moved = t_q - t_edge
-            except ScarpadError:
-                moved = None
-            if moved is not None and not settled(wave.time, wave["q"], target, SETTLE_TOLERANCE * vdd, window[1]):
-                moved = None
-            results[value] = moved
-            return moved
+    def parameter(value):
+        offset = -value if kind == "setup" else value
+        return f"td={(clock_half + offset - data_ramp / 2) * 1e-9:.6e}"
 
-        reference = delay(high)
-        if reference is None:
-            raise ScarpadError(f"{text}: Q does not follow even with the data {high:g} ns from the edge")
-        tolerance = (high - low) / 2 ** STEPS
-        value = bisect(lambda v: delay(v) is not None and delay(v) <= PUSH_OUT * reference,
-                       low, high, tolerance, name=text)
-    return {"value": value, "reference": reference, "steps": len(results)}
+    def measure(wave):
+        return follows(wave, vdd, window, q_direction,
+                       lambda w: crossing(w.time, w["clk"], DELAY_LEVEL * vdd, 1, *window))
+
+    return edge_search(folder, body, text, init, stop, low, high, parameter, measure)
 
 
 def pulse_width_search(cell, ports, netlist, corner, high_pulse, clock_slew_ns, init, folder):
@@ -209,40 +219,18 @@ def pulse_width_search(cell, ports, netlist, corner, high_pulse, clock_slew_ns, 
                 params=[".param tw=1e-9"]) + ".end\n"
 
     vdd = corner.vdd
-    results = {}
-    with Session(folder, body, text, init) as session:
-        def delay(width):
-            if width in results:
-                return results[width]
-            step = len(results)
-            session.run(["set wr_singlescale", f"alterparam tw={width * 1e-9:.6e}", "reset",
-                         f"tran {SEARCH_STEP_PS}p {stop + 0.5:g}n",
-                         f"wrdata step{step}.txt v(clk) v(q)"])
-            wave = Waveforms(folder / f"step{step}.txt", ["clk", "q"])
-            window = (t_first * 1e-9, stop * 1e-9)
-            try:
-                # the rising clock edge that launches Q: the first for a
-                # high pulse, the second for a low one
-                if high_pulse:
-                    t_edge = crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, *window)
-                else:
-                    t_fall = crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, -1, *window)
-                    t_edge = crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, t_fall, window[1])
-                moved = crossing(wave.time, wave["q"], DELAY_LEVEL * vdd, 1, *window) - t_edge
-            except ScarpadError:
-                moved = None
-            if moved is not None and not settled(wave.time, wave["q"], vdd, SETTLE_TOLERANCE * vdd, window[1]):
-                moved = None
-            results[width] = moved
-            return moved
+    window = (t_first * 1e-9, stop * 1e-9)
 
-        reference = delay(high)
-        if reference is None:
-            raise ScarpadError(f"{text}: Q does not follow even with a {high:g} ns pulse")
-        tolerance = (high - low) / 2 ** STEPS
-        value = bisect(lambda w: delay(w) is not None and delay(w) <= PUSH_OUT * reference,
-                       low, high, tolerance, name=text)
-    return {"value": value, "reference": reference, "steps": len(results)}
+    def launch(wave):
+        # the rising clock edge that launches Q: the first for a high pulse,
+        # the one after the fall for a low pulse
+        if high_pulse:
+            return crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, *window)
+        fall = crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, -1, *window)
+        return crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, fall, window[1])
+
+    return edge_search(folder, body, text, init, stop, low, high, lambda width: f"tw={width * 1e-9:.6e}",
+                       lambda wave: follows(wave, vdd, window, 1, launch))
 
 
 # ----------------------------------------------------------------------------
