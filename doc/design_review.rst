@@ -14,7 +14,8 @@ to 8 come from the review of the plan before any design work. Rows 9 to 13 come
 from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
-``odrv`` was signed off. The table gives the failing case, its
+``odrv`` was signed off, and row 19 while ``hdff_x1`` was characterised. The
+table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
 ``signoff/pending``.
@@ -245,4 +246,16 @@ A row whose part is not built yet names the part and its row in
      - Spec rows ``odrv_*_float_up`` and ``odrv_*_float_down`` at both
        corners, met with more than 99.99 % in ``signoff run
        signoff/scarpad.toml`` on 2026-12-19.
-
+   * - 19
+     - ``hdff_x1`` takes Q from the slave latch node: the slave's forward
+       inverter (W 0.7 and 0.5 µm, L 0.45 µm) drives the load, and Q is also
+       the input of the slave's clocked feedback inverter. Into 300 fF at a 0.15 ns clock slew, clock-to-Q rise is
+       3.80 ns and fall 2.33 ns at tt, against 0.80 and 0.60 ns into 30 fF.
+     - low
+     - None in this cell: an output inverter pair would add its area and
+       its delay at the light loads of a row. A buffered flip-flop is a new
+       drive, not a change to this one. Setup, hold and pulse width are
+       taken into 8 fF, as the Liberty header states.
+     - The clock-to-Q tables up to 300 fF in the committed Liberty files of
+       ``scarpad characterise`` of 2026-12-19, simulated again by the
+       ``arcs`` check of ``signoff run signoff/scarpad.toml`` on that day.
