@@ -62,6 +62,8 @@ def test_clean_log_with_analysis_time_is_no_fault():
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09",
     "Fatal error: cannot allocate",
     "Warning: could not find a valid modelname",
+    "Warning: 'r1 in out' is not a valid resistor instance line, ignored!",
+    "Warning from checkvalid: vector nosuchnode is not available or has zero length.",
 ])
 def test_fault_lines_are_found(line):
     assert FAULT.search(CLEAN_LOG + line + "\n") is not None

@@ -12,8 +12,11 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 
-# ngspice reports most faults in its log and still exits 0
-FAULT = re.compile(r"^\s*(error|fatal|.*could not find|.*not found|.*singular matrix|.*timestep too small)",
+# ngspice reports most faults in its log and still exits 0; a warning is a
+# fault too, since ngspice warns and goes on when it drops a netlist line or
+# is asked for a vector that does not exist
+FAULT = re.compile(r"^\s*(error|fatal|warning|.*could not find|.*not found|.*singular matrix|"
+                   r".*timestep too small)",
                    re.IGNORECASE | re.MULTILINE)
 
 OPTIONS = ".option method=gear reltol=1e-4"
