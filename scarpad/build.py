@@ -33,8 +33,11 @@ def draw_all(rules):
     return {name: draw(rules) for name, draw in ROW_CELLS.items()}
 
 
-def draw_blocks(rules):
-    return draw_variants(rules)
+def write_odrv_views(cell, fingers, width, layers, gds, lef, spice):
+    """GDS, LEF and schematic of one output driver."""
+    replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    replace_atomically(lef, lambda path: write_block_lef(cell, path))
+    replace_atomically(spice, lambda path: write_odrv_netlist(path, cell.name, fingers, width))
 
 
 def build(out="build", rule_table=None, kit=None):
@@ -46,12 +49,9 @@ def build(out="build", rule_table=None, kit=None):
         replace_atomically(out / "gds" / f"{name}.gds", lambda path, cell=cell: cell.write_gds(path, layers))
         replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_cell_lef(cell, path))
     replace_atomically(out / "lef" / "scarpad_hv_site.lef", lambda path: write_site_lef(rules, path))
-    blocks = draw_blocks(rules)
+    blocks = draw_variants(rules)
     for name, cell in blocks.items():
-        replace_atomically(out / "gds" / f"{name}.gds", lambda path, cell=cell: cell.write_gds(path, layers))
-        replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_block_lef(cell, path))
-    for name, (fingers, width, _) in VARIANTS.items():
-        replace_atomically(out / "schematics" / f"{name}.spice",
-                           lambda path, name=name, fingers=fingers, width=width:
-                           write_odrv_netlist(path, name, fingers, width))
+        fingers, width, _ = VARIANTS[name]
+        write_odrv_views(cell, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
+                         out / "schematics" / f"{name}.spice")
     return {**cells, **blocks}

@@ -27,11 +27,9 @@ def command_rules(arguments):
 
 def command_odrv(arguments):
     from scarpad.blocks.odrv import draw_odrv
-    from scarpad.build import replace_atomically
+    from scarpad.build import write_odrv_views
     from scarpad.kit import DEFAULT_KIT
     from scarpad.layers import Layers
-    from scarpad.lef import write_block_lef
-    from scarpad.netlist import write_odrv_netlist
     from scarpad.rules import RULE_TABLE, load_rules
     rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
     layers = Layers(arguments.kit or DEFAULT_KIT)
@@ -39,10 +37,8 @@ def command_odrv(arguments):
     # everything is drawn before anything is written
     cell = draw_odrv(rules, arguments.name, arguments.fingers, arguments.width, arguments.drain_space)
     out = Path(arguments.out)
-    replace_atomically(out / f"{cell.name}.gds", lambda path: cell.write_gds(path, layers))
-    replace_atomically(out / f"{cell.name}.lef", lambda path: write_block_lef(cell, path))
-    replace_atomically(out / f"{cell.name}.spice",
-                       lambda path: write_odrv_netlist(path, cell.name, arguments.fingers, arguments.width))
+    write_odrv_views(cell, arguments.fingers, arguments.width, layers, out / f"{cell.name}.gds",
+                     out / f"{cell.name}.lef", out / f"{cell.name}.spice")
     print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
 
 

@@ -2,6 +2,7 @@
 # lef.py    LEF abstracts written from the drawn geometry
 # ----------------------------------------------------------------------------
 
+from scarpad import ScarpadError
 from scarpad.geometry import Rect
 
 SITE_NAME = "scarpad_hv"
@@ -31,26 +32,35 @@ def site_text(rules):
             f"END {SITE_NAME}\n\nEND LIBRARY\n")
 
 
-def cell_text(cell):
-    lines = [HEADER.rstrip("\n"), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {cell.name}",
-             f"  CLASS {MACRO_CLASS.get(cell.name, 'CORE')} ;",
-             "  ORIGIN 0 0 ;",
-             f"  FOREIGN {cell.name} 0 0 ;",
-             f"  SIZE {um(cell.width)} BY {um(cell.height)} ;",
-             "  SYMMETRY X Y ;",
-             f"  SITE {SITE_NAME} ;"]
+def macro_head(cell, macro_class):
+    return [HEADER.rstrip("\n"), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"MACRO {cell.name}",
+            f"  CLASS {macro_class} ;",
+            "  ORIGIN 0 0 ;",
+            f"  FOREIGN {cell.name} 0 0 ;",
+            f"  SIZE {um(cell.width)} BY {um(cell.height)} ;",
+            "  SYMMETRY X Y ;"]
+
+
+def pins_in_order(cell):
+    """Signal pins first, then VDD and VSS."""
     supplies = [cell.pins[name] for name in ("VDD", "VSS") if name in cell.pins]
-    signals = [pin for pin in cell.pins.values() if pin not in supplies]
-    for pin in signals + supplies:
-        lines += [f"  PIN {pin.name}",
-                  f"    DIRECTION {pin.direction} ;",
-                  f"    USE {pin.use} ;"]
-        if pin.use in ("POWER", "GROUND"):
-            lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [rect_line(rect) for rect in pin.shapes]
-        lines += ["    END", f"  END {pin.name}"]
+    return [pin for pin in cell.pins.values() if pin not in supplies] + supplies
+
+
+def pin_lines(pin, abutment=False):
+    lines = [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+    if abutment and pin.use in ("POWER", "GROUND"):
+        lines.append("    SHAPE ABUTMENT ;")
+    lines += ["    PORT", f"      LAYER {pin.layer} ;"]
+    lines += [rect_line(rect) for rect in pin.shapes]
+    return lines + ["    END", f"  END {pin.name}"]
+
+
+def cell_text(cell):
+    lines = macro_head(cell, MACRO_CLASS.get(cell.name, "CORE")) + [f"  SITE {SITE_NAME} ;"]
+    for pin in pins_in_order(cell):
+        lines += pin_lines(pin, abutment=True)
     if cell.obstructions:
         lines += ["  OBS", "      LAYER Metal1 ;"]
         lines += [rect_line(rect) for rect in cell.obstructions]
@@ -75,7 +85,7 @@ def merged_rects(rects, minus=()):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if piece.num_points() != 4 or piece.area() != box.area():
-                raise ValueError("non-rectangular obstruction piece")
+                raise ScarpadError(f"obstruction piece {piece} is not a rectangle")
             boxes.append(Rect(box.left, box.bottom, box.right, box.top))
     return sorted(boxes, key=lambda r: (r.y0, r.x0))
 
@@ -83,23 +93,10 @@ def merged_rects(rects, minus=()):
 def block_text(cell, obstruction_layers=("Metal1", "Metal2", "Metal3")):
     """A CLASS BLOCK abstract: pins as drawn, OBS over the rest of the
     metal of each layer, and all of Metal1."""
-    lines = [HEADER.rstrip("\n"), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {cell.name}",
-             "  CLASS BLOCK ;",
-             "  ORIGIN 0 0 ;",
-             f"  FOREIGN {cell.name} 0 0 ;",
-             f"  SIZE {um(cell.width)} BY {um(cell.height)} ;",
-             "  SYMMETRY X Y ;"]
-    supplies = [cell.pins[name] for name in ("VDD", "VSS") if name in cell.pins]
-    signals = [pin for pin in cell.pins.values() if pin not in supplies]
+    lines = macro_head(cell, "BLOCK")
     pin_shapes = {}
-    for pin in signals + supplies:
-        lines += [f"  PIN {pin.name}",
-                  f"    DIRECTION {pin.direction} ;",
-                  f"    USE {pin.use} ;",
-                  "    PORT", f"      LAYER {pin.layer} ;"]
-        lines += [rect_line(rect) for rect in pin.shapes]
-        lines += ["    END", f"  END {pin.name}"]
+    for pin in pins_in_order(cell):
+        lines += pin_lines(pin)
         pin_shapes.setdefault(pin.layer, []).extend(pin.shapes)
     lines.append("  OBS")
     for layer in obstruction_layers:

@@ -126,3 +126,11 @@ def table_values(table, name):
     if not values:
         raise ScarpadError(f"{name}: table {table.kind} has no values")
     return [numbers(row, name) for row in values]
+
+
+def table_index(table, index, name):
+    """index_1 or index_2 of a table group as a list of floats."""
+    values = table.attributes.get(index)
+    if not values:
+        raise ScarpadError(f"{name}: table {table.kind} has no {index}")
+    return numbers(values[0], name)

@@ -46,7 +46,7 @@ def flat(rows):
     return [entry for row in rows for entry in row]
 
 
-def within_every_corner(value, per_corner, key, tables, what):
+def within_every_corner(value, per_corner, key, tables):
     """The value, moved into the range that every corner's tables share;
     where the corners share none, the typical value as it is."""
     low = max(min(min(flat(arcs[key][table])) for table in tables) for arcs in per_corner.values())
@@ -97,11 +97,11 @@ def specify_lines(cell_name, libraries, data_pin=None):
             continue
         if kind == "min_pulse_width":
             for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-                value = within_every_corner(middle(tables[table]), per_corner, key, (table,), what)
+                value = within_every_corner(middle(tables[table]), per_corner, key, (table,))
                 lines.append(f"    $width({edge} {related}, {value:.3f});")
             continue
         value = max(middle(tables[table]) for table in CONSTRAINT_TABLES)
-        value = within_every_corner(value, per_corner, key, CONSTRAINT_TABLES, what)
+        value = within_every_corner(value, per_corner, key, CONSTRAINT_TABLES)
         if kind == "setup_rising":
             lines.append(f"    $setup({pin}, posedge {related}, {value:.3f});")
         elif kind == "hold_rising":

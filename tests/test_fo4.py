@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 from scarpad import ScarpadError
-from scarpad.characterise.corners import load_corners, model_header
+from scarpad.characterise.corners import load_corners
 from scarpad.characterise.measure import Waveforms, crossing
-from scarpad.characterise.runner import OPTIONS, run_ngspice, write_spice_init
+from scarpad.characterise.runner import deck_head, run_ngspice, write_spice_init
 from scarpad.studies.fo4 import fo4, interpolate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,12 +57,10 @@ def test_missing_library_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def chain_deck(corner, netlist, load_pf):
-    lines = [f"* hinv_x2 fanout-of-four chain at {corner.name}", model_header(corner),
-             f".include {netlist}", OPTIONS,
-             "VVDD vdd 0 {vdd}", "VVSS vss 0 0",
-             "VIN in 0 pwl(0 0 1n 0 1.2n {vdd} 6n {vdd} 6.2n 0)",
-             "XSHAPE in n1 vdd vss hinv_x2",
-             "XDUT n1 n2 vdd vss hinv_x2"]
+    lines = deck_head(f"hinv_x2 fanout-of-four chain at {corner.name}", corner, f".include {netlist}")
+    lines += ["VIN in 0 pwl(0 0 1n 0 1.2n {vdd} 6n {vdd} 6.2n 0)",
+              "XSHAPE in n1 vdd vss hinv_x2",
+              "XDUT n1 n2 vdd vss hinv_x2"]
     # three more copies beside the device under test, four after it, each
     # loaded as a fanout of four would load it
     for index in range(3):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from scarpad import ScarpadError
-from scarpad.liberty_read import parse, read_liberty, table_values
+from scarpad.liberty_read import parse, read_liberty, table_index, table_values
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
 TYPICAL = LIB / "scarpad_hv_tt_3p30V_25C.lib"
@@ -113,3 +113,23 @@ def test_crlf_library_reads_the_same():
 
 def test_blank_after_continuation_reads_the_same():
     assert table_values(rise_table(parse(SMALL.replace("\\\n", "\\ \n"))), "blank") == [[1, 2, 3], [4, 5, 6]]
+
+
+# table indices
+
+def test_table_index_reads_both_indices():
+    table = rise_table(parse(SMALL.replace("values (", 'index_1 ("0.1, 0.2");\n          index_2 ("1, 2, 3");\n'
+                                                        "          values (")))
+    assert table_index(table, "index_1", "small") == [0.1, 0.2]
+    assert table_index(table, "index_2", "small") == [1.0, 2.0, 3.0]
+
+
+def test_missing_table_index_raises():
+    with pytest.raises(ScarpadError, match="^small: table cell_rise has no index_1$"):
+        table_index(rise_table(parse(SMALL)), "index_1", "small")
+
+
+def test_garbled_table_index_raises():
+    table = rise_table(parse(SMALL.replace("values (", 'index_1 ("0.1, fast");\n          values (')))
+    with pytest.raises(ScarpadError, match="is not a list of numbers"):
+        table_index(table, "index_1", "small")

@@ -14,11 +14,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scarpad.rows.hdff import COLUMNS, INTERNAL, NETS, PIN_NETS  # noqa: E402
+from scarpad.rows.hdff import (COLUMNS, CONTACT_ROWS, INTERNAL, NETS, NMOS_ROW, PIN_NETS,  # noqa: E402
+                               PMOS_ROW)
 
-ROWS = 9
-NMOS_ROW, PMOS_ROW = 0, 8
-CONTACT_ROWS = range(2, 7)
+ROWS = PMOS_ROW + 1
 SEED = 1
 ITERATIONS = 150
 

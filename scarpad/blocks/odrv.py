@@ -7,7 +7,7 @@ import numbers
 
 from scarpad import ScarpadError
 from scarpad.blocks.predriver import draw_predriver
-from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, grown,
+from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, grown, snap_down,
                                        ring_sides, strap_ring_side, via_field)
 from scarpad.geometry import CellLayout, Rect
 
@@ -89,7 +89,7 @@ def output_device(dim, rules, kind, fingers, width, drain):
 
     # source bus on the half away from the gate bus, PAD bus on the other
     activ = device.activ
-    middle = (activ.y0 + activ.y1) // 2 // GRID * GRID
+    middle = snap_down((activ.y0 + activ.y1) // 2)
     low = (activ.y0, middle - dim.wide_space // 2)
     high = (middle + dim.wide_space - dim.wide_space // 2, activ.y1)
     buses = {source: low, "PAD": high} if kind == "nmos" else {"PAD": low, source: high}

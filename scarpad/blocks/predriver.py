@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from scarpad.blocks.primitives import GRID, bounding, spread
+from scarpad.blocks.primitives import bounding, snap_down, spread
 from scarpad.geometry import Rect, centred
 
 UNITS = 3
@@ -109,7 +109,7 @@ def draw_predriver(cell, dim, rules, x0, y0):
         for row, activ, nets in (("nmos", nmos, group.nmos), ("pmos", pmos, group.pmos)):
             rows = spread(activ.y0 + dim.activ_enclosure, activ.y1 - dim.activ_enclosure,
                           dim.contact, dim.contact_pitch)
-            middle = (activ.y0 + activ.y1) // 2 // GRID * GRID
+            middle = snap_down((activ.y0 + activ.y1) // 2)
             for centre, net in zip(centres, nets):
                 for y in rows:
                     add("Cont.drawing", centred(centre, y, dim.contact, dim.contact))

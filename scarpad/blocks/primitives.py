@@ -7,8 +7,7 @@ from dataclasses import dataclass, field
 
 from scarpad import ScarpadError
 from scarpad.geometry import Rect, centred
-
-GRID = 5
+from scarpad.rules import GRID_NM as GRID
 
 
 def snap_down(value):

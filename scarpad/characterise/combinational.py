@@ -5,9 +5,8 @@
 from dataclasses import dataclass
 
 from scarpad import ScarpadError
-from scarpad.characterise.corners import model_header
 from scarpad.characterise.measure import Waveforms, crossing, integral, settled, slew
-from scarpad.characterise.runner import OPTIONS, printed_value, run_ngspice
+from scarpad.characterise.runner import deck_head, printed_value, run_ngspice
 
 # thresholds of every Liberty file, as fractions of the supply
 DELAY_LEVEL = 0.5
@@ -56,18 +55,12 @@ def edge_times(slew_ns):
 
 def transient_deck(cell, ports, netlist, corner, slew_ns, load_pf):
     ramp, first, second, stop = edge_times(slew_ns)
-    return "\n".join([
-        f"* {cell.name} at {corner.name}, input slew {slew_ns:g} ns, load {load_pf:g} pF",
-        model_header(corner),
-        f".include {netlist}",
-        OPTIONS,
-        "VVDD vdd 0 {vdd}",
-        "VVSS vss 0 0",
+    return "\n".join(deck_head(f"{cell.name} at {corner.name}, input slew {slew_ns:g} ns, load {load_pf:g} pF",
+                                corner, f".include {netlist}") + [
         f"VIN in 0 pwl(0 0 {first:g}n 0 {first + ramp:g}n {{vdd}} {second:g}n {{vdd}} {second + ramp:g}n 0)",
         f"XDUT {port_nodes(ports, cell)} {cell.name}",
         f"CLOAD out 0 {load_pf:g}p",
         ".control",
-        "set num_threads=1",
         "set wr_singlescale",
         f"tran {time_step_ps(slew_ns):g}p {stop + 0.5:g}n",
         "wrdata wave.txt v(in) v(out) i(vvdd) i(vin)",
@@ -76,17 +69,11 @@ def transient_deck(cell, ports, netlist, corner, slew_ns, load_pf):
 
 
 def leakage_deck(cell, ports, netlist, corner, level):
-    return "\n".join([
-        f"* {cell.name} at {corner.name}, leakage with {cell.input} = {level}",
-        model_header(corner),
-        f".include {netlist}",
-        OPTIONS,
-        "VVDD vdd 0 {vdd}",
-        "VVSS vss 0 0",
+    return "\n".join(deck_head(f"{cell.name} at {corner.name}, leakage with {cell.input} = {level}",
+                                corner, f".include {netlist}") + [
         f"VIN in 0 {'{vdd}' if level else '0'}",
         f"XDUT {port_nodes(ports, cell)} {cell.name}",
         ".control",
-        "set num_threads=1",
         "op",
         "let leak_power = -i(vvdd) * v(vdd)",
         "print leak_power",

@@ -80,31 +80,38 @@ def one_input_tasks(cell, corner, netlist, work, init):
     return tasks
 
 
+def grid_table(template, quantity, point_at, leak_power, output_rises, vdd):
+    """A table on the row grid: delay or slew in ns, or internal energy in
+    pJ, which is the supply energy less leakage over the window and, on a
+    rising output, the energy left in the load."""
+    rows = []
+    for row in range(len(ROW_SLEWS)):
+        values = []
+        for column, load_pf in enumerate(ROW_LOADS):
+            point = point_at(row, column)
+            if quantity == "energy":
+                energy = point["energy"] - leak_power * point["window"]
+                if output_rises:
+                    energy -= load_pf * 1e-12 * vdd ** 2
+                values.append(energy * 1e12)
+            else:
+                values.append(point[quantity] * 1e9)
+        rows.append(values)
+    return Table(template, ROW_SLEWS, ROW_LOADS, rows)
+
+
 def one_input_cell(cell, corner, results, area):
     """Liberty cell from the grid and leakage results of one corner."""
     vdd = corner.vdd
-    leak = {level: results[(cell.name, corner.name, "leakage", level)] for level in (0, 1)}
+    key = (cell.name, corner.name)
+    leak = {level: results[key + ("leakage", level)] for level in (0, 1)}
     output_rises = "input_fall" if cell.inverting else "input_rise"
     output_falls = "input_rise" if cell.inverting else "input_fall"
     final_input = {"input_rise": 1, "input_fall": 0}
 
     def table(template, edge, quantity):
-        rows = []
-        for row in range(len(ROW_SLEWS)):
-            values = []
-            for column, load_pf in enumerate(ROW_LOADS):
-                point = results[(cell.name, corner.name, "grid", row, column)][edge]
-                if quantity == "delay":
-                    values.append(point["delay"] * 1e9)
-                elif quantity == "slew":
-                    values.append(point["slew"] * 1e9)
-                else:
-                    energy = point["energy"] - leak[final_input[edge]] * point["window"]
-                    if point["output_direction"] == 1:
-                        energy -= load_pf * 1e-12 * vdd ** 2
-                    values.append(energy * 1e12)
-            rows.append(values)
-        return Table(template, ROW_SLEWS, ROW_LOADS, rows)
+        return grid_table(template, quantity, lambda row, column: results[key + ("grid", row, column)][edge],
+                          leak[final_input[edge]], edge == output_rises, vdd)
 
     timing = Timing(cell.input, "negative_unate" if cell.inverting else "positive_unate", {
         "cell_rise": table("delay_5x5", output_rises, "delay"),
@@ -174,21 +181,9 @@ def flip_flop_cell(cell, corner, results, area):
     # after Q rises the clock and data are high; after it falls the data is low
     after = {"rise": leakage(1, 1, 1), "fall": leakage(1, 0, 0)}
 
-    def grid_table(template, edge, quantity):
-        rows = []
-        for row in range(len(ROW_SLEWS)):
-            values = []
-            for column, load_pf in enumerate(ROW_LOADS):
-                point = results[key + ("grid", row, column)][edge]
-                if quantity == "energy":
-                    energy = point["energy"] - after[edge] * point["window"]
-                    if edge == "rise":
-                        energy -= load_pf * 1e-12 * vdd ** 2
-                    values.append(energy * 1e12)
-                else:
-                    values.append(point[quantity] * 1e9)
-            rows.append(values)
-        return Table(template, ROW_SLEWS, ROW_LOADS, rows)
+    def table(template, edge, quantity):
+        return grid_table(template, quantity, lambda row, column: results[key + ("grid", row, column)][edge],
+                          after[edge], edge == "rise", vdd)
 
     def constraint_table(kind, edge):
         rows = [[results[key + (kind, edge, row, column)]["value"] for column in range(len(CONSTRAINT_SLEWS))]
@@ -200,13 +195,13 @@ def flip_flop_cell(cell, corner, results, area):
                      [[results[key + ("pulse", pulse, row)]["value"] for row in range(len(CONSTRAINT_SLEWS))]])
 
     clock_to_q = Timing(cell.clock, "non_unate", {
-        "cell_rise": grid_table("delay_5x5", "rise", "delay"),
-        "rise_transition": grid_table("delay_5x5", "rise", "slew"),
-        "cell_fall": grid_table("delay_5x5", "fall", "delay"),
-        "fall_transition": grid_table("delay_5x5", "fall", "slew"),
+        "cell_rise": table("delay_5x5", "rise", "delay"),
+        "rise_transition": table("delay_5x5", "rise", "slew"),
+        "cell_fall": table("delay_5x5", "fall", "delay"),
+        "fall_transition": table("delay_5x5", "fall", "slew"),
     }, kind="rising_edge")
-    power = Power(cell.clock, {"rise_power": grid_table("energy_5x5", "rise", "energy"),
-                               "fall_power": grid_table("energy_5x5", "fall", "energy")})
+    power = Power(cell.clock, {"rise_power": table("energy_5x5", "rise", "energy"),
+                               "fall_power": table("energy_5x5", "fall", "energy")})
     setup = Timing(cell.clock, None, {"rise_constraint": constraint_table("setup", "rise"),
                                       "fall_constraint": constraint_table("setup", "fall")}, kind="setup_rising")
     hold = Timing(cell.clock, None, {"rise_constraint": constraint_table("hold", "rise"),

@@ -11,6 +11,7 @@ from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from scarpad import ScarpadError
+from scarpad.characterise.corners import model_header
 
 # ngspice reports most faults in its log and still exits 0; a warning is a
 # fault too, since ngspice warns and goes on when it drops a netlist line or
@@ -37,21 +38,39 @@ def write_spice_init(folder, kit="ihp-sg13g2"):
     return folder
 
 
-def run_ngspice(folder, deck, label, init):
-    """Run one deck in its own folder; the log is folder/run.log."""
+def deck_head(title, corner, netlist_line):
+    """Title, models, cell netlist, options and supplies of a deck."""
+    return [f"* {title}", model_header(corner), netlist_line, OPTIONS, "VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
+
+
+def prepare_run(folder, deck, label, init):
+    """Run folder with its deck, and the environment of one ngspice thread."""
     if shutil.which("ngspice") is None:
         raise ScarpadError(f"{label}: ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
+    return folder, dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def record_cpu(folder, before):
+    (Path(folder) / "cpu_seconds").write_text(f"{children_cpu_seconds() - before:.3f}\n")
+
+
+def run_ngspice(folder, deck, label, init):
+    """Run one deck in its own folder; the log is folder/run.log."""
+    folder, environment = prepare_run(folder, deck, label, init)
     log = folder / "run.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu_seconds()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "cpu_seconds").write_text(f"{after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.3f}\n")
+    record_cpu(folder, before)
     text = log.read_text(errors="replace")
     fault = FAULT.search(text)
     if result.returncode != 0 or fault:
@@ -91,16 +110,11 @@ class Session:
     transients of one deck; each step writes its waveforms to a file."""
 
     def __init__(self, folder, deck, label, init):
-        if shutil.which("ngspice") is None:
-            raise ScarpadError(f"{label}: ngspice is not on PATH")
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "run.sp").write_text(deck)
+        self.folder, environment = prepare_run(folder, deck, label, init)
         self.label = label
         self.log = open(self.folder / "run.log", "w")
         self.count = 0
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.before = children_cpu_seconds()
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
 
@@ -130,9 +144,7 @@ class Session:
             for line in self.process.stdout:
                 self.log.write(line)
             self.process.wait()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        (self.folder / "cpu_seconds").write_text(
-            f"{after.ru_utime + after.ru_stime - self.before.ru_utime - self.before.ru_stime:.3f}\n")
+        record_cpu(self.folder, self.before)
         self.log.close()
 
     def __enter__(self):

@@ -8,9 +8,8 @@ from scarpad import ScarpadError
 from scarpad.characterise.bisect import STEPS, bisect
 from scarpad.characterise.combinational import (DELAY_LEVEL, SETTLE_TOLERANCE, SLEW_DERATE, SLEW_HIGH,
                                                 SLEW_LOW, ramp_ns, time_step_ps)
-from scarpad.characterise.corners import model_header
 from scarpad.characterise.measure import Waveforms, crossing, integral, settled, slew
-from scarpad.characterise.runner import OPTIONS, Session, printed_value, run_ngspice
+from scarpad.characterise.runner import Session, deck_head, printed_value, run_ngspice
 
 # a constraint is met while clock-to-Q stays within this share of its own
 # value with the data far from the clock edge
@@ -57,9 +56,9 @@ def state_lines(cell, corner, q, master=None):
 
 
 def deck(cell, ports, netlist, corner, title, clock, data, load_pf, states, params=()):
-    return "\n".join([f"* {cell.name} at {corner.name}, {title}", model_header(corner), f".include {netlist}",
-                      OPTIONS, *params, "VVDD vdd 0 {vdd}", "VVSS vss 0 0", f"VCLK clk 0 {clock}",
-                      f"VD d 0 {data}", ports_line(cell, ports), f"CLOAD q 0 {load_pf:g}p"] + states + [""])
+    return "\n".join(deck_head(f"{cell.name} at {corner.name}, {title}", corner, f".include {netlist}")
+                     + [*params, f"VCLK clk 0 {clock}", f"VD d 0 {data}", ports_line(cell, ports),
+                        f"CLOAD q 0 {load_pf:g}p"] + states + [""])
 
 
 def pwl(points):

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from scarpad import ScarpadError
-from scarpad.liberty_read import numbers, read_liberty, table_values
+from scarpad.liberty_read import read_liberty, table_index, table_values
 
 STEPS = 30
 CONVERGED = 1e-4
@@ -59,8 +59,8 @@ def fo4(path, cell_name, input_pin, output_pin):
         group = timing.child(kind)
         if group is None:
             raise ScarpadError(f"{name}: no {kind}")
-        index_1 = numbers(group.attributes["index_1"][0], name)
-        index_2 = numbers(group.attributes["index_2"][0], name)
+        index_1 = table_index(group, "index_1", name)
+        index_2 = table_index(group, "index_2", name)
         tables[kind] = (table_values(group, name), index_1, index_2)
 
     def at(kind, slew):

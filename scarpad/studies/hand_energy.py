@@ -9,11 +9,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from scarpad import ScarpadError
-from scarpad.characterise.corners import model_header
+from scarpad.characterise.combinational import SETTLE_TOLERANCE, edge_times, time_step_ps
 from scarpad.characterise.measure import Waveforms, integral, settled
-from scarpad.characterise.runner import OPTIONS, run_ngspice, write_spice_init
+from scarpad.characterise.runner import deck_head, run_ngspice, write_spice_init
 from scarpad.kit import kit_root
-from scarpad.liberty_read import numbers, read_liberty, table_values
+from scarpad.liberty_read import read_liberty, table_index, table_values
 
 CELL = "hinv_x2"
 INPUT, OUTPUT, SUPPLY, GROUND = "A", "Y", "VDD", "VSS"
@@ -23,11 +23,6 @@ CARD_MODELS = {NMOS: "sg13g2_hv_nmos_psp", PMOS: "sg13g2_hv_pmos_psp"}
 # the entry checked, ns and pF
 SLEW_NS = 0.05
 LOAD_PF = 0.03
-
-# characteriser edges, ns
-START_NS = 1.0
-SETTLE_NS = 10.0
-SETTLED = 0.01
 
 EPSILON_OX = 3.9 * 8.854e-12
 
@@ -240,35 +235,20 @@ def split_netlist(cell, ports, devices, capacitors):
     return "\n".join(lines)
 
 
-def edges(slew_ns):
-    """Ramp and edge times, ns.  A Liberty slew is the 20 to 80 % time
-    over the derate 0.6, so the full-swing ramp is as long as the slew."""
-    ramp = slew_ns
-    first = START_NS
-    second = first + ramp + SETTLE_NS
-    return ramp, first, second, second + ramp + SETTLE_NS
-
-
 def split_deck(cell, ports, netlist, corner, slew_ns, load_pf):
-    ramp, first, second, stop = edges(slew_ns)
+    # the characteriser's edges, so that the windows are the Liberty's
+    ramp, first, second, stop = edge_times(slew_ns)
     nodes = {INPUT: "in", OUTPUT: "out", SUPPLY: "vdd", GROUND: "vss"}
-    return "\n".join([
-        f"* {cell} with PMOS gates and rail diffusions split at {corner.name}, "
-        f"input slew {slew_ns:g} ns, load {load_pf:g} pF",
-        model_header(corner),
-        netlist,
-        OPTIONS,
-        "VVDD vdd 0 {vdd}",
-        "VVSS vss 0 0",
+    return "\n".join(deck_head(f"{cell} with PMOS gates and rail diffusions split at {corner.name}, "
+                                f"input slew {slew_ns:g} ns, load {load_pf:g} pF", corner, netlist) + [
         f"VIN in 0 pwl(0 0 {first:g}n 0 {first + ramp:g}n {{vdd}} {second:g}n {{vdd}} {second + ramp:g}n 0)",
         "VPGATE in pgate 0",
         "VPRAIL vdd prail 0",
         f"XDUT {' '.join(nodes[port] for port in ports)} pgate prail {cell}_split",
         f"CLOAD out 0 {load_pf:g}p",
         ".control",
-        "set num_threads=1",
         "set wr_singlescale",
-        f"tran {min(5.0, max(1.0, ramp * 1000 / 50)):g}p {stop + 0.5:g}n",
+        f"tran {time_step_ps(slew_ns):g}p {stop + 0.5:g}n",
         "wrdata wave.txt v(out) i(vpgate) i(vprail)",
         ".endc",
         ".end", ""])
@@ -283,9 +263,9 @@ def device_charges(cell, ports, devices, capacitors, corner, slew_ns, load_pf, f
     label = f"{cell} split run at {corner.name}"
     run_ngspice(folder / "split", split_deck(cell, ports, netlist, corner, slew_ns, load_pf), label, init)
     wave = Waveforms(folder / "split" / "wave.txt", ["out", "gate_current", "rail_current"])
-    _, first, second, stop = (value * 1e-9 for value in edges(slew_ns))
+    _, first, second, stop = (value * 1e-9 for value in edge_times(slew_ns))
     for at, level in ((second, 0.0), (stop, corner.vdd)):
-        if not settled(wave.time, wave["out"], level, SETTLED * corner.vdd, at):
+        if not settled(wave.time, wave["out"], level, SETTLE_TOLERANCE * corner.vdd, at):
             raise ScarpadError(f"{label}: Y has not settled at {at * 1e9:g} ns")
 
     # ngspice gives a source's current from its first node, here into the PMOS
@@ -374,8 +354,8 @@ def liberty_entry(path, cell, kind, slew_ns, load_pf):
     table = None if power is None else power.child(kind)
     if table is None:
         raise ScarpadError(f"{name}: no {kind} of {OUTPUT} against {INPUT}")
-    index_1 = numbers(table.attributes["index_1"][0], name)
-    index_2 = numbers(table.attributes["index_2"][0], name)
+    index_1 = table_index(table, "index_1", name)
+    index_2 = table_index(table, "index_2", name)
     rows = [row for row, value in enumerate(index_1) if abs(value - slew_ns) < 1e-9]
     columns = [column for column, value in enumerate(index_2) if abs(value - load_pf) < 1e-9]
     if not rows or not columns:
