@@ -15,8 +15,8 @@ scarpad_hv is a 3.3 V cell library for IHP SG13G2. Every device is a thick-oxide
 that it satisfies. The row cells share one site, ``scarpad_hv``, and one row
 template, and are placed by OpenROAD like any standard cell. Block cells are
 delivered as LEF blocks with their wells tied inside. The output driver ``odrv``
-is the first of them, and the input clamp, rail clamp, pad and seal ring follow
-in later releases.
+is the first of them. The input clamp, rail clamp, bond pad and seal ring belong
+to this release as well and are not drawn yet (``signoff/pending``).
 
 The library is judged by ``signoff``, which runs the kit's KLayout DRC decks (main
 and maximal), Magic extraction with Netgen LVS, and the LEF, abutment and
