@@ -7,6 +7,7 @@ PYTHON    := $(VENV)/bin/python
 SCARPAD   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
 PYTEST    := env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 SIGNOFF   ?= signoff
+RINGS     := $(SCARPAD) check rings --gds-dir build/gds
 STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
@@ -66,7 +67,7 @@ views: all
 # Tests and sign-off
 test: all
 	$(STAGE) pytest fixed $(PYTEST)
-	$(STAGE) rings fixed $(SCARPAD) check rings --gds-dir build/gds
+	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 
@@ -79,7 +80,7 @@ row-cut: $(PYTHON)
 
 # Guard rings of the output drivers
 rings: build
-	$(SCARPAD) check rings --gds-dir build/gds
+	$(RINGS)
 
 signoff: all
 	$(SIGNOFF) run signoff/scarpad.toml

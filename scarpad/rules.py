@@ -67,6 +67,11 @@ def _refuse(path, name, reason):
     raise ScarpadError(f"{path.name}: entry {name}: {reason}")
 
 
+def on_grid(value_um):
+    """Whether a length in micrometres lies on the manufacturing grid."""
+    return abs(value_um * 1000 / GRID_NM - round(value_um * 1000 / GRID_NM)) <= 1e-6
+
+
 def _check_entry(path, name, entry, keys):
     if not isinstance(entry, dict):
         _refuse(path, name, "not a mapping")
@@ -98,7 +103,7 @@ def load_rules(path=RULE_TABLE, kit=None):
     for name, entry in entries.items():
         _check_entry(path, name, entry, ("value", "rule", "section"))
         value = entry["value"]
-        if abs(value * 1000 / GRID_NM - round(value * 1000 / GRID_NM)) > 1e-6:
+        if not on_grid(value):
             _refuse(path, name, f"value {value} is off the {GRID_NM} nm grid")
         checked = entry.get("checked", True)
         if checked is not False and not known.fullmatch(str(entry["rule"])):

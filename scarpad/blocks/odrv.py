@@ -10,6 +10,7 @@ from scarpad.blocks.predriver import draw_predriver
 from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, grown, snap_down,
                                        ring_sides, strap_ring_side, via_field)
 from scarpad.geometry import CellLayout, Rect
+from scarpad.rules import on_grid
 
 FINGERS = (2, 32)
 WIDTH_UM = (2.0, 20.0)
@@ -29,10 +30,9 @@ VARIANTS = {
 def on_grid_nm(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise ScarpadError(f"odrv: {name} {value!r} is not a number")
-    nm = value * 1000
-    if abs(nm / GRID - round(nm / GRID)) > 1e-6:
+    if not on_grid(value):
         raise ScarpadError(f"odrv: {name} {value} um is off the {GRID} nm grid")
-    return int(round(nm))
+    return int(round(value * 1000))
 
 
 def odrv_parameters(rules, fingers, width, drain_space=None):
