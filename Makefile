@@ -18,10 +18,13 @@ SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
 BUILT     := build/.built
 EXTRACTED := build/extracted/.extracted
 LIBERTY   := build/lib/.characterised
+ROW_LIB   := build/lib/.rows
+DRIVER_LIB := build/lib/.drivers
 MODELS    := build/verilog/.written
 
 # cells with a characterisation recipe
-CHARACTERISED := hinv_x2 hdff_x1
+ROW_CELLS := hinv_x2 hdff_x1
+DRIVERS   := odrv_dmin odrv_d1u odrv_d5u
 
 all: build lib verilog
 
@@ -43,11 +46,19 @@ $(BUILT): $(PYTHON) $(SOURCES)
 lib: $(LIBERTY)
 
 $(EXTRACTED): $(BUILT)
-	$(STAGE) extract fixed $(SIGNOFF) extract signoff/scarpad.toml $(CHARACTERISED)
+	$(STAGE) extract fixed $(SIGNOFF) extract signoff/scarpad.toml $(ROW_CELLS) $(DRIVERS)
 	touch $@
 
-$(LIBERTY): $(EXTRACTED) signoff/scarpad.limits.toml
-	$(STAGE) characterise pooled $(SCARPAD) characterise --out build/lib $(CHARACTERISED)
+$(ROW_LIB): $(EXTRACTED) signoff/scarpad.limits.toml
+	$(STAGE) char-rows pooled $(SCARPAD) characterise --out build/lib $(ROW_CELLS)
+	touch $@
+
+$(DRIVER_LIB): $(EXTRACTED) signoff/scarpad.limits.toml
+	$(STAGE) char-odrv pooled $(SCARPAD) characterise --out build/lib $(DRIVERS)
+	touch $@
+
+$(LIBERTY): $(ROW_LIB) $(DRIVER_LIB)
+	$(STAGE) liberty fixed $(SCARPAD) liberty --out build/lib
 	touch $@
 
 # Verilog models, with specify delays from the committed Liberty

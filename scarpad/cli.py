@@ -53,6 +53,12 @@ def command_characterise(arguments):
         print(f"{name:12s} {value / 60:.2f} core-minutes")
 
 
+def command_liberty(arguments):
+    from scarpad.characterise.library import assemble
+    for path in assemble(arguments.out):
+        print(f"wrote {path}")
+
+
 def command_verilog(arguments):
     from scarpad.characterise.corners import load_corners
     from scarpad.verilog import FUNCTIONS, write_models
@@ -102,7 +108,7 @@ def main(argv=None):
     odrv.add_argument("--name", default="odrv", help="cell name (default: odrv)")
     odrv.add_argument("--out", required=True, help="folder for NAME.gds, NAME.lef and NAME.spice")
     odrv.set_defaults(run=command_odrv)
-    characterise = commands.add_parser("characterise", help="Liberty at every locked corner, from ngspice")
+    characterise = commands.add_parser("characterise", help="Liberty cell groups at every locked corner, from ngspice")
     characterise.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every one with a recipe)")
     characterise.add_argument("--out", default="build/lib")
     characterise.add_argument("--work", default="build/characterise", help="run folders")
@@ -110,6 +116,9 @@ def main(argv=None):
     characterise.add_argument("--lef", default="lef", help="LEF folder, for the cell areas")
     characterise.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the cores)")
     characterise.set_defaults(run=command_characterise)
+    liberty = commands.add_parser("liberty", help="one Liberty file per corner from the characterised cells")
+    liberty.add_argument("--out", default="build/lib")
+    liberty.set_defaults(run=command_liberty)
     verilog = commands.add_parser("verilog", help="cell models with specify delays from the Liberty")
     verilog.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every function body)")
     verilog.add_argument("--lib", default="lib", help="folder of the Liberty files, one per locked corner")

@@ -75,25 +75,46 @@ def specify_lines(cell_name, libraries, data_pin=None):
     if not typical:
         return []
 
+    def checked_middle(key, table):
+        kind, related, pin = key
+        value = middle(typical[key][table])
+        for name, arcs in per_corner.items():
+            entries = flat(arcs[key][table])
+            if not min(entries) <= value <= max(entries):
+                raise ScarpadError(f"{cell_name}: {kind} of {pin} from {related}: {table} {value} ns "
+                                   f"lies outside the table of {name}")
+        return f"{value:.3f}"
+
     lines = ["", "  specify"]
     for key, tables in typical.items():
         kind, related, pin = key
         what = f"{cell_name}: {kind} of {pin} from {related}"
         if kind in ("combinational", "rising_edge"):
-            delays = []
-            for table in DELAY_TABLES:
-                value = middle(tables[table])
-                for name, arcs in per_corner.items():
-                    entries = flat(arcs[key][table])
-                    if not min(entries) <= value <= max(entries):
-                        raise ScarpadError(f"{what}: {table} {value} ns lies outside the table of {name}")
-                delays.append(f"{value:.3f}")
+            delays = [checked_middle(key, table) for table in DELAY_TABLES]
             if kind == "combinational":
                 lines.append(f"    ({related} => {pin}) = ({', '.join(delays)});")
             else:
                 if data_pin is None:
                     raise ScarpadError(f"{what}: no data pin for the edge path")
                 lines.append(f"    (posedge {related} => ({pin} +: {data_pin})) = ({', '.join(delays)});")
+            continue
+        if kind in ("three_state_enable", "three_state_disable"):
+            enable_key = ("three_state_enable", related, pin)
+            disable_key = ("three_state_disable", related, pin)
+            if enable_key not in typical or disable_key not in typical:
+                raise ScarpadError(f"{what}: a three-state output needs both the enable and the disable arc")
+            if kind == "three_state_disable":
+                continue
+            # The disable tables hardly move with the load, so the middle of
+            # the typical table can miss the slow corner's range: each delay
+            # is moved into the range that every corner's table shares.
+            rise, fall, to_z_from_low, to_z_from_high = (
+                f"{within_every_corner(middle(typical[arc][table]), per_corner, arc, (table,)):.3f}"
+                for arc, table in ((enable_key, "cell_rise"), (enable_key, "cell_fall"),
+                                   (disable_key, "cell_rise"), (disable_key, "cell_fall")))
+            # six delays: 0-1 and 1-0 as the enable, then 0-z, z-1, 1-z, z-0
+            delays = [rise, fall, to_z_from_low, rise, to_z_from_high, fall]
+            lines.append(f"    ({related} => {pin}) = ({', '.join(delays)});")
             continue
         if kind == "min_pulse_width":
             for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):

@@ -155,3 +155,71 @@ def test_slow_cell_without_arcs_raises(tmp_path, functions):
     paths = libraries(tmp_path, [])
     with pytest.raises(ScarpadError):
         cell_model("inv", paths, functions=functions)
+
+
+# three-state output: enable and disable arcs in one six-delay path
+
+DRIVER = """`timescale 1ns / 1ps
+module drv (A, OE, PAD);
+  input A;
+  input OE;
+  output PAD;
+
+  bufif1 (PAD, A, OE);
+endmodule
+"""
+
+
+def flat_table(value):
+    return [[value - 0.1, value - 0.05, value], [value - 0.05, value, value + 0.05], [value, value + 0.05, value + 0.1]]
+
+
+def three_state_text(kind, rise, fall):
+    def table(name, value):
+        lines = ", \\\n".join(f'            "{", ".join(f"{entry:g}" for entry in row)}"'
+                              for row in flat_table(value))
+        return f"        {name} (t) {{\n          values ( \\\n{lines} \\\n          );\n        }}\n"
+    return (f'      timing () {{\n        related_pin : "OE";\n        timing_type : {kind};\n'
+            + table("cell_rise", rise) + table("cell_fall", fall) + "      }\n")
+
+
+def write_driver(path, arcs):
+    text = (f"library ({path.stem}) {{\n  cell (drv) {{\n    pin (A) {{ direction : input; }}\n"
+            "    pin (OE) { direction : input; }\n    pin (PAD) {\n      direction : output;\n")
+    text += "".join(three_state_text(*arc) for arc in arcs)
+    path.write_text(text + "    }\n  }\n}\n")
+    return path
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 0.7), (0.7, 0.3)])
+def test_six_delays_in_verilog_order(tmp_path, low, high):
+    arcs = [("three_state_enable", 1.0, 2.0), ("three_state_disable", low, high)]
+    paths = [write_driver(tmp_path / "typical.lib", arcs), write_driver(tmp_path / "slow.lib", arcs)]
+    expected = f"    (OE => PAD) = (1.000, 2.000, {low:.3f}, 1.000, {high:.3f}, 2.000);"
+    assert expected in specify_lines("drv", paths)
+
+
+def test_disable_outside_the_slow_range_is_moved_into_it(tmp_path):
+    typical = write_driver(tmp_path / "typical.lib", [("three_state_enable", 1.0, 2.0),
+                                                      ("three_state_disable", 0.5, 0.5)])
+    slow = write_driver(tmp_path / "slow.lib", [("three_state_enable", 1.0, 2.0),
+                                                ("three_state_disable", 0.65, 0.5)])
+    # slow rise table spans 0.55 to 0.75, so the typical middle 0.5 becomes 0.55
+    assert "    (OE => PAD) = (1.000, 2.000, 0.550, 1.000, 0.500, 2.000);" in specify_lines("drv", [typical, slow])
+
+
+@pytest.mark.parametrize("kind", ["three_state_enable", "three_state_disable"])
+def test_one_three_state_arc_alone_raises(tmp_path, kind):
+    paths = [write_driver(tmp_path / f"{name}.lib", [(kind, 1.0, 2.0)]) for name in ("typical", "slow")]
+    with pytest.raises(ScarpadError, match="needs both the enable and the disable arc"):
+        specify_lines("drv", paths)
+
+
+def test_driver_model_holds_the_function_and_the_specify(tmp_path):
+    functions = tmp_path / "functions"
+    functions.mkdir()
+    (functions / "drv.v").write_text(DRIVER)
+    arcs = [("three_state_enable", 1.0, 2.0), ("three_state_disable", 0.3, 0.7)]
+    paths = [write_driver(tmp_path / f"{name}.lib", arcs) for name in ("typical", "slow")]
+    model = cell_model("drv", paths, functions=functions)
+    assert model.index("bufif1") < model.index("specify") < model.index("endmodule")

@@ -11,5 +11,10 @@ module odrv_d1u (A, OE, PAD);
   output PAD;
 
   bufif1 (PAD, A, OE);
+
+  specify
+    (A => PAD) = (1.081, 1.052);
+    (OE => PAD) = (1.045, 1.177, 0.591, 1.045, 0.357, 1.177);
+  endspecify
 endmodule
 `endcelldefine

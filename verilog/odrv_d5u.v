@@ -11,5 +11,10 @@ module odrv_d5u (A, OE, PAD);
   output PAD;
 
   bufif1 (PAD, A, OE);
+
+  specify
+    (A => PAD) = (1.184, 1.132);
+    (OE => PAD) = (1.143, 1.245, 0.606, 1.143, 0.375, 1.245);
+  endspecify
 endmodule
 `endcelldefine

@@ -11,5 +11,10 @@ module odrv_dmin (A, OE, PAD);
   output PAD;
 
   bufif1 (PAD, A, OE);
+
+  specify
+    (A => PAD) = (1.066, 1.038);
+    (OE => PAD) = (1.030, 1.164, 0.586, 1.030, 0.355, 1.164);
+  endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,10 @@ CRITERIA = (f"/* Delays at {100 * DELAY_LEVEL:g} % of the supply; slews from {10
             f"   and minimum pulse width are the least values at which clock-to-Q stays within "
             f"{100 * (PUSH_OUT - 1):.0f} % of its\n"
             f"   value with the data or the pulse far from the edge, found by bisection in {STEPS} halvings "
-            f"into {1000 * CONSTRAINT_LOAD_PF:g} fF. */")
+            f"into {1000 * CONSTRAINT_LOAD_PF:g} fF.\n"
+            f"   A three-state enable starts with the output at the other rail. A disable is timed to the\n"
+            f"   gate of the output device that held the output, at {100 * DELAY_LEVEL:g} %, and its "
+            f"transition is that gate's edge. */")
 
 
 @dataclass
@@ -116,8 +119,13 @@ def cell_lines(cell):
     return lines
 
 
-def library_text(corner, cells, templates):
-    """templates: name -> (kind, variable_1, variable_2, index_1, index_2)."""
+def cell_text(cell):
+    return "\n".join(cell_lines(cell)) + "\n"
+
+
+def library_text(corner, cell_texts, templates):
+    """cell_texts: the cell groups as cell_text writes them; templates:
+    name -> (kind, variable_1, variable_2, index_1, index_2)."""
     lines = [GENERATOR, CRITERIA,
              f"library ({corner.liberty_name}) {{",
              '  comment : "scarpad_hv 3.3 V cells of IHP SG13G2, characterised after extraction";',
@@ -154,7 +162,4 @@ def library_text(corner, cells, templates):
         if index_2:
             lines.append(f'    index_2 ("{index_text(index_2)}");')
         lines.append("  }")
-    for cell in cells:
-        lines += cell_lines(cell)
-    lines += ["}", ""]
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n" + "".join(cell_texts) + "}\n"

@@ -9,8 +9,9 @@ from pathlib import Path
 from scarpad import ScarpadError
 from scarpad.characterise import combinational as comb
 from scarpad.characterise import sequential as seq
+from scarpad.characterise import three_state as tri
 from scarpad.characterise.corners import load_corners
-from scarpad.characterise.liberty import Cell, Pin, Power, Table, Timing, library_text
+from scarpad.characterise.liberty import Cell, Pin, Power, Table, Timing, cell_text, library_text
 from scarpad.characterise.runner import run_pool, write_spice_init
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -34,12 +35,25 @@ SEQUENTIAL_TEMPLATES = {
 }
 DATA_CAPACITANCE_SLEW = 0.4
 
+# output-driver grid: points of the kit's own Liberty for its 30 mA driver
+DRIVER_SLEWS = [0.1, 0.64, 2.5]
+DRIVER_LOADS = [2.0, 6.0, 14.0, 30.0]
+DRIVER_TEMPLATES = {
+    "delay_3x4": ("lu_table_template", "input_net_transition", "total_output_net_capacitance",
+                  DRIVER_SLEWS, DRIVER_LOADS),
+    "energy_3x4": ("power_lut_template", "input_transition_time", "total_output_net_capacitance",
+                   DRIVER_SLEWS, DRIVER_LOADS),
+}
+
 # pin capacitance is taken at the middle of the grid
 MIDDLE = (2, 2)
+DRIVER_MIDDLE = (1, 2)
 
 CELLS = {
     "hinv_x2": comb.OneInputCell("hinv_x2", "A", "Y", "!A", inverting=True),
     "hdff_x1": seq.FlipFlop("hdff_x1", "CLK", "D", "Q", slave="s1", master="m1"),
+    **{name: tri.ThreeStateDriver(name, "A", "OE", "PAD", pull_up_gate="pg", pull_down_gate="ng")
+       for name in ("odrv_dmin", "odrv_d1u", "odrv_d5u")},
 }
 
 
@@ -80,14 +94,14 @@ def one_input_tasks(cell, corner, netlist, work, init):
     return tasks
 
 
-def grid_table(template, quantity, point_at, leak_power, output_rises, vdd):
-    """A table on the row grid: delay or slew in ns, or internal energy in
-    pJ, which is the supply energy less leakage over the window and, on a
+def grid_table(template, quantity, point_at, leak_power, output_rises, vdd, slews=ROW_SLEWS, loads=ROW_LOADS):
+    """A table on a grid: delay or slew in ns, or internal energy in pJ,
+    which is the supply energy less leakage over the window and, on a
     rising output, the energy left in the load."""
     rows = []
-    for row in range(len(ROW_SLEWS)):
+    for row in range(len(slews)):
         values = []
-        for column, load_pf in enumerate(ROW_LOADS):
+        for column, load_pf in enumerate(loads):
             point = point_at(row, column)
             if quantity == "energy":
                 energy = point["energy"] - leak_power * point["window"]
@@ -97,7 +111,7 @@ def grid_table(template, quantity, point_at, leak_power, output_rises, vdd):
             else:
                 values.append(point[quantity] * 1e9)
         rows.append(values)
-    return Table(template, ROW_SLEWS, ROW_LOADS, rows)
+    return Table(template, slews, loads, rows)
 
 
 def one_input_cell(cell, corner, results, area):
@@ -229,6 +243,96 @@ def flip_flop_cell(cell, corner, results, area):
                 flip_flop={"clocked_on": cell.clock, "next_state": cell.data})
 
 
+def driver_tasks(cell, corner, netlist, work, init):
+    netlist = Path(netlist).resolve()
+    work = Path(work).resolve() / corner.name / cell.name
+    ports = subcircuit_ports(netlist, cell.name)
+    common = (cell, ports, str(netlist), corner)
+    key = (cell.name, corner.name)
+    tasks = []
+    for row, slew_ns in enumerate(DRIVER_SLEWS):
+        for column, load_pf in enumerate(DRIVER_LOADS):
+            tasks.append((key + ("data", row, column), tri.data_point,
+                          common + (slew_ns, load_pf, init, work / f"data_{row}_{column}")))
+            tasks.append((key + ("enable", row, column), tri.enable_point,
+                          common + (slew_ns, load_pf, init, work / f"enable_{row}_{column}")))
+    tasks.append((key + ("pad_charge",), tri.pad_charge_point, common + (init, work / "pad_charge")))
+    for data in (0, 1):
+        for enable in (0, 1):
+            tasks.append((key + ("leakage", data, enable), tri.leakage_point,
+                          common + (data, enable, init, work / f"leakage_{data}{enable}")))
+    return tasks
+
+
+def driver_cell(cell, corner, results, area):
+    """Liberty cell of a three-state driver: data arcs with the output
+    enabled, enable arcs that start at the other rail, disable arcs to the
+    turn-off of the output device that held PAD."""
+    vdd = corner.vdd
+    key = (cell.name, corner.name)
+
+    def leakage(data, enable):
+        return results[key + ("leakage", data, enable)]
+
+    # enabled, after the output has risen or fallen
+    after = {"rise": leakage(1, 1), "fall": leakage(0, 1)}
+
+    def table(group, template, edge, quantity):
+        return grid_table(template, quantity, lambda row, column: results[key + (group, row, column)][edge],
+                          after[edge], edge == "rise", vdd, DRIVER_SLEWS, DRIVER_LOADS)
+
+    def disable_table(edge, quantity):
+        rows = [[results[key + ("enable", row, column)][edge][quantity] * 1e9
+                 for column in range(len(DRIVER_LOADS))] for row in range(len(DRIVER_SLEWS))]
+        return Table("delay_3x4", DRIVER_SLEWS, DRIVER_LOADS, rows)
+
+    def edge_tables(group):
+        return {"cell_rise": table(group, "delay_3x4", "rise", "delay"),
+                "rise_transition": table(group, "delay_3x4", "rise", "slew"),
+                "cell_fall": table(group, "delay_3x4", "fall", "delay"),
+                "fall_transition": table(group, "delay_3x4", "fall", "slew")}
+
+    def energy_tables(group):
+        return {"rise_power": table(group, "energy_3x4", "rise", "energy"),
+                "fall_power": table(group, "energy_3x4", "fall", "energy")}
+
+    data_arc = Timing(cell.data, "positive_unate", edge_tables("data"))
+    enable_arc = Timing(cell.enable, "positive_unate", edge_tables("enable"), kind="three_state_enable")
+    # a disable from low is a rise to Z, from high a fall to Z; its
+    # transition is the turn-off edge of the gate that released PAD
+    disable_arc = Timing(cell.enable, "negative_unate", {
+        "cell_rise": disable_table("disable_low", "delay"),
+        "rise_transition": disable_table("disable_low", "slew"),
+        "cell_fall": disable_table("disable_high", "delay"),
+        "fall_transition": disable_table("disable_high", "slew"),
+    }, kind="three_state_disable")
+    powers = [Power(cell.data, energy_tables("data")), Power(cell.enable, energy_tables("enable"))]
+
+    data_point = results[key + ("data",) + DRIVER_MIDDLE]
+    enable_point = results[key + ("enable",) + DRIVER_MIDDLE]
+    data_rise = data_point["rise"]["charge"] / vdd * 1e12
+    data_fall = data_point["fall"]["charge"] / vdd * 1e12
+    enable_rise = (enable_point["rise"]["charge"] + enable_point["fall"]["charge"]) / 2 / vdd * 1e12
+    enable_fall = enable_point["disable_charge"] / vdd * 1e12
+    pad = results[key + ("pad_charge",)]
+    pad_rise, pad_fall = pad["rise"] / vdd * 1e12, pad["fall"] / vdd * 1e12
+
+    def input_pin(name, rise, fall):
+        return Pin(name, "input", {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+                                   "fall_capacitance": fall, "max_transition": DRIVER_SLEWS[-1]})
+
+    output_pin = Pin(cell.output, "output", {"function": cell.data, "three_state": f"!{cell.enable}",
+                                             "capacitance": (pad_rise + pad_fall) / 2,
+                                             "rise_capacitance": pad_rise, "fall_capacitance": pad_fall,
+                                             "max_capacitance": DRIVER_LOADS[-1]},
+                     timings=[data_arc, enable_arc, disable_arc], powers=powers)
+    level = {0: "!", 1: ""}
+    states = [(f"{level[data]}{cell.data}&{level[enable]}{cell.enable}", leakage(data, enable) * 1e12)
+              for data in (0, 1) for enable in (0, 1)]
+    return Cell(cell.name, area, [input_pin(cell.data, data_rise, data_fall),
+                                  input_pin(cell.enable, enable_rise, enable_fall), output_pin], states)
+
+
 def characterise(names, out, work, extracted, lef_dir, jobs=None):
     corners = load_corners()
     unknown = [name for name in names if name not in CELLS]
@@ -243,6 +347,8 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
             netlist = Path(extracted) / f"{name}.spice"
             if isinstance(recipe, seq.FlipFlop):
                 keyed += flip_flop_tasks(recipe, corner, netlist, work, init)
+            elif isinstance(recipe, tri.ThreeStateDriver):
+                keyed += driver_tasks(recipe, corner, netlist, work, init)
             else:
                 keyed += one_input_tasks(recipe, corner, netlist, work, init)
     results = run_pool([(function, arguments) for _, function, arguments in keyed], jobs or os.cpu_count())
@@ -255,15 +361,36 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
 
     written = []
     for corner in corners:
-        cells = []
         for name in names:
             recipe, area = CELLS[name], lef_area(Path(lef_dir) / f"{name}.lef", name)
             if isinstance(recipe, seq.FlipFlop):
-                cells.append(flip_flop_cell(recipe, corner, by_key, area))
+                cell = flip_flop_cell(recipe, corner, by_key, area)
+            elif isinstance(recipe, tri.ThreeStateDriver):
+                cell = driver_cell(recipe, corner, by_key, area)
             else:
-                cells.append(one_input_cell(recipe, corner, by_key, area))
-        path = out / f"{corner.liberty_name}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(library_text(corner, cells, {**ROW_TEMPLATES, **SEQUENTIAL_TEMPLATES}))
-        written.append(path)
+                cell = one_input_cell(recipe, corner, by_key, area)
+            path = fragment_path(out, corner, name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(cell_text(cell))
+            written.append(path)
     return written, seconds
+
+
+def fragment_path(out, corner, name):
+    return Path(out) / "cells" / corner.liberty_name / f"{name}.lib"
+
+
+def assemble(out):
+    """One Liberty file per corner from the cell groups that characterise
+    wrote, every cell with a recipe in the order of CELLS."""
+    written = []
+    for corner in load_corners():
+        missing = [name for name in CELLS if not fragment_path(out, corner, name).is_file()]
+        if missing:
+            raise ScarpadError(f"{corner.liberty_name}: {', '.join(missing)} not characterised "
+                               f"(no {fragment_path(out, corner, missing[0])})")
+        texts = [fragment_path(out, corner, name).read_text() for name in CELLS]
+        path = Path(out) / f"{corner.liberty_name}.lib"
+        path.write_text(library_text(corner, texts, {**ROW_TEMPLATES, **SEQUENTIAL_TEMPLATES, **DRIVER_TEMPLATES}))
+        written.append(path)
+    return written

@@ -38,9 +38,9 @@ def write_spice_init(folder, kit="ihp-sg13g2"):
     return folder
 
 
-def deck_head(title, corner, netlist_line):
+def deck_head(title, corner, netlist_line, options=OPTIONS):
     """Title, models, cell netlist, options and supplies of a deck."""
-    return [f"* {title}", model_header(corner), netlist_line, OPTIONS, "VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
+    return [f"* {title}", model_header(corner), netlist_line, options, "VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
 
 
 def prepare_run(folder, deck, label, init):

@@ -1,0 +1,186 @@
+# ----------------------------------------------------------------------------
+# three_state.py    output driver: data, enable and disable arcs
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from scarpad import ScarpadError
+from scarpad.characterise.combinational import (DELAY_LEVEL, SLEW_DERATE, SLEW_HIGH, SLEW_LOW, Label,
+                                                measure_edge, ramp_ns)
+from scarpad.characterise.measure import Waveforms, crossing, integral, slew
+from scarpad.characterise.runner import deck_head, printed_value, run_ngspice
+
+START_NS = 1.0
+DISABLE_NS = 4.0
+PAD_RAMP_NS = 1.0
+
+# The block's RC netlist makes each step costly.  At 0.1 ns into 30 pF the
+# delays, slews and supply energy of reltol=1e-3 agree with 1e-4 within 0.1 %.
+OPTIONS = ".option method=gear reltol=1e-3"
+
+
+@dataclass(frozen=True)
+class ThreeStateDriver:
+    name: str
+    data: str
+    enable: str
+    output: str
+    pull_up_gate: str       # inner node that turns the output PMOS off when high
+    pull_down_gate: str     # inner node that turns the output NMOS off when low
+
+
+def settle_ns(load_pf):
+    """Time for PAD to settle within 1 % of the supply after an edge, long
+    enough for the heaviest load at the slow corner."""
+    return 4.0 + 0.3 * load_pf
+
+
+def time_step_ps(load_pf):
+    """Largest time step, from 10 to 100 ps with the load.  The input ramps
+    are straight lines between breakpoints, so only PAD's edge, which grows
+    with the load, needs the resolution."""
+    return min(100.0, max(10.0, 4.0 * load_pf))
+
+
+def port_line(cell, ports):
+    nodes = {cell.data: "a", cell.enable: "oe", cell.output: "pad", "VDD": "vdd", "VSS": "vss"}
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise ScarpadError(f"{cell.name}: no node for port {', '.join(missing)}")
+    return f"XDUT {' '.join(nodes[port] for port in ports)} {cell.name}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+
+
+HIGH, LOW = "{vdd}", "0"
+
+
+def deck(cell, ports, netlist, corner, title, sources, load_pf, tail):
+    lines = deck_head(f"{cell.name} at {corner.name}, {title}", corner, f".include {netlist}", OPTIONS)
+    lines += sources + [port_line(cell, ports)]
+    if load_pf is not None:
+        lines.append(f"CLOAD pad 0 {load_pf:g}p")
+    return "\n".join(lines + tail + [".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# data arcs: A to PAD with OE high
+# ----------------------------------------------------------------------------
+
+def data_times(slew_ns, load_pf):
+    ramp = ramp_ns(slew_ns)
+    window = ramp + settle_ns(load_pf)
+    first = START_NS
+    second = first + window
+    return ramp, first, second, second + window
+
+
+def data_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
+    """A rises then falls with OE high: delay, slew, energy and A charge."""
+    text = f"{cell.name} {cell.data}->{cell.output} at {corner.name}, slew {slew_ns:g} ns, load {load_pf:g} pF"
+    ramp, first, second, stop = data_times(slew_ns, load_pf)
+    sources = [f"VA a 0 {pwl([(0, LOW), (first, LOW), (first + ramp, HIGH), (second, HIGH), (second + ramp, LOW)])}",
+               f"VOE oe 0 {HIGH}"]
+    tail = [".control", "set wr_singlescale", f"tran {time_step_ps(load_pf):g}p {stop + 0.5:g}n",
+            "wrdata wave.txt v(a) v(pad) i(vvdd) i(va)", ".endc"]
+    run_ngspice(folder, deck(cell, ports, netlist, corner, f"A slew {slew_ns:g} ns, load {load_pf:g} pF",
+                             sources, load_pf, tail), text, init)
+    wave = Waveforms(folder / "wave.txt", ["in", "out", "vdd_current", "in_current"])
+    label = Label(text, False)
+    return {"rise": measure_edge(wave, corner.vdd, 1, first * 1e-9, second * 1e-9, label),
+            "fall": measure_edge(wave, corner.vdd, -1, second * 1e-9, stop * 1e-9, label)}
+
+
+# ----------------------------------------------------------------------------
+# enable and disable arcs: OE to PAD
+# ----------------------------------------------------------------------------
+
+def enable_times(slew_ns, load_pf):
+    """OE rises with A high, falls, A falls while PAD floats, OE rises
+    and falls again; each enable starts with PAD at the other rail."""
+    ramp = ramp_ns(slew_ns)
+    enable = ramp + settle_ns(load_pf)
+    disable = ramp + DISABLE_NS
+    rise = START_NS
+    first_off = rise + enable
+    data_fall = first_off + disable
+    fall = data_fall + ramp + DISABLE_NS
+    second_off = fall + enable
+    return {"ramp": ramp, "rise": rise, "first_off": first_off, "data_fall": data_fall, "fall": fall,
+            "second_off": second_off, "stop": second_off + disable}
+
+
+def disable_edge(wave, vdd, start, stop, gate, direction, label):
+    """OE at 50 % falling to the output device's gate at 50 %, where that
+    device stops driving PAD, and the gate's derated slew."""
+    try:
+        t_enable = crossing(wave.time, wave["in"], DELAY_LEVEL * vdd, -1, start, stop)
+        t_gate = crossing(wave.time, wave[gate], DELAY_LEVEL * vdd, direction, start, stop)
+        transition = slew(wave.time, wave[gate], SLEW_LOW * vdd, SLEW_HIGH * vdd, direction, start, stop)
+    except ScarpadError as error:
+        raise ScarpadError(f"{label}: {error}") from None
+    return {"delay": t_gate - t_enable, "slew": transition / SLEW_DERATE}
+
+
+def enable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
+    text = f"{cell.name} {cell.enable}->{cell.output} at {corner.name}, slew {slew_ns:g} ns, load {load_pf:g} pF"
+    times = enable_times(slew_ns, load_pf)
+    ramp = times["ramp"]
+    oe = pwl([(0, LOW), (times["rise"], LOW), (times["rise"] + ramp, HIGH),
+              (times["first_off"], HIGH), (times["first_off"] + ramp, LOW),
+              (times["fall"], LOW), (times["fall"] + ramp, HIGH),
+              (times["second_off"], HIGH), (times["second_off"] + ramp, LOW)])
+    a = pwl([(0, HIGH), (times["data_fall"], HIGH), (times["data_fall"] + ramp, LOW)])
+    sources = [f"VA a 0 {a}", f"VOE oe 0 {oe}"]
+    tail = [".ic v(pad)=0", ".control", "set wr_singlescale",
+            f"tran {time_step_ps(load_pf):g}p {times['stop'] + 0.5:g}n",
+            f"wrdata wave.txt v(oe) v(pad) i(vvdd) i(voe) v(xdut.{cell.pull_up_gate}) "
+            f"v(xdut.{cell.pull_down_gate})", ".endc"]
+    run_ngspice(folder, deck(cell, ports, netlist, corner, f"OE slew {slew_ns:g} ns, load {load_pf:g} pF",
+                             sources, load_pf, tail), text, init)
+    wave = Waveforms(folder / "wave.txt", ["in", "out", "vdd_current", "in_current", "pull_up", "pull_down"])
+    vdd, ns = corner.vdd, 1e-9
+    return {
+        "rise": measure_edge(wave, vdd, 1, times["rise"] * ns, times["first_off"] * ns, Label(text, False)),
+        "fall": measure_edge(wave, vdd, 1, times["fall"] * ns, times["second_off"] * ns, Label(text, True)),
+        "disable_high": disable_edge(wave, vdd, times["first_off"] * ns, times["data_fall"] * ns,
+                                     "pull_up", 1, text),
+        "disable_low": disable_edge(wave, vdd, times["second_off"] * ns, times["stop"] * ns,
+                                    "pull_down", -1, text),
+        "disable_charge": integral(wave.time, wave["in_current"], times["second_off"] * ns,
+                                   times["stop"] * ns),
+    }
+
+
+# ----------------------------------------------------------------------------
+# PAD capacitance with OE low, and leakage
+# ----------------------------------------------------------------------------
+
+def pad_charge_point(cell, ports, netlist, corner, init, folder):
+    """Charge into PAD from an ideal ramp with OE low, both ways."""
+    text = f"{cell.name} {cell.output} charge at {corner.name} with {cell.enable} low"
+    first = START_NS
+    second = first + PAD_RAMP_NS + DISABLE_NS
+    stop = second + PAD_RAMP_NS + DISABLE_NS
+    ramp = pwl([(0, LOW), (first, LOW), (first + PAD_RAMP_NS, HIGH), (second, HIGH),
+                (second + PAD_RAMP_NS, LOW)])
+    sources = [f"VA a 0 {LOW}", f"VOE oe 0 {LOW}", f"VPAD pad 0 {ramp}"]
+    tail = [".control", "set wr_singlescale", f"tran 50p {stop + 0.5:g}n",
+            "wrdata wave.txt i(vpad)", ".endc"]
+    run_ngspice(folder, deck(cell, ports, netlist, corner, "PAD ramp with OE low", sources, None, tail), text, init)
+    wave = Waveforms(folder / "wave.txt", ["pad_current"])
+    ns = 1e-9
+    return {"rise": -integral(wave.time, wave["pad_current"], first * ns, second * ns),
+            "fall": integral(wave.time, wave["pad_current"], second * ns, stop * ns)}
+
+
+def leakage_point(cell, ports, netlist, corner, data, enable, init, folder):
+    text = f"{cell.name} leakage at {corner.name} with {cell.data} = {data}, {cell.enable} = {enable}"
+    level = {0: LOW, 1: HIGH}
+    sources = [f"VA a 0 {level[data]}", f"VOE oe 0 {level[enable]}"]
+    tail = [".control", "op", "let leak_power = -i(vvdd) * v(vdd)", "print leak_power", ".endc"]
+    log = run_ngspice(folder, deck(cell, ports, netlist, corner, f"leakage, A = {data}, OE = {enable}",
+                                   sources, None, tail), text, init)
+    return printed_value(log, "leak_power", text)

@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# test_three_state.py    output-driver arcs, tables and assembly
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from scarpad import ScarpadError
+from scarpad.characterise import library
+from scarpad.characterise import three_state as tri
+from scarpad.characterise.corners import load_corners
+from scarpad.characterise.measure import Waveforms
+
+CELL = tri.ThreeStateDriver("odrv_x", "A", "OE", "PAD", pull_up_gate="pg", pull_down_gate="ng")
+COLUMNS = ["in", "out", "vdd_current", "in_current", "pull_up", "pull_down"]
+
+
+# disable delay from waveforms
+
+def disable_wave(tmp_path, enable_at, gate_at, gate_direction):
+    """OE falls through 50 % of 3.3 V at enable_at; the chosen gate moves
+    through 50 % at gate_at (ns)."""
+    time = np.linspace(0, 4e-9, 4001)
+    oe = np.interp(time, [0, enable_at * 1e-9 - 5e-11, enable_at * 1e-9 + 5e-11, 4e-9], [3.3, 3.3, 0, 0])
+    edge = np.interp(time, [0, gate_at * 1e-9 - 5e-11, gate_at * 1e-9 + 5e-11, 4e-9], [0, 0, 3.3, 3.3])
+    gate = edge if gate_direction == 1 else 3.3 - edge
+    zeros = np.zeros_like(time)
+    data = np.column_stack([time, oe, zeros, zeros, zeros, gate, 3.3 - gate])
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, data)
+    return Waveforms(path, COLUMNS)
+
+
+@pytest.mark.parametrize("enable_at, gate_at", [(1.0, 1.3), (1.0, 2.1)])
+def test_disable_delay_is_enable_to_gate(tmp_path, enable_at, gate_at):
+    wave = disable_wave(tmp_path, enable_at, gate_at, 1)
+    disable = tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", 1, "case")
+    assert disable["delay"] == pytest.approx((gate_at - enable_at) * 1e-9, abs=1e-12)
+    # 20 to 80 % of a 0.1 ns straight edge, over the derate of 0.6
+    assert disable["slew"] == pytest.approx(0.06e-9 / 0.6, rel=1e-3)
+
+
+def test_disable_delay_without_the_gate_edge_raises(tmp_path):
+    wave = disable_wave(tmp_path, 1.0, 1.3, 1)
+    with pytest.raises(ScarpadError, match="case: does not fall"):
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", -1, "case")
+
+
+def test_disable_delay_with_the_gate_edge_outside_the_window_raises(tmp_path):
+    wave = disable_wave(tmp_path, 1.0, 3.8, 1)
+    with pytest.raises(ScarpadError, match="case: does not rise"):
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", 1, "case")
+
+
+def test_garbled_waveform_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 2\n1e-9 x 3\n")
+    with pytest.raises(ScarpadError, match="cannot read"):
+        Waveforms(path, COLUMNS)
+
+
+# run plan
+
+def test_each_enable_starts_after_the_last_edge_settled():
+    times = tri.enable_times(0.64, 30.0)
+    order = ["rise", "first_off", "data_fall", "fall", "second_off", "stop"]
+    assert [times[name] for name in order] == sorted(times[name] for name in order)
+    assert times["first_off"] - times["rise"] >= times["ramp"] + tri.settle_ns(30.0)
+    assert times["second_off"] - times["fall"] >= times["ramp"] + tri.settle_ns(30.0)
+
+
+@pytest.mark.parametrize("load_pf, step_ps", [(2.0, 10.0), (2.6, 10.4), (14.0, 56.0), (25.0, 100.0), (30.0, 100.0)])
+def test_time_step_limits(load_pf, step_ps):
+    assert tri.time_step_ps(load_pf) == pytest.approx(step_ps)
+
+
+def test_unknown_port_raises():
+    with pytest.raises(ScarpadError, match="odrv_x: no node for port EN"):
+        tri.port_line(CELL, ["A", "EN", "PAD", "VDD", "VSS"])
+
+
+def test_port_order_follows_the_netlist():
+    assert tri.port_line(CELL, ["PAD", "OE", "A", "VSS", "VDD"]) == "XDUT pad oe a vss vdd odrv_x"
+
+
+# Liberty cell from results
+
+def edge(delay, energy, charge=1e-13):
+    return {"delay": delay, "slew": 2 * delay, "energy": energy, "charge": charge, "window": 10e-9}
+
+
+def driver_results(corner, disable_low, disable_high):
+    key = (CELL.name, corner.name)
+    results = {}
+    for row in range(len(library.DRIVER_SLEWS)):
+        for column in range(len(library.DRIVER_LOADS)):
+            results[key + ("data", row, column)] = {"rise": edge(1e-9, 50e-12), "fall": edge(2e-9, 5e-12)}
+            results[key + ("enable", row, column)] = {
+                "rise": edge(3e-9, 60e-12), "fall": edge(4e-9, 6e-12),
+                "disable_low": {"delay": disable_low, "slew": 0.1e-9},
+                "disable_high": {"delay": disable_high, "slew": 0.3e-9}, "disable_charge": 2e-13}
+    results[key + ("pad_charge",)] = {"rise": 0.5e-12, "fall": 0.4e-12}
+    for data in (0, 1):
+        for enable in (0, 1):
+            results[key + ("leakage", data, enable)] = 0.0
+    return results
+
+
+def timing(cell, kind):
+    return next(arc for arc in cell.pins[2].timings if arc.kind == kind)
+
+
+@pytest.mark.parametrize("low, high", [(0.2e-9, 0.9e-9), (0.9e-9, 0.2e-9)])
+def test_disable_from_low_is_the_rise_table(low, high):
+    corner = load_corners()[0]
+    cell = library.driver_cell(CELL, corner, driver_results(corner, low, high), 100.0)
+    disable = timing(cell, "three_state_disable")
+    assert disable.sense == "negative_unate"
+    assert disable.tables["cell_rise"].values[0][0] == pytest.approx(low * 1e9)
+    assert disable.tables["cell_fall"].values[0][0] == pytest.approx(high * 1e9)
+    assert disable.tables["rise_transition"].values[0][0] == pytest.approx(0.1)
+    assert disable.tables["fall_transition"].values[0][0] == pytest.approx(0.3)
+
+
+def test_load_energy_comes_off_only_where_the_supply_charges_pad():
+    corner = load_corners()[0]
+    cell = library.driver_cell(CELL, corner, driver_results(corner, 0.2e-9, 0.9e-9), 100.0)
+    data, enable = cell.pins[2].powers
+    for column, load_pf in enumerate(library.DRIVER_LOADS):
+        stored = load_pf * corner.vdd ** 2
+        assert data.tables["rise_power"].values[0][column] == pytest.approx(50.0 - stored)
+        assert data.tables["fall_power"].values[0][column] == pytest.approx(5.0)
+        assert enable.tables["rise_power"].values[0][column] == pytest.approx(60.0 - stored)
+        assert enable.tables["fall_power"].values[0][column] == pytest.approx(6.0)
+
+
+def test_enable_arc_and_pad_pin():
+    corner = load_corners()[0]
+    cell = library.driver_cell(CELL, corner, driver_results(corner, 0.2e-9, 0.9e-9), 100.0)
+    enable = timing(cell, "three_state_enable")
+    assert enable.sense == "positive_unate" and enable.related_pin == "OE"
+    assert enable.tables["cell_rise"].values[0][0] == pytest.approx(3.0)
+    assert enable.tables["cell_fall"].values[0][0] == pytest.approx(4.0)
+    pad = cell.pins[2].attributes
+    assert pad["three_state"] == "!OE" and pad["function"] == "A"
+    assert pad["rise_capacitance"] == pytest.approx(0.5 / corner.vdd)
+    assert pad["fall_capacitance"] == pytest.approx(0.4 / corner.vdd)
+
+
+# assembly of the library files
+
+def write_fragments(out, skip=None):
+    for corner in load_corners():
+        for name in library.CELLS:
+            if (corner.name, name) == skip:
+                continue
+            path = library.fragment_path(out, corner, name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"  cell ({name}) {{\n  }}\n")
+
+
+def test_assembly_keeps_the_recipe_order(tmp_path):
+    write_fragments(tmp_path)
+    written = library.assemble(tmp_path)
+    assert len(written) == len(load_corners())
+    text = written[0].read_text()
+    places = [text.index(f"cell ({name})") for name in library.CELLS]
+    assert places == sorted(places)
+    assert text.rstrip().endswith("}")
+
+
+def test_assembly_with_a_cell_missing_raises(tmp_path):
+    write_fragments(tmp_path, skip=("ss", "odrv_d1u"))
+    with pytest.raises(ScarpadError, match="odrv_d1u not characterised"):
+        library.assemble(tmp_path)
