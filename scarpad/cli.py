@@ -84,6 +84,22 @@ def command_check_rings(arguments):
     return 1 if failed else 0
 
 
+def command_drain_resistance(arguments):
+    from scarpad.studies.drain_resistance import drain_resistance
+
+    # a missing or unreadable netlist fails the run but the rest are still read
+    failed = False
+    for netlist in arguments.netlists:
+        try:
+            result = drain_resistance(netlist)
+        except ScarpadError as error:
+            print(f"scarpad: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print("\n".join(result.lines()))
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scarpad")
     parser.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: the rule table's)")
@@ -115,6 +131,10 @@ def main(argv=None):
     verilog.add_argument("--lib", default="lib", help="folder of the Liberty files, one per locked corner")
     verilog.add_argument("--out", default="build/verilog")
     verilog.set_defaults(run=command_verilog)
+    drain = commands.add_parser("drain-resistance",
+                                help="PAD to output drain resistance of extracted odrv netlists")
+    drain.add_argument("netlists", nargs="+", metavar="NETLIST", help="netlists of signoff extract")
+    drain.set_defaults(run=command_drain_resistance)
     check = commands.add_parser("check", help="the project's own layout checks")
     checks = check.add_subparsers(dest="check", required=True)
     rings = checks.add_parser("rings", help="guard-ring closure, contacts and straps")

@@ -10,6 +10,7 @@ import pytest
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 RULE_CASES = REPO_ROOT / "tests" / "cases" / "rules"
+DRAIN_CASES = REPO_ROOT / "tests" / "cases" / "drain_resistance"
 BAD_TABLES = ["unknown_rule", "garbled", "no_value", "nan_value"]
 
 
@@ -51,3 +52,19 @@ def test_unknown_kit_refused():
     result = scarpad("--kit", "nokit", "rules")
     assert_one_line_refusal(result)
     assert "nokit" in result.stderr
+
+
+def test_drain_resistance_command_prints_a_line_per_device():
+    result = scarpad("drain-resistance", str(DRAIN_CASES / "worst_first.spice"), str(DRAIN_CASES / "ladder.spice"))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split()[:2] for line in lines] == [["worst_first", "NMOS"], ["worst_first", "PMOS"],
+                                                    ["ladder", "NMOS"], ["ladder", "PMOS"]]
+    assert lines[2].split()[2] == "2.875"
+
+
+def test_drain_resistance_command_refuses_missing_netlist_and_reads_the_rest(tmp_path):
+    result = scarpad("drain-resistance", str(tmp_path / "absent.spice"), str(DRAIN_CASES / "ladder.spice"))
+    assert_one_line_refusal(result)
+    assert "absent.spice" in result.stderr
+    assert len(result.stdout.splitlines()) == 2

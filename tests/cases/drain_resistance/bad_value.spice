@@ -1,0 +1,7 @@
+* bad_value: a resistance that is not a number
+.subckt bad_value PAD VDD VSS
+R1 PAD PAD__d 2x5
+R2 PAD PAD__p 4
+XMN1 PAD__d ng VSS VSS sg13_hv_nmos w=10u l=0.6u
+XMP1 PAD__p pg VDD VDD sg13_hv_pmos w=15.5u l=0.6u
+.ends bad_value

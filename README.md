@@ -11,6 +11,8 @@ On a fresh machine, two commands do all the set-up and the work:
 
 An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
 
+The resistance from the PAD pin to the output drains of extracted drivers is printed by `scarpad drain-resistance build/extracted/odrv_dmin.spice ...`, after `signoff extract signoff/scarpad.toml odrv_dmin odrv_d1u odrv_d5u` has written those netlists.
+
 `make` also extracts the characterised cells with `signoff extract`, writes their Liberty files to `build/lib` with `scarpad characterise`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
 
 ## Characterisation engine
