@@ -75,11 +75,12 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# Tests and sign-off
+# Tests and sign-off; the hand pairs that read signoff's figures run after it
 test: all
-	$(STAGE) pytest fixed $(PYTEST)
+	$(STAGE) pytest fixed $(PYTEST) -m "not signoff_figures"
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
+	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(PYTHON)

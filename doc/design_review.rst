@@ -14,7 +14,8 @@ to 8 come from the review of the plan before any design work. Rows 9 to 13 come
 from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
-``odrv`` was signed off, and row 19 while ``hdff_x1`` was characterised. The
+``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
+20 and 21 while ``odrv`` was characterised. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -259,3 +260,31 @@ A row whose part is not built yet names the part and its row in
      - The clock-to-Q tables up to 300 fF in the committed Liberty files of
        ``scarpad characterise`` of 2026-12-19, simulated again by the
        ``arcs`` check of ``signoff run signoff/scarpad.toml`` on that day.
+   * - 20
+     - The first odrv characterisation capped the time step by the input
+       ramp alone (a fifth of it, 20 to 200 ps). At 0.64 ns into 2 pF the
+       step was 128 ps against a PAD edge of about 0.35 ns, and the Liberty
+       transitions came out 6 to 7 % above ngspice.
+     - medium
+     - The largest step follows the load, 4 ps per pF from 10 to 100 ps,
+       because the straight input ramps need no resolution of their own
+       between breakpoints. At 0.64 ns into 2 pF the transition moved from
+       351 to 331 ps, 1 % from a 5 ps run.
+     - The ``arcs`` check of ``signoff run --only liberty,arcs,rebuilt`` on
+       2026-12-20: three items failed before the fix (+6.1 to +6.9 %) and
+       136 of 136 passed after it. ``tests/test_three_state.py`` holds the
+       step at each limit.
+   * - 21
+     - A three-state disable arc with delay tables only drew six OpenSTA
+       warnings (missing rise_transition and fall_transition) in the
+       ``liberty`` check, and a disable from a driven PAD has no PAD edge
+       to time, because PAD then holds its level on the load.
+     - low
+     - The disable is timed from OE at 50 % to the gate of the output
+       device that held PAD at 50 %, where that device stops driving, and
+       its transition is that gate's 20 to 80 % edge over the derate. A
+       disable from low is the rise table and from high the fall table.
+       The Liberty header states the definition.
+     - ``liberty`` passed 63 of 63 items in the same run of 2026-12-20;
+       ``tests/test_three_state.py`` holds the table senses with unequal
+       values in both orders.

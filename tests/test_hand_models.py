@@ -8,7 +8,9 @@ import pytest
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import VARIANTS, draw_odrv
+from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
+from scarpad.studies.bench_log import bench_figure, current_agrees
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,3 +69,71 @@ def test_band_needs_a_positive_hand_value():
 ])
 def test_bus_squares(positions, feed, squares):
     assert bus_squares(positions, feed, 2.0) == pytest.approx(squares)
+
+
+# ----------------------------------------------------------------------------
+# sink and source current, odrv_dmin at tt
+# ----------------------------------------------------------------------------
+
+SIGNOFF_SPEC = ROOT / "build" / "signoff" / "scarpad" / "spec"
+
+# drain current per um at Vgs = Vds = 3.3 V, L = 0.60 um, tt (Scarpad
+# Architecture, section 2)
+NMOS_MA_PER_UM = 0.459
+PMOS_MA_PER_UM = 0.149
+
+
+def hand_currents(variant):
+    fingers, width, _ = VARIANTS[variant]
+    return {"sink": fingers * width * NMOS_MA_PER_UM, "source": 2 * fingers * pmos_width_um(width) * PMOS_MA_PER_UM}
+
+
+def test_hand_currents_of_odrv_dmin():
+    hand = hand_currents("odrv_dmin")
+    assert hand["sink"] == pytest.approx(36.72)
+    assert hand["source"] == pytest.approx(36.952)
+
+
+@pytest.mark.signoff_figures
+@pytest.mark.parametrize("edge", ["sink", "source"])
+def test_odrv_current_against_hand(edge):
+    # figures of the odrv_iv bench in the last signoff run; fails when there is none
+    simulated = bench_figure(SIGNOFF_SPEC, "odrv_iv", "tt", f"dmin_{edge}_ma")
+    estimate = hand_currents("odrv_dmin")[edge]
+    print(f"\nodrv_dmin {edge}: signoff {simulated:.2f} mA, hand {estimate:.2f} mA, "
+          f"ratio {simulated / estimate:.3f}")
+    assert current_agrees(estimate, simulated)
+    assert not current_agrees(estimate, 2 * simulated)
+    assert not current_agrees(estimate, simulated / 2)
+    assert not current_agrees(estimate, -simulated)
+
+
+@pytest.mark.parametrize("simulated, passes", [
+    (1.0, True), (1.25, True), (1.251, False), (0.8, True), (0.799, False), (-1.0, False),
+])
+def test_current_band_edges(simulated, passes):
+    assert current_agrees(1.0, simulated) is passes
+
+
+def test_bench_figure_from_a_log(tmp_path):
+    log = tmp_path / "odrv_iv" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Circuit: odrv_iv\ndmin_sink_ma = 36.2224\ndmin_source_ma = 31.7379\n")
+    assert bench_figure(tmp_path, "odrv_iv", "tt", "dmin_source_ma") == pytest.approx(31.7379)
+
+
+def test_bench_figure_without_the_run_raises(tmp_path):
+    with pytest.raises(ScarpadError, match="not found"):
+        bench_figure(tmp_path, "odrv_iv", "tt", "dmin_sink_ma")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("dmin_source_ma = 31.7\n", "printed no dmin_sink_ma"),
+    ("dmin_sink_ma = nan-ish\n", "is not a number"),
+])
+def test_bench_figure_missing_or_garbled_raises(tmp_path, text, message):
+    log = tmp_path / "odrv_iv" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+    with pytest.raises(ScarpadError, match=message):
+        bench_figure(tmp_path, "odrv_iv", "tt", "dmin_sink_ma")
