@@ -35,17 +35,26 @@ tt     tt      3.30      25               typ    typ    ``lib/scarpad_hv_tt_3p30
 ss     ss      3.00      125              wcs    wcs    ``lib/scarpad_hv_ss_3p00V_125C.lib``
 ====== ======= ========= ================ ====== ====== ==================================
 
-Both Liberty files hold ``hinv_x2``. They are written by ``scarpad characterise``
-from ngspice runs on the netlists that ``signoff extract`` writes, with the model
-sections that ``signoff`` selects for each corner. Delays are taken at 50 % of
-the supply. Slews are taken from 20 % to 80 % and scaled by the Liberty's
+Both Liberty files hold ``hinv_x2``, ``hdff_x1`` and the three ``odrv``
+variants. They are written by ``scarpad characterise`` from ngspice runs on the
+netlists that ``signoff extract`` writes, with the model sections that
+``signoff`` selects for each corner. Delays are taken at 50 % of the supply.
+Slews are taken from 20 % to 80 % and scaled by the Liberty's
 ``slew_derate_from_library`` of 0.6, so that an input ramp of index s is a
 straight full-swing ramp of length s. Internal energy is the supply energy of
 the transition, less leakage over the same window, less the load's C·V² only
-where the output rises. Pin capacitance is the charge that the input source
-delivers during its ramp, and after it while the output settles, divided by the
-swing, at the middle of the grid (0.4 ns, 30 fF). Leakage is taken in each input
-state from an operating point.
+where the supply charges the load (an output that rises, and ``odrv`` enabled
+to high). Pin capacitance is the charge that the input source delivers during
+its ramp, and after it while the output settles, divided by the swing, at the
+middle of the grid (0.4 ns and 30 fF for row cells, 0.64 ns and 14 pF for
+``odrv``). Leakage is taken in each input state from an operating point.
+
+A three-state enable of ``odrv`` starts with PAD at the other rail. A disable
+is timed from OE at 50 % to the gate of the output device that held PAD at
+50 %, where that device stops driving, and its transition is that gate's edge,
+because PAD itself holds its level on the load. A disable from low is the
+rise table and a disable from high the fall table. The PAD capacitance is the
+charge drawn by an ideal 1 ns ramp on PAD with OE low, divided by the swing.
 
 3. Row Template
 ===============

@@ -11,9 +11,9 @@ On a fresh machine, two commands do all the set-up and the work:
 
 An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
 
-The resistance from the PAD pin to the output drains of extracted drivers is printed by `scarpad drain-resistance build/extracted/odrv_dmin.spice ...`, after `signoff extract signoff/scarpad.toml odrv_dmin odrv_d1u odrv_d5u` has written those netlists.
+The resistance from the PAD pin to the output drains of extracted drivers is printed by `scarpad drain-resistance build/extracted/odrv_dmin.spice ...` after `make`, which extracts the drivers.
 
-`make` also extracts the characterised cells with `signoff extract`, writes their Liberty files to `build/lib` with `scarpad characterise`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
+`make` also extracts the characterised cells with `signoff extract`, characterises the row cells and the output drivers in two stages with `scarpad characterise` (each cell's Liberty group goes to `build/lib/cells/`), joins the groups into one Liberty file per corner in `build/lib` with `scarpad liberty`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
 
 ## Characterisation engine
 
