@@ -12,7 +12,7 @@ STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build lib verilog views test pytest row-cut rings signoff pending clean
+.PHONY: all build lib verilog views test pytest row-cut rings signoff pending study clean
 
 SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
 BUILT     := build/.built
@@ -85,6 +85,12 @@ rings: build
 signoff: all
 	$(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
+
+# Kit comparison of odrv, outside CI: report and I-V plot under doc/
+study: $(BUILT)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.5"
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_odrv --out doc
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_iv doc/study_odrv_kit_iv.csv doc/study_odrv_kit_iv.png
 
 pending:
 	@echo "---- signoff/pending ----"

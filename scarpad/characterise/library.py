@@ -60,7 +60,10 @@ def lef_area(lef, name):
     match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", lef.read_text(), re.MULTILINE)
     if not match:
         raise ScarpadError(f"{name}: {lef} has no SIZE")
-    return float(match.group(1)) * float(match.group(2))
+    try:
+        return float(match.group(1)) * float(match.group(2))
+    except ValueError:
+        raise ScarpadError(f"{name}: {lef} SIZE {match.group(1)} BY {match.group(2)} is not two numbers") from None
 
 
 def one_input_tasks(cell, corner, netlist, work, init):
