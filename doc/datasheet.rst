@@ -282,10 +282,7 @@ whole loop and strapped through Via1 and Via2 to its supply. The inner ring lies
 ------------
 
 The three delivered variants are given in the following table. Areas are the
-``CELL.area_um2`` figures of ``signoff run signoff/scarpad.toml`` on 2026-12-19.
-The kit's 30 mA output stage (sg13g2_Clamp_N15N15D and sg13g2_Clamp_P15N15D) is
-2,482 µm² by the bounding boxes of its two cells in the kit's GDS (905.0 and
-1,576.7 µm², read on 2026-12-19).
+``CELL.area_um2`` figures of ``signoff run signoff/scarpad.toml`` on 2026-12-20.
 
 =========== ======= ====== ====== ========== ========== ================ ============
 variant     fingers W (µm) d (µm) NMOS (µm)  PMOS (µm)  size (µm)        area (µm²)
@@ -297,11 +294,149 @@ odrv_d5u    8       10.0   5.0    80         248        105.36 × 55.46   5,843.
 
 The PSP model of the kit holds no diffusion resistance between the drain contact
 and the gate, so d changes the drain junction's area and perimeter and the
-wiring, not a modelled ballast resistance. Currents, drain resistance, Liberty
-and the comparison with the kit's driver on the same benches come with the odrv
-figures and stand in ``signoff/pending`` until then.
+wiring, not a modelled ballast resistance.
 
-6.4 Pre-driver
+6.4 Output Current and Drain Resistance
+---------------------------------------
+
+The sink current is taken with A low, OE high and PAD held at 3.3 V, and the
+source current with A high, OE high and PAD held at 0 V, so that Vgs = Vds =
+3.3 V in magnitude. The bench ``odrv_iv`` feeds 3.3 V at both corners, as the
+figure is defined, and the spec rows ``odrv_sink_ma`` and ``odrv_source_ma``
+require at least 20 mA from every variant at tt and ss. The figures of ``signoff
+run signoff/scarpad.toml --only spec`` on 2026-12-20 are given in the following
+table, with the PAD capacitance of the committed Liberty files (OE low) and the
+current per unit area. The kit rows are the output stage of
+``sg13g2_IOPadOut30mA`` (``sg13g2_Clamp_N15N15D`` and ``sg13g2_Clamp_P15N15D``,
+66 µm and 199.8 µm at L = 0.6 µm) with its gates driven directly, on the same
+conditions, from ``make study`` on 2026-12-20 (section 6.6). Its area is the sum
+of the two cells' bounding boxes in the kit's GDS.
+
+====== =========== ========== ========= =========== ============= =============== ==========
+corner driver      area (µm²) sink (mA) source (mA) sink (µA/µm²) source (µA/µm²) PAD (pF)
+====== =========== ========== ========= =========== ============= =============== ==========
+tt     odrv_dmin   1,686.5    36.22     31.74       21.5          18.8            0.142
+tt     odrv_d1u    2,293.8    36.21     31.54       15.8          13.8            0.313
+tt     odrv_d5u    5,843.3    36.10     30.34       6.2           5.2             1.130
+tt     kit stage   2,481.7    30.02     28.87       12.1          11.6
+ss     odrv_dmin   1,686.5    25.54     23.74       15.1          14.1            0.147
+ss     odrv_d1u    2,293.8    25.54     23.63       11.1          10.3            0.342
+ss     odrv_d5u    5,843.3    25.48     22.98       4.4           3.9             1.265
+ss     kit stage   2,481.7    21.02     20.88       8.5           8.4
+====== =========== ========== ========= =========== ============= =============== ==========
+
+At the drain currents per micrometre of the thick-oxide devices at L = 0.60 µm
+and tt (0.459 mA/µm NMOS, 0.149 mA/µm PMOS, at Vgs = Vds = 3.3 V), 80 µm of
+NMOS and 248 µm of PMOS give 36.7 mA sink and 37.0 mA source before wiring.
+``odrv_dmin`` reaches 98.6 % of the first and 85.9 % of the second
+(``tests/test_hand_models.py``, which holds each within a factor of 1.25). The
+source loses more because the PMOS current crosses the Metal3 link from the
+NMOS bus, where the PAD pin lies, and the longer source buses of the 248 µm
+device. The sink and source current of ``odrv_dmin`` against PAD voltage at tt
+is plotted beside the kit stage in ``doc/study_odrv_kit_iv.png``, from the run
+of ``make study`` on 2026-12-20 (``doc/study_odrv_kit_iv.csv``).
+
+The drain resistance is the resistance of the extracted network from the PAD
+pin to the output drains, with the devices removed (``scarpad
+drain-resistance``). It is given in the following table for all drains of one
+device tied together and for the worst single finger. Magic extracts one
+netlist for both corners with the kit's typical sheet and cut resistances, so
+the figures are typical. Run on the netlists of ``signoff extract`` on
+2026-12-20.
+
+=========== ============== ================= ============== =================
+variant     NMOS, tied (Ω) NMOS, finger (Ω)  PMOS, tied (Ω) PMOS, finger (Ω)
+=========== ============== ================= ============== =================
+odrv_dmin   0.563          2.240             0.490          1.802
+odrv_d1u    0.561          2.238             0.361          1.800
+odrv_d5u    0.616          2.566             0.501          2.484
+=========== ============== ================= ============== =================
+
+Almost all of it lies in the contact and via cuts, at 17 Ω per contact and 9 Ω
+per via, which Magic gives each cut. For ``odrv_dmin`` the sum of sheet
+resistance times squares and the cut resistances of the rule table's electrical
+section gives 0.518 Ω (NMOS) and 0.486 Ω (PMOS) tied, within 9 % of the
+extracted figures (``tests/test_hand_models.py``, band of a factor of √2).
+
+6.5 Timing and Power
+--------------------
+
+The timing of each variant at an input slew of 0.1 ns is given in the following
+table, read from the committed Liberty files written by ``scarpad characterise``
+on 2026-12-20. The ``arcs`` check of ``signoff run signoff/scarpad.toml`` on the
+same day simulated the A-to-PAD and enable tables again and agreed within its
+bounds of 5 % or 2 ps. Delay is from A at 50 % to PAD at 50 % with OE high, and
+transition is PAD's 20 to 80 % edge over the derate of 0.6.
+
+====== =========== ======= ======= ======= ============ ============ ============ ============
+corner variant     load    rise    fall    rise         fall         enable       disable
+                   (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
+====== =========== ======= ======= ======= ============ ============ ============ ============
+tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.237
+tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.237
+tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.239
+tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.239
+tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.259
+tt     odrv_d5u    30      2.023   1.788   4.213        3.339        2.012        0.259
+ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.339
+ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.339
+ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.341
+ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.341
+ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.365
+ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.365
+====== =========== ======= ======= ======= ============ ============ ============ ============
+
+The enable column is OE to PAD rising with A high, and the disable column OE to
+the turn-off of the PMOS that held PAD high (section 2). The input capacitance is
+0.164 pF on A and 0.104 pF on OE at tt, 0.157 and 0.099 pF at ss, from about 85
+µm and 55 µm of pre-driver gate. Leakage at tt is 9.0 pW with A and OE low and
+32.9 pW with both high (``odrv_dmin``). The Verilog models carry the delays of
+the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
+Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
+share. Characterising the three variants at both corners took 5.9 core-minutes
+in the ``char-odrv`` stage of ``make`` on 2026-12-20, on 8 cores.
+
+6.6 Beside the Kit's 30 mA Driver
+---------------------------------
+
+``make study`` runs the kit's output stage through the same benches, outside CI,
+and writes ``doc/study_odrv_kit.rst``. The kit cells come from the netlists that
+``signoff extract signoff/kit_io.toml`` writes, and no kit file is copied into
+the project. ``sg13g2_Clamp_N15N15D`` is extracted with wiring capacitance only,
+because Magic's resistance extraction of that cell stops on signal 11, so the
+kit's sink current carries no metal resistance. The PAD transitions of the
+study, both measured from the ngspice waveforms from 20 % to 80 % of the supply
+with the gates or A ramped in 0.1 ns, are given in the following table (run of
+2026-12-20). The delay of ``odrv_dmin`` includes its pre-driver, and the kit
+stage's gates are ideal sources.
+
+====== ====== =========== ============ ============ ============ ============
+corner load   driver      rise (ns)    fall (ns)    rise delay   fall delay
+       (pF)                                         (ns)         (ns)
+====== ====== =========== ============ ============ ============ ============
+tt     2      odrv_dmin   0.199        0.184        0.335        0.361
+tt     2      kit stage   0.190        0.168        0.179        0.167
+tt     6      odrv_dmin   0.499        0.419        0.562        0.557
+tt     6      kit stage   0.524        0.472        0.419        0.395
+tt     30     odrv_dmin   2.341        1.924        1.865        1.683
+tt     30     kit stage   2.532        2.301        1.849        1.758
+ss     2      odrv_dmin   0.291        0.280        0.486        0.539
+ss     2      kit stage   0.289        0.264        0.258        0.249
+ss     6      odrv_dmin   0.726        0.650        0.821        0.843
+ss     6      kit stage   0.798        0.742        0.621        0.602
+ss     30     odrv_dmin   3.416        2.994        2.728        2.575
+ss     30     kit stage   3.854        3.608        2.794        2.709
+====== ====== =========== ============ ============ ============ ============
+
+The kit's own Liberty for ``sg13g2_IOPadOut30mA`` gives, at 0.1 ns and 2 pF,
+1.865 ns rise and 1.669 ns fall delay with 0.657 and 0.999 ns transitions at
+typ (1.2 and 3.3 V, 25 °C), and 3.106 and 3.116 ns with 0.978 and 1.472 ns at
+slow (1.08 and 3.0 V, 125 °C). Its delay includes the level shifter from the
+1.2 V core, and it measures transitions from 10 % to 90 % with no derate, so it
+is quoted for reference only and never compared with the project's Liberty. Its
+max_capacitance is 4.53 pF (typ) and 2.63 pF (slow).
+
+6.7 Pre-driver
 --------------
 
 The pre-driver is a NAND of A and OE that drives PG, a NOR of A and the inverted
@@ -337,19 +472,20 @@ ss     3.42         2.99         0.348      0.524      0.436      0.244      17.
 The inputs carry the pre-driver's gates, about 85 µm of gate on A and 55 µm on
 OE, so they should be driven by a buffer such as ``hbuf_x4``.
 
-6.5 Checks
+6.8 Checks
 ----------
 
 ``signoff`` judges drc, lvs, pex, lef and original of all three variants, and
-all pass in ``signoff run signoff/scarpad.toml`` on 2026-12-19. The schematics
+all pass in ``signoff run signoff/scarpad.toml`` on 2026-12-20. The schematics
 are written by ``scarpad/netlist.py`` from the finger count and width alone, with
 one line per finger, so that LVS compares the drawn total widths with the
 intended ones. The planted fault ``finger_short`` draws ``odrv_dmin`` with one
 NMOS finger fewer and is caught by lvs.
 
 The ``logic`` check passes every driven state of PAD and misses every floating
-one, because its pull moves about 0.1 pF while PAD holds 0.14 pF (``odrv_dmin``)
-to about 1.8 pF (``odrv_d5u``) of drain junction. Its items stand open in
+one, against both the Liberty and the Verilog model, because its pull moves about
+0.1 pF while PAD holds 0.14 pF (``odrv_dmin``) to 1.27 pF (``odrv_d5u`` at ss) of
+drain junction, by the PAD capacitance of the Liberty. Its items stand open in
 ``signoff/pending`` with a reason that starts with 'tool:'. The bench
 ``odrv_float`` stands in. It holds OE low, pulls PAD through 10 kΩ to each rail
 for 200 ns with A at both levels, and requires PAD within 10 % of the rail, which
@@ -366,7 +502,7 @@ its own supply and of no other net. It caught all four cut straps, it passes on
 all twelve rings of the three variants, and the planted fault ``ring_gap``, which
 leaves out one segment of the NMOS inner ring, is caught by it.
 
-6.6 Variants of Your Own
+6.9 Variants of Your Own
 ------------------------
 
 ``scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR``
