@@ -1,0 +1,25 @@
+* rclamp_edge    rail clamp current on a 10 ns supply edge
+* ----------------------------------------------------------------------------
+* VDD rises from 0 V to the corner's supply in 10 ns through 10 ohm, with
+* VSS at ground.  The clamp current is the current into the cell's VDD pin,
+* read through a 0 V source.  The DC leakage is read 20 time constants
+* after the edge, once the trigger node has charged.
+
+.param rsource = 10
+.param edge = 10n
+.param settle = 10u
+
+* supply edge and sensor
+VEDGE    source   0      pwl(0 0 {edge} {vdd})
+RSOURCE  source   vdd    {rsource}
+VSENSE   vdd      vcell  0
+VVSS     vss      0      0
+
+XDUT     vcell  vss  rclamp
+
+.tran 1n {settle}
+
+.meas tran clamp_ma FIND '1000*i(vsense)' AT={edge}
+.meas tran leak_na  FIND '1e9*i(vsense)'  AT={settle}
+
+.end
