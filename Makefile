@@ -4,6 +4,9 @@
 
 VENV      ?= .venv
 PYTHON    := $(VENV)/bin/python
+# a stamp of our own: bin/python is a link, and touching it would touch the
+# system interpreter that every other checkout's venv links to
+VENV_DONE := $(VENV)/.installed
 SCARPAD   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.cli
 PYTEST    := env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
 SIGNOFF   ?= signoff
@@ -29,16 +32,16 @@ DRIVERS   := odrv_dmin odrv_d1u odrv_d5u
 all: build lib verilog
 
 # Python environment
-$(PYTHON): pyproject.toml
+$(VENV_DONE): pyproject.toml
 	$(STAGE) venv fixed python3 -m venv $(VENV)
 	$(STAGE) pip fixed $(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check \
 	    "gdstk>=0.9" numpy "PyYAML>=6" "klayout>=0.30" "pytest>=7"
-	touch $(PYTHON)
+	touch $@
 
 # Layout and abstracts
 build: $(BUILT)
 
-$(BUILT): $(PYTHON) $(SOURCES)
+$(BUILT): $(VENV_DONE) $(SOURCES)
 	$(STAGE) draw fixed $(SCARPAD) build --out build
 	touch $@
 
@@ -64,7 +67,7 @@ $(LIBERTY): $(ROW_LIB) $(DRIVER_LIB)
 # Verilog models, with specify delays from the committed Liberty
 verilog: $(MODELS)
 
-$(MODELS): $(PYTHON) $(SOURCES) $(wildcard lib/*.lib) $(wildcard verilog/functions/*.v)
+$(MODELS): $(VENV_DONE) $(SOURCES) $(wildcard lib/*.lib) $(wildcard verilog/functions/*.v)
 	$(STAGE) verilog fixed $(SCARPAD) verilog --lib lib --out build/verilog
 	touch $@
 
@@ -83,11 +86,11 @@ test: all
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
 	@$(MAKE) --no-print-directory pending
 
-pytest: $(PYTHON)
+pytest: $(VENV_DONE)
 	$(PYTEST)
 
 # Stand-in for the cut rows that signoff's abutment array never places
-row-cut: $(PYTHON)
+row-cut: $(VENV_DONE)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
 
 # Guard rings of the output drivers

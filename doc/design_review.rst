@@ -15,7 +15,7 @@ from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
-20 and 21 while ``odrv`` was characterised. The
+20 to 22 while ``odrv`` was characterised. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -288,3 +288,21 @@ A row whose part is not built yet names the part and its row in
      - ``liberty`` passed 63 of 63 items in the same run of 2026-12-20;
        ``tests/test_three_state.py`` holds the table senses with unequal
        values in both orders.
+   * - 22
+     - With OE low, PAD of ``odrv`` floats on picoamperes, so an operating
+       point leaves its level, and the leakage with it, to the solver's
+       tolerance. Magic names the pieces of a net differently on each
+       extraction, and two extractions of ``odrv_dmin`` gave 16.36 and
+       15.78 pW with A high and OE low at tt, which the ``rebuilt`` check of
+       a CI run on 2026-12-20 failed (1 % allowed).
+     - medium
+     - With OE low, PAD is swept by a source from 0.1 V below VSS to 0.1 V
+       above VDD, and the supply current is taken where that source
+       delivers none (``three_state.floating_level``). The two extractions
+       then agree within 0.1 % in both OE-low states (8.777 and 8.779 pW,
+       15.374 and 15.366 pW at tt). The driven states stay operating points
+       and agree within 0.8 % on the same pair, which is under the 1 % of
+       ``rebuilt`` with little margin. Tighter current tolerances did not
+       converge with the kit's models.
+     - ``tests/test_three_state.py`` (the crossing in both senses, no
+       crossing, a garbled sweep); the runs of 2026-12-20 named here.

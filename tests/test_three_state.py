@@ -173,3 +173,34 @@ def test_assembly_with_a_cell_missing_raises(tmp_path):
     write_fragments(tmp_path, skip=("ss", "odrv_d1u"))
     with pytest.raises(ScarpadError, match="odrv_d1u not characterised"):
         library.assemble(tmp_path)
+
+
+# floating level of PAD with OE low
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_floating_level_where_the_pad_current_crosses_zero(sign):
+    voltage = [0.0, 1.0, 2.0, 3.0]
+    pad_current = [sign * 3e-12, sign * 1e-12, sign * -1e-12, sign * -3e-12]
+    supply = [1e-12, 2e-12, 4e-12, 8e-12]
+    level, current = tri.floating_level(voltage, pad_current, supply)
+    assert level == pytest.approx(1.5)
+    assert current == pytest.approx(3e-12)
+
+
+def test_floating_level_takes_the_first_crossing():
+    level, _ = tri.floating_level([0.0, 1.0, 2.0, 3.0], [1.0, -1.0, 1.0, -1.0], [0.0, 0.0, 0.0, 0.0])
+    assert level == pytest.approx(0.5)
+
+
+def test_floating_level_without_a_crossing_raises():
+    with pytest.raises(ScarpadError, match="keeps one sign"):
+        tri.floating_level([0.0, 1.0, 2.0], [1e-12, 2e-12, 3e-12], [0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("voltage, pad_current", [
+    ([0.0, 2.0, 1.0], [1.0, -1.0, -2.0]),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), -2.0]),
+])
+def test_floating_level_of_a_garbled_sweep_raises(voltage, pad_current):
+    with pytest.raises(ScarpadError, match="does not rise steadily"):
+        tri.floating_level(voltage, pad_current, [0.0, 0.0, 0.0])

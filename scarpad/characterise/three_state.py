@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from scarpad import ScarpadError
 from scarpad.characterise.combinational import (DELAY_LEVEL, SLEW_DERATE, SLEW_HIGH, SLEW_LOW, Label,
                                                 measure_edge, ramp_ns)
@@ -13,6 +15,8 @@ from scarpad.characterise.runner import deck_head, printed_value, run_ngspice
 START_NS = 1.0
 DISABLE_NS = 4.0
 PAD_RAMP_NS = 1.0
+PAD_SWEEP_MARGIN_V = 0.1
+PAD_SWEEP_STEP_V = 0.01
 
 # The block's RC netlist makes each step costly.  At 0.1 ns into 30 pF the
 # delays, slews and supply energy of reltol=1e-3 agree with 1e-4 within 0.1 %.
@@ -176,11 +180,46 @@ def pad_charge_point(cell, ports, netlist, corner, init, folder):
             "fall": integral(wave.time, wave["pad_current"], second * ns, stop * ns)}
 
 
+def floating_level(voltage, pad_current, supply_current):
+    """PAD's own level with OE low, where the current that a source on PAD
+    must deliver crosses zero, and the supply current there, both by linear
+    interpolation between the sweep's points."""
+    voltage, pad_current, supply_current = (np.asarray(column, dtype=float)
+                                            for column in (voltage, pad_current, supply_current))
+    if not np.all(np.diff(voltage) > 0) or not np.all(np.isfinite(pad_current)):
+        raise ScarpadError("PAD sweep does not rise steadily or holds a value that is not finite")
+    changes = np.nonzero(np.sign(pad_current[:-1]) != np.sign(pad_current[1:]))[0]
+    if len(changes) == 0:
+        raise ScarpadError(f"PAD current keeps one sign from {voltage[0]:g} to {voltage[-1]:g} V, "
+                           f"so PAD has no floating level in the sweep")
+    index = changes[0]
+    share = pad_current[index] / (pad_current[index] - pad_current[index + 1])
+    level = voltage[index] + share * (voltage[index + 1] - voltage[index])
+    current = supply_current[index] + share * (supply_current[index + 1] - supply_current[index])
+    return float(level), float(current)
+
+
 def leakage_point(cell, ports, netlist, corner, data, enable, init, folder):
+    """Supply power in one input state.  With OE low PAD floats on
+    picoamperes, so an operating point leaves its level, and with it the
+    leakage, to the solver's tolerance; PAD is swept by a source instead,
+    and the supply current is taken where that source delivers none."""
     text = f"{cell.name} leakage at {corner.name} with {cell.data} = {data}, {cell.enable} = {enable}"
     level = {0: LOW, 1: HIGH}
     sources = [f"VA a 0 {level[data]}", f"VOE oe 0 {level[enable]}"]
-    tail = [".control", "op", "let leak_power = -i(vvdd) * v(vdd)", "print leak_power", ".endc"]
-    log = run_ngspice(folder, deck(cell, ports, netlist, corner, f"leakage, A = {data}, OE = {enable}",
-                                   sources, None, tail), text, init)
-    return printed_value(log, "leak_power", text)
+    title = f"leakage, A = {data}, OE = {enable}"
+    if enable:
+        tail = [".control", "op", "let leak_power = -i(vvdd) * v(vdd)", "print leak_power", ".endc"]
+        log = run_ngspice(folder, deck(cell, ports, netlist, corner, title, sources, None, tail), text, init)
+        return printed_value(log, "leak_power", text)
+    sweep = (f"dc vpad {-PAD_SWEEP_MARGIN_V:g} {corner.vdd + PAD_SWEEP_MARGIN_V:g} {PAD_SWEEP_STEP_V:g}")
+    tail = [".control", sweep, "set wr_singlescale", "let supply = -(i(vvdd) + i(vpad))",
+            "wrdata sweep.txt i(vpad) supply", ".endc"]
+    run_ngspice(folder, deck(cell, ports, netlist, corner, title, sources + ["VPAD pad 0 0"], None, tail),
+                text, init)
+    wave = Waveforms(folder / "sweep.txt", ["pad_current", "supply_current"])
+    try:
+        _, current = floating_level(wave.time, wave["pad_current"], wave["supply_current"])
+    except ScarpadError as error:
+        raise ScarpadError(f"{text}: {error}") from None
+    return current * corner.vdd
