@@ -64,14 +64,14 @@ def pmos_finger_width(width_nm):
 # output devices
 # ----------------------------------------------------------------------------
 
-def output_device(dim, rules, kind, fingers, width, drain):
+def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PAD"):
     """An output device in its two rings, drawn about its own origin."""
     part = CellLayout(kind, 0, 0)
     source = "VSS" if kind == "nmos" else "VDD"
-    nets = [source if k % 2 == 0 else "PAD" for k in range(fingers + 1)]
+    nets = [source if k % 2 == 0 else drain_net for k in range(fingers + 1)]
     spaces = [dim.contact_gate if net == source else drain for net in nets]
     bus_side = "top" if kind == "nmos" else "bottom"
-    device = draw_fingers(part, dim, 0, 0, nets, width, rules["odrv_gate_length"], spaces, bus=bus_side)
+    device = draw_fingers(part, dim, 0, 0, nets, width, length, spaces, bus=bus_side)
 
     # rings: ptap then ntap around the NMOS, ntap then ptap around the PMOS
     inner_tap, outer_tap = ("ptap", "ntap") if kind == "nmos" else ("ntap", "ptap")
@@ -87,12 +87,12 @@ def output_device(dim, rules, kind, fingers, width, drain):
         part.add("pSD.drawing", grown(device.core, rules["psd_gate_enclosure"]))
         extent = grown(outer, dim.psd_tap)
 
-    # source bus on the half away from the gate bus, PAD bus on the other
+    # source bus on the half away from the gate bus, drain bus on the other
     activ = device.activ
     middle = snap_down((activ.y0 + activ.y1) // 2)
     low = (activ.y0, middle - dim.wide_space // 2)
     high = (middle + dim.wide_space - dim.wide_space // 2, activ.y1)
-    buses = {source: low, "PAD": high} if kind == "nmos" else {"PAD": low, source: high}
+    buses = {source: low, drain_net: high} if kind == "nmos" else {drain_net: low, source: high}
 
     # diffusion strips up to Metal2, and to Metal3 under their bus
     for strip, net in device.strips:
@@ -139,7 +139,8 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
     cell = CellLayout(name, 0, 0)
 
     # output NMOS at the bottom, its outer ring over the VDD strap
-    nmos_part, nmos = output_device(dim, rules, "nmos", fingers, width, drain)
+    length = rules["odrv_gate_length"]
+    nmos_part, nmos = output_device(dim, rules, "nmos", fingers, width, drain, length)
     dx, dy = edge - nmos["extent"].x0, edge - nmos["outer"].y0
     cell.merge(nmos_part, dx, dy)
     nmos = moved_anchors(nmos, dx, dy)
@@ -149,7 +150,7 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
     pre = draw_predriver(cell, dim, rules, edge + dim.nwell_ntap, rail_y)
 
     # output PMOS above the pre-driver
-    pmos_part, pmos = output_device(dim, rules, "pmos", 2 * fingers, pmos_finger_width(width), drain)
+    pmos_part, pmos = output_device(dim, rules, "pmos", 2 * fingers, pmos_finger_width(width), drain, length)
     dx, dy = edge - pmos["extent"].x0, pre.outline.y1 + gap - pmos["extent"].y0
     cell.merge(pmos_part, dx, dy)
     pmos = moved_anchors(pmos, dx, dy)
