@@ -90,7 +90,7 @@ pytest: $(PYTHON)
 row-cut: $(PYTHON)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
 
-# Guard rings of the output drivers
+# Guard rings of the output drivers and the rail clamp
 rings: build
 	$(RINGS)
 

@@ -7,11 +7,12 @@ import tempfile
 from pathlib import Path
 
 from scarpad.blocks.odrv import VARIANTS, draw_variants
+from scarpad.blocks.rclamp import DEFAULTS as RCLAMP, draw_rclamp
 from scarpad.layers import Layers
 from scarpad.lef import write_block_lef, write_cell_lef, write_site_lef
 from scarpad.rows import ROW_CELLS
 from scarpad.kit import DEFAULT_KIT
-from scarpad.netlist import write_odrv_netlist
+from scarpad.netlist import write_odrv_netlist, write_rclamp_netlist
 from scarpad.rules import RULE_TABLE, load_rules
 
 
@@ -40,6 +41,14 @@ def write_odrv_views(cell, fingers, width, layers, gds, lef, spice):
     replace_atomically(spice, lambda path: write_odrv_netlist(path, cell.name, fingers, width))
 
 
+def write_rclamp_views(cell, rules, parameters, layers, gds, lef, spice):
+    """GDS, LEF and schematic of a rail clamp; it draws up to TopMetal1."""
+    metals = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+    replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    replace_atomically(lef, lambda path: write_block_lef(cell, path, metals))
+    replace_atomically(spice, lambda path: write_rclamp_netlist(path, rules, cell.name, **parameters))
+
+
 def build(out="build", rule_table=None, kit=None):
     rules = load_rules(rule_table or RULE_TABLE, kit=kit)
     layers = Layers(kit or DEFAULT_KIT)
@@ -54,4 +63,7 @@ def build(out="build", rule_table=None, kit=None):
         fingers, width, _ = VARIANTS[name]
         write_odrv_views(cell, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
                          out / "schematics" / f"{name}.spice")
-    return {**cells, **blocks}
+    rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
+    write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
+                       out / "schematics" / "rclamp.spice")
+    return {**cells, **blocks, "rclamp": rclamp}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 
-RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u"]
+RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp"]
 
 
 def command_build(arguments):
@@ -69,18 +69,18 @@ def command_verilog(arguments):
 
 
 def command_check_rings(arguments):
-    from scarpad.checks.rings import check_rings, odrv_ring_specs
+    from scarpad.checks.rings import cell_ring_specs, check_rings
     from scarpad.kit import DEFAULT_KIT
     from scarpad.layers import Layers
     from scarpad.rules import RULE_TABLE, load_rules
-    specs = odrv_ring_specs(load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit))
+    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
     layers = Layers(arguments.kit or DEFAULT_KIT)
 
     # a missing or unreadable cell fails the run but the rest are still checked
     failed = False
     for cell in arguments.cells:
         try:
-            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, specs, layers)
+            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, cell_ring_specs(rules, cell), layers)
         except ScarpadError as error:
             print(f"scarpad: {error}", file=sys.stderr)
             failed = True

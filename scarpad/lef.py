@@ -112,9 +112,9 @@ def block_text(cell, obstruction_layers=("Metal1", "Metal2", "Metal3")):
     return "\n".join(lines)
 
 
-def write_block_lef(cell, path):
+def write_block_lef(cell, path, obstruction_layers=("Metal1", "Metal2", "Metal3")):
     with open(path, "w") as handle:
-        handle.write(block_text(cell))
+        handle.write(block_text(cell, obstruction_layers))
 
 
 def write_site_lef(rules, path):

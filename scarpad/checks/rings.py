@@ -58,6 +58,26 @@ def odrv_ring_specs(rules):
     ]
 
 
+def rclamp_ring_specs(rules):
+    """The clamp NMOS rings; the trigger inverter has tie bars, not rings."""
+    pitch = rules["ring_contact_pitch"]
+    return [
+        RingSpec("nmos_inner", "ptap", "nmos", "VSS", pitch),
+        RingSpec("nmos_outer", "ntap", "nmos", "VDD", pitch),
+    ]
+
+
+RING_FAMILIES = {"odrv": odrv_ring_specs, "rclamp": rclamp_ring_specs}
+
+
+def cell_ring_specs(rules, cell):
+    """The rings of a cell, by the family that its name starts with."""
+    for family, specs in RING_FAMILIES.items():
+        if cell == family or cell.startswith(f"{family}_"):
+            return specs(rules)
+    raise ScarpadError(f"cell {cell}: no ring family ({', '.join(RING_FAMILIES)}) matches its name")
+
+
 def um(nm):
     return f"{nm / 1000:.4f}"
 
