@@ -1,6 +1,6 @@
 # Scarpad
 
-Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hdff_x1`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm) and the three-state output driver `odrv` in three variants, a block in double guard rings. The datasheet is `doc/datasheet.rst`.
+Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hdff_x1`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm), the three-state output driver `odrv` in three variants, a block in double guard rings, and the RC-triggered rail clamp `rclamp`, whose clamp NMOS sits in the same rings. The datasheet is `doc/datasheet.rst`.
 
 ## Build and test
 
@@ -40,7 +40,7 @@ The source folders are listed below.
 |---|---|
 | `rules/` | the rule table, each entry citing its kit rule and section |
 | `scarpad/` | the generator: rule loader, layer reader, row template, row cells, blocks, LEF and netlist writers, own checks |
-| `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv schematics are generated and committed (`make views` refreshes them) |
+| `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv and rclamp schematics are generated and committed (`make views` refreshes them) |
 | `benches/` | ngspice decks that `signoff` runs, and the review-case study decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` and `faults/` (planted test bugs) |
