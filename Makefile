@@ -93,7 +93,7 @@ pytest: $(VENV_DONE)
 row-cut: $(VENV_DONE)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
 
-# Guard rings of the output drivers
+# Guard rings of the output drivers and the rail clamp
 rings: build
 	$(RINGS)
 
