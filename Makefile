@@ -28,6 +28,8 @@ MODELS    := build/verilog/.written
 # cells with a characterisation recipe
 ROW_CELLS := hinv_x2 hdff_x1
 DRIVERS   := odrv_dmin odrv_d1u odrv_d5u
+# extracted for the hand pairs, not characterised
+CLAMPS    := rclamp
 
 all: build lib verilog
 
@@ -49,7 +51,7 @@ $(BUILT): $(VENV_DONE) $(SOURCES)
 lib: $(LIBERTY)
 
 $(EXTRACTED): $(BUILT)
-	$(STAGE) extract fixed $(SIGNOFF) extract signoff/scarpad.toml $(ROW_CELLS) $(DRIVERS)
+	$(STAGE) extract fixed $(SIGNOFF) extract signoff/scarpad.toml $(ROW_CELLS) $(DRIVERS) $(CLAMPS)
 	touch $@
 
 $(ROW_LIB): $(EXTRACTED) signoff/scarpad.limits.toml
@@ -84,6 +86,7 @@ test: all
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
+	$(SCARPAD) bench-times rclamp_edge rclamp_ramp
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(VENV_DONE)

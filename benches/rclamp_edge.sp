@@ -19,7 +19,9 @@ XDUT     vcell  vss  rclamp
 
 .tran 1n {settle}
 
-.meas tran clamp_ma FIND '1000*i(vsense)' AT={edge}
-.meas tran leak_na  FIND '1e9*i(vsense)'  AT={settle}
+.meas tran clamp_a  FIND i(vsense) AT=10n
+.meas tran leak_a   FIND i(vsense) AT=10u
+.meas tran clamp_ma PARAM='1000*clamp_a'
+.meas tran leak_na  PARAM='1e9*leak_a'
 
 .end

@@ -19,7 +19,9 @@ XDUT     vcell  vss  rclamp
 
 .tran 1u {settle}
 
-.meas tran peak_ua MAX '1e6*i(vsense)' FROM=0 TO={ramp}
-.meas tran leak_na FIND '1e9*i(vsense)' AT={settle}
+.meas tran peak_a  MAX i(vsense) FROM=0 TO=1m
+.meas tran leak_a  FIND i(vsense) AT=1.1m
+.meas tran peak_ua PARAM='1e6*peak_a'
+.meas tran leak_na PARAM='1e9*leak_a'
 
 .end

@@ -9,14 +9,15 @@ scarpad_hv Datasheet
 1. Library
 ==========
 
-scarpad_hv is a 3.3 V cell library for IHP SG13G2. Every device is a thick-oxide
-``sg13_hv_nmos`` or ``sg13_hv_pmos``, and every dimension comes from the rule table
+scarpad_hv is a 3.3 V cell library for IHP SG13G2. Every transistor is a
+thick-oxide ``sg13_hv_nmos`` or ``sg13_hv_pmos``, the rail clamp adds an ``rppd``
+resistor and ``cap_cmim`` capacitors, and every dimension comes from the rule table
 ``rules/sg13g2.yaml``, in which each entry cites the rule of SG13G2 Layout Rules
 that it satisfies. The row cells share one site, ``scarpad_hv``, and one row
 template, and are placed by OpenROAD like any standard cell. Block cells are
 delivered as LEF blocks with their wells tied inside. The output driver ``odrv``
-is the first of them. The input clamp, rail clamp, bond pad and seal ring belong
-to this release as well and are not drawn yet (``signoff/pending``).
+and the rail clamp ``rclamp`` are drawn. The input clamp, bond pad and seal ring
+belong to this release as well and are not drawn yet (``signoff/pending``).
 
 The library is judged by ``signoff``, which runs the kit's KLayout DRC decks (main
 and maximal), Magic extraction with Netgen LVS, and the LEF, abutment and
@@ -513,4 +514,104 @@ written. The corners of the range (2 and 32 fingers at W = 2 and 20 µm, with d
 at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) passed
 ``signoff``'s drc, lvs and lef on 2026-12-19 in a configuration written for that
 run, and are not run in CI.
+
+
+7. Rail Clamp rclamp
+====================
+
+``rclamp`` is an RC-triggered clamp from VDD to VSS. An ``rppd`` resistor from
+VDD and a ``cap_cmim`` capacitor to VSS form the trigger node TRIG. An inverter
+drives the gate of a wide clamp NMOS, which conducts while a fast supply edge
+leaves TRIG behind and stays off on a slow power-up. The clamp NMOS sits in the
+double guard rings of the ``odrv`` output NMOS. The power-up rise time stated
+for the die is 1 ms, and supplies must not rise faster than that in normal use.
+
+7.1 Pins
+--------
+
+The pins are listed in the following table. All other metal, from Metal1 to
+TopMetal1, lies under LEF obstructions.
+
+====== ========= ====== =============================================
+pin    direction layer  note
+====== ========= ====== =============================================
+VDD    supply    Metal3 strap along the bottom edge, clamp drain bus
+VSS    supply    Metal3 clamp source bus, strap along the top edge
+====== ========= ====== =============================================
+
+7.2 Devices
+-----------
+
+The devices are given in the following table. R and C are the rule table's
+260 Ω/sq and 1.5 fF/µm² times the drawn squares and area, so τ = R·C is 0.50 µs.
+
+============== =============================================== ==========
+device         drawn                                           value
+============== =============================================== ==========
+rppd           0.50 µm wide, 385 squares, 11 stripes, 10 bends 100.1 kΩ
+cap_cmim       4 units of 28.800 × 28.935 µm                   5.00 pF
+inverter PMOS  8 × 10 µm, L = 0.45 µm                          80 µm
+inverter NMOS  2 × 10 µm, L = 0.45 µm                          20 µm
+clamp NMOS     50 × 20 µm, L = 0.45 µm                         1000 µm
+============== =============================================== ==========
+
+The clamp gate holds 2.0 pF, so the inverter PMOS must carry about 6.6 mA to
+raise it within 1 ns, a tenth of the 10 ns edge. The 80 µm PMOS gives 16 mA at
+tt. The NMOS only holds the gate low while TRIG is high, so it is a quarter of
+the PMOS. On the schematic with the 10 ns edge through 10 Ω, the gate reaches
+1.5 V 0.29 ns (tt) and 0.36 ns (ss) after VDD (ngspice, 2026-12-20).
+
+7.3 Floor Plan
+--------------
+
+From the bottom edge up, the block holds the VDD strap, the clamp NMOS in its
+rings with the source bus over the lower half and the drain bus over the upper
+half, the inverter over the clamp's left end with the rppd beside it, and the
+VSS strap. The four MIM units lie over all of it. Their Metal5 plates are VSS
+and are tied to the source bus. Their TopMetal1 plates are TRIG, which comes
+down through a TopVia1 between the rows and runs in Metal4 to the rppd and the
+inverter. No metal is wider than 30 µm (Slt.c). The block is 62.60 × 64.67 µm,
+4,048.3 µm² (``rclamp.area_um2`` of ``signoff run signoff/scarpad.toml``,
+2026-12-20). Routes in TopMetal2 over the block couple into TRIG, so the block
+should be kept clear of signal routes above it.
+
+The rppd stripes lie under one SalBlock, with pSD and EXTBlock 0.18 µm beyond
+the poly and the contacts 0.20 µm from the SalBlock (Rppd.b, Rppd.c, Rppd.d).
+LVS counts each bend at its outer length 2w + s, and the schematic gives that
+length, 192.5 µm. The kit's model counts a bend shorter, so the extracted value
+may read about 2 % high against silicon. Extracted, the rppd simulates as
+97.84 kΩ at tt and 109.84 kΩ at ss, and the four MIM units as 5.02 pF and
+5.52 pF.
+
+7.4 Benches
+-----------
+
+Two benches bind ``rclamp`` at both corners on the extracted netlist. The edge
+bench drives VDD from 0 V to the corner's supply in 10 ns through 10 Ω with VSS
+at ground, and the current into VDD at 10 ns must be at least 50 mA
+(``rclamp_edge_ma``). The ramp bench drives VDD from 0 V to the corner's supply
+in 1 ms through the same 10 Ω, and the current into VDD must stay at most 1 µA
+over the ramp (``rclamp_ramp_ua``). The ramp's figure includes the MIM's own
+charging current, C times the slope, about 16 nA. Both print the DC leakage once
+the trigger node has settled. The figures of ``signoff run
+signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
+
+====== ================== ================ ================
+corner edge, at 10 ns     ramp, peak       DC leakage
+====== ================== ================ ================
+tt     121.6 mA           0.020 µA         0.07 nA
+ss     94.6 mA            0.026 µA         7.1 nA
+====== ================== ================ ================
+
+7.5 Checks
+----------
+
+drc, lvs, pex, lef and original pass in ``signoff run signoff/scarpad.toml`` on
+2026-12-20, and lvs compares all 65 devices. The ring check passes both rings of
+the clamp NMOS. The planted fault ``trigger_shorted`` covers the rppd with
+Metal1 from head to head, so TRIG sits on VDD and the clamp never turns on. In
+the fault run of ``signoff run signoff/scarpad.toml`` on 2026-12-20 the edge
+bench gave 1.98 mA (tt) and 1.96 mA (ss), and the row was reported missed. Both
+benches at both corners took 0.43 core-minutes in that run (``scarpad
+bench-times``, printed by ``make test``).
 

@@ -106,6 +106,18 @@ def command_drain_resistance(arguments):
     return 1 if failed else 0
 
 
+def command_bench_times(arguments):
+    from scarpad.characterise.corners import load_corners
+    from scarpad.studies.bench_log import bench_seconds
+    total = 0.0
+    for bench in arguments.benches:
+        for corner in load_corners():
+            seconds = bench_seconds(arguments.spec, bench, corner.name)
+            total += seconds
+            print(f"{bench:14s} {corner.name:4s} {seconds:8.1f} s")
+    print(f"{'total':19s} {total:8.1f} s  ({total / 60:.2f} core-minutes)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scarpad")
     parser.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: the rule table's)")
@@ -144,6 +156,10 @@ def main(argv=None):
                                 help="PAD to output drain resistance of extracted odrv netlists")
     drain.add_argument("netlists", nargs="+", metavar="NETLIST", help="netlists of signoff extract")
     drain.set_defaults(run=command_drain_resistance)
+    times = commands.add_parser("bench-times", help="core time of signoff's bench runs at every corner")
+    times.add_argument("benches", nargs="+", metavar="BENCH")
+    times.add_argument("--spec", default="build/signoff/scarpad/spec", help="signoff's bench run folders")
+    times.set_defaults(run=command_bench_times)
     check = commands.add_parser("check", help="the project's own layout checks")
     checks = check.add_subparsers(dest="check", required=True)
     rings = checks.add_parser("rings", help="guard-ring closure, contacts and straps")

@@ -10,7 +10,7 @@ from scarpad import ScarpadError
 from scarpad.blocks.odrv import VARIANTS, draw_odrv
 from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
-from scarpad.studies.bench_log import bench_figure, current_agrees
+from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,3 +137,34 @@ def test_bench_figure_missing_or_garbled_raises(tmp_path, text, message):
     log.write_text(text)
     with pytest.raises(ScarpadError, match=message):
         bench_figure(tmp_path, "odrv_iv", "tt", "dmin_sink_ma")
+
+
+# ----------------------------------------------------------------------------
+# bench run times
+# ----------------------------------------------------------------------------
+
+def write_run_log(folder, text):
+    log = folder / "rclamp_edge" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_bench_seconds_from_the_log(tmp_path):
+    write_run_log(tmp_path, "Total analysis time (seconds) = 8.29\n\nTotal elapsed time (seconds) = 8.706 \n")
+    assert bench_seconds(tmp_path, "rclamp_edge", "tt") == pytest.approx(8.706)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Total analysis time (seconds) = 8.29\n", "0 elapsed-time lines"),
+    ("Total elapsed time (seconds) = 1.0\nTotal elapsed time (seconds) = 2.0\n", "2 elapsed-time lines"),
+    ("Total elapsed time (seconds) = soon\n", "is not a number"),
+])
+def test_bench_seconds_of_a_garbled_log_raises(tmp_path, text, message):
+    write_run_log(tmp_path, text)
+    with pytest.raises(ScarpadError, match=message):
+        bench_seconds(tmp_path, "rclamp_edge", "tt")
+
+
+def test_bench_seconds_without_the_run_raises(tmp_path):
+    with pytest.raises(ScarpadError, match="not found"):
+        bench_seconds(tmp_path, "rclamp_edge", "tt")

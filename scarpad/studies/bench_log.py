@@ -2,6 +2,7 @@
 # bench_log.py    figures printed by signoff's bench runs
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 from scarpad import ScarpadError
@@ -24,3 +25,18 @@ def current_agrees(hand, simulated):
     if hand <= 0:
         raise ScarpadError(f"hand current {hand} is not positive")
     return hand / CURRENT_BAND <= simulated <= hand * CURRENT_BAND
+
+
+def bench_seconds(spec_folder, bench, corner):
+    """ngspice's own elapsed time of one bench run; each run has one
+    thread, so it is also the run's core time."""
+    log = Path(spec_folder) / bench / corner / "run.log"
+    if not log.is_file():
+        raise ScarpadError(f"{log} not found (run signoff run signoff/scarpad.toml first)")
+    found = re.findall(r"^Total elapsed time \(seconds\)\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise ScarpadError(f"{log}: {len(found)} elapsed-time lines, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ScarpadError(f"{log}: elapsed time {found[0]} is not a number") from None
