@@ -7,7 +7,7 @@ import numbers
 
 from scarpad import ScarpadError
 from scarpad.blocks.predriver import draw_predriver
-from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, grown, snap_down,
+from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, finish_block, grown, snap_down,
                                        ring_sides, strap_ring_side, via_field)
 from scarpad.geometry import CellLayout, Rect
 from scarpad.rules import on_grid
@@ -205,15 +205,7 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
         cell.add_pin(net, "INPUT", Rect(0, track.y0, track.x1, track.y1), layer="Metal2")
     for rect in (pad_nmos, pad_link, pad_pmos):
         cell.add_pin("PAD", "OUTPUT TRISTATE", rect, layer="Metal3")
-    for rect in (bottom_strap, pmos_vdd):
-        cell.add_pin("VDD", "INOUT", rect, use="POWER", layer="Metal3")
-    for rect in (nmos_vss, top_strap):
-        cell.add_pin("VSS", "INOUT", rect, use="GROUND", layer="Metal3")
-
-    # oxide over the whole block
-    cell.width, cell.height = right, top
-    cell.add("ThickGateOx.drawing", Rect(0, 0, right, top))
-    return cell
+    return finish_block(cell, (bottom_strap, pmos_vdd), (nmos_vss, top_strap), right, top)
 
 
 def draw_variants(rules):

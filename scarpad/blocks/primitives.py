@@ -237,3 +237,15 @@ def strap_ring_side(cell, dim, ring_outer, side, span, top="Metal3"):
         area = Rect(ring_outer.x1 - width, lo, ring_outer.x1, hi)
     via_stack(cell, dim, area, top)
     return area
+
+
+def finish_block(cell, vdd_straps, vss_straps, width, height):
+    """Supply pins on Metal3, the outline, and ThickGateOx over the whole
+    block."""
+    for rect in vdd_straps:
+        cell.add_pin("VDD", "INOUT", rect, use="POWER", layer="Metal3")
+    for rect in vss_straps:
+        cell.add_pin("VSS", "INOUT", rect, use="GROUND", layer="Metal3")
+    cell.width, cell.height = width, height
+    cell.add("ThickGateOx.drawing", Rect(0, 0, width, height))
+    return cell

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import moved_anchors, output_device
-from scarpad.blocks.primitives import GRID, Dimensions, bounding, draw_fingers, grown, snap_down, spread, via_field
+from scarpad.blocks.primitives import GRID, Dimensions, bounding, draw_fingers, finish_block, grown, snap_down, spread, via_field
 from scarpad.geometry import CellLayout, Rect, centred
 from scarpad.rules import on_grid
 
@@ -436,13 +436,4 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
         cell.add("Metal4.drawing", Rect(min(bx, island_x) - half, island_y - half,
                                         max(bx, island_x) + half, island_y + half))
 
-    # pins
-    for rect in (bottom_strap, vdd_bus):
-        cell.add_pin("VDD", "INOUT", rect, use="POWER", layer="Metal3")
-    for rect in (vss_bus, top_strap):
-        cell.add_pin("VSS", "INOUT", rect, use="GROUND", layer="Metal3")
-
-    # oxide over the whole block
-    cell.width, cell.height = right, top
-    cell.add("ThickGateOx.drawing", Rect(0, 0, right, top))
-    return cell
+    return finish_block(cell, (bottom_strap, vdd_bus), (vss_bus, top_strap), right, top)

@@ -153,12 +153,16 @@ def one_input_cell(cell, corner, results, area):
     return Cell(cell.name, area, [input_pin, output_pin], leakage)
 
 
-def flip_flop_tasks(cell, corner, netlist, work, init):
+def task_context(cell, corner, netlist, work):
+    """The arguments that every run of a cell at a corner shares, the key
+    of its results and its run folder."""
     netlist = Path(netlist).resolve()
-    work = Path(work).resolve() / corner.name / cell.name
     ports = subcircuit_ports(netlist, cell.name)
-    common = (cell, ports, str(netlist), corner)
-    key = (cell.name, corner.name)
+    return (cell, ports, str(netlist), corner), (cell.name, corner.name), Path(work).resolve() / corner.name / cell.name
+
+
+def flip_flop_tasks(cell, corner, netlist, work, init):
+    common, key, work = task_context(cell, corner, netlist, work)
     tasks = []
     for row, slew_ns in enumerate(ROW_SLEWS):
         for column, load_pf in enumerate(ROW_LOADS):
@@ -247,11 +251,7 @@ def flip_flop_cell(cell, corner, results, area):
 
 
 def driver_tasks(cell, corner, netlist, work, init):
-    netlist = Path(netlist).resolve()
-    work = Path(work).resolve() / corner.name / cell.name
-    ports = subcircuit_ports(netlist, cell.name)
-    common = (cell, ports, str(netlist), corner)
-    key = (cell.name, corner.name)
+    common, key, work = task_context(cell, corner, netlist, work)
     tasks = []
     for row, slew_ns in enumerate(DRIVER_SLEWS):
         for column, load_pf in enumerate(DRIVER_LOADS):
