@@ -50,7 +50,11 @@ $(BUILT): $(VENV_DONE) $(SOURCES)
 # Extracted netlists and Liberty at every locked corner
 lib: $(LIBERTY)
 
+# the drivers' leakage comes from their capacitance-only netlists, kept in dc/
 $(EXTRACTED): $(BUILT)
+	$(STAGE) extract-dc fixed $(SIGNOFF) extract signoff/scarpad_dc.toml $(DRIVERS)
+	mkdir -p build/extracted/dc
+	for cell in $(DRIVERS); do mv build/extracted/$$cell.spice build/extracted/dc/; done
 	$(STAGE) extract fixed $(SIGNOFF) extract signoff/scarpad.toml $(ROW_CELLS) $(DRIVERS) $(CLAMPS)
 	touch $@
 

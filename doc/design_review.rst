@@ -15,7 +15,7 @@ from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
-20 to 22 while ``odrv`` was characterised. The
+20 to 23 while ``odrv`` was characterised. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -289,20 +289,35 @@ A row whose part is not built yet names the part and its row in
        ``tests/test_three_state.py`` holds the table senses with unequal
        values in both orders.
    * - 22
-     - With OE low, PAD of ``odrv`` floats on picoamperes, so an operating
-       point leaves its level, and the leakage with it, to the solver's
-       tolerance. Magic names the pieces of a net differently on each
-       extraction, and two extractions of ``odrv_dmin`` gave 16.36 and
-       15.78 pW with A high and OE low at tt, which the ``rebuilt`` check of
-       a CI run on 2026-12-20 failed (1 % allowed).
+     - Magic names the pieces of a net differently on each resistance
+       extraction, and the leakage of ``odrv`` at tt, a few picoamperes, lies
+       near ngspice's current resolution on that netlist (branch currents
+       step by about 0.1 pA). Two extractions of ``odrv_dmin`` gave 16.36
+       and 15.78 pW with A high and OE low, which the ``rebuilt`` check of a
+       CI run on 2026-12-20 failed (1 % allowed), and a third gave 9.53
+       against 8.78 pW with both inputs low. Tighter current tolerances did
+       not converge with the kit's models.
      - medium
-     - With OE low, PAD is swept by a source from 0.1 V below VSS to 0.1 V
-       above VDD, and the supply current is taken where that source
-       delivers none (``three_state.floating_level``). The two extractions
-       then agree within 0.1 % in both OE-low states (8.777 and 8.779 pW,
-       15.374 and 15.366 pW at tt). The driven states stay operating points
-       and agree within 0.8 % on the same pair, which is under the 1 % of
-       ``rebuilt`` with little margin. Tighter current tolerances did not
-       converge with the kit's models.
+     - Leakage is a DC figure whose picoamperes drop nothing across the
+       wiring, so it is taken from a capacitance-only extraction of the
+       drivers (``signoff/scarpad_dc.toml``), whose node order came out the
+       same in repeated extractions. With OE low, PAD is swept by a source
+       to find its own level, where that source delivers nothing
+       (``three_state.floating_level``), and is held there for the
+       operating point, whose power counts both sources.
      - ``tests/test_three_state.py`` (the crossing in both senses, no
-       crossing, a garbled sweep); the runs of 2026-12-20 named here.
+       crossing, a garbled sweep, the leakage runs on the capacitance-only
+       netlist); the runs of 2026-12-20 named here.
+   * - 23
+     - The disables were first timed inside the enable run, whose step
+       follows PAD's edge, up to 100 ps at 30 pF, while the gate that lets
+       PAD go switches in about 0.3 ns. The disable transition of
+       ``odrv_d5u`` at 0.1 ns and 30 pF came out 0.361 and 0.358 ns from two
+       extractions, against 0.324 ns with a 10 ps step.
+     - medium
+     - Each grid point has a short disable run of its own, two copies of
+       the cell with A low and high, starting from the operating point with
+       OE high, at a 10 ps step. Both extractions then give 0.3239 ns.
+     - ``rebuilt`` of the CI run on 2026-12-20 failed on that entry before
+       the fix; the runs of ``scarpad characterise`` on 2026-12-20 named
+       here.

@@ -63,10 +63,10 @@ def test_garbled_waveform_raises(tmp_path):
 
 def test_each_enable_starts_after_the_last_edge_settled():
     times = tri.enable_times(0.64, 30.0)
-    order = ["rise", "first_off", "data_fall", "fall", "second_off", "stop"]
+    order = ["rise", "first_off", "data_fall", "fall", "stop"]
     assert [times[name] for name in order] == sorted(times[name] for name in order)
     assert times["first_off"] - times["rise"] >= times["ramp"] + tri.settle_ns(30.0)
-    assert times["second_off"] - times["fall"] >= times["ramp"] + tri.settle_ns(30.0)
+    assert times["stop"] - times["fall"] >= times["ramp"] + tri.settle_ns(30.0)
 
 
 @pytest.mark.parametrize("load_pf, step_ps", [(2.0, 10.0), (2.6, 10.4), (14.0, 56.0), (25.0, 100.0), (30.0, 100.0)])
@@ -83,6 +83,10 @@ def test_port_order_follows_the_netlist():
     assert tri.port_line(CELL, ["PAD", "OE", "A", "VSS", "VDD"]) == "XDUT pad oe a vss vdd odrv_x"
 
 
+def test_a_second_copy_shares_only_oe_and_the_supplies():
+    assert tri.port_line(CELL, ["A", "OE", "PAD", "VDD", "VSS"], "1") == "XDUT1 a1 oe pad1 vdd vss odrv_x"
+
+
 # Liberty cell from results
 
 def edge(delay, energy, charge=1e-13):
@@ -96,9 +100,9 @@ def driver_results(corner, disable_low, disable_high):
         for column in range(len(library.DRIVER_LOADS)):
             results[key + ("data", row, column)] = {"rise": edge(1e-9, 50e-12), "fall": edge(2e-9, 5e-12)}
             results[key + ("enable", row, column)] = {
-                "rise": edge(3e-9, 60e-12), "fall": edge(4e-9, 6e-12),
-                "disable_low": {"delay": disable_low, "slew": 0.1e-9},
-                "disable_high": {"delay": disable_high, "slew": 0.3e-9}, "disable_charge": 2e-13}
+                "rise": edge(3e-9, 60e-12), "fall": edge(4e-9, 6e-12)}
+            results[key + ("disable", row, column)] = {0: {"delay": disable_low, "slew": 0.1e-9},
+                                                       1: {"delay": disable_high, "slew": 0.3e-9}, "charge": 2e-13}
     results[key + ("pad_charge",)] = {"rise": 0.5e-12, "fall": 0.4e-12}
     for data in (0, 1):
         for enable in (0, 1):
@@ -204,3 +208,36 @@ def test_floating_level_without_a_crossing_raises():
 def test_floating_level_of_a_garbled_sweep_raises(voltage, pad_current):
     with pytest.raises(ScarpadError, match="does not rise steadily"):
         tri.floating_level(voltage, pad_current, [0.0, 0.0, 0.0])
+
+
+# leakage netlist
+
+def write_subcircuit(path, ports):
+    path.write_text(f".subckt odrv_x {ports}\n.ends\n")
+    return path
+
+
+def test_leakage_runs_use_the_capacitance_only_netlist(tmp_path):
+    corner = load_corners()[0]
+    netlist = write_subcircuit(tmp_path / "rc.spice", "A OE PAD VDD VSS")
+    dc = write_subcircuit(tmp_path / "dc.spice", "A OE PAD VDD VSS")
+    tasks = library.driver_tasks(CELL, corner, netlist, dc, tmp_path / "work", tmp_path)
+    leakage = [arguments for key, _, arguments in tasks if key[2] == "leakage"]
+    assert len(leakage) == 4 and all(arguments[2] == str(dc.resolve()) for arguments in leakage)
+    others = [arguments for key, _, arguments in tasks if key[2] != "leakage"]
+    assert all(arguments[2] == str(netlist.resolve()) for arguments in others)
+
+
+def test_leakage_netlist_with_other_ports_raises(tmp_path):
+    corner = load_corners()[0]
+    netlist = write_subcircuit(tmp_path / "rc.spice", "A OE PAD VDD VSS")
+    dc = write_subcircuit(tmp_path / "dc.spice", "OE A PAD VDD VSS")
+    with pytest.raises(ScarpadError, match="has other ports"):
+        library.driver_tasks(CELL, corner, netlist, dc, tmp_path / "work", tmp_path)
+
+
+def test_missing_leakage_netlist_raises(tmp_path):
+    corner = load_corners()[0]
+    netlist = write_subcircuit(tmp_path / "rc.spice", "A OE PAD VDD VSS")
+    with pytest.raises(ScarpadError, match="not found"):
+        library.driver_tasks(CELL, corner, netlist, tmp_path / "dc.spice", tmp_path / "work", tmp_path)

@@ -250,7 +250,9 @@ def flip_flop_cell(cell, corner, results, area):
                 flip_flop={"clocked_on": cell.clock, "next_state": cell.data})
 
 
-def driver_tasks(cell, corner, netlist, work, init):
+def driver_tasks(cell, corner, netlist, dc_netlist, work, init):
+    """Runs of a three-state driver; leakage on the capacitance-only
+    netlist dc_netlist, whose node order is stable between extractions."""
     common, key, work = task_context(cell, corner, netlist, work)
     tasks = []
     for row, slew_ns in enumerate(DRIVER_SLEWS):
@@ -259,11 +261,17 @@ def driver_tasks(cell, corner, netlist, work, init):
                           common + (slew_ns, load_pf, init, work / f"data_{row}_{column}")))
             tasks.append((key + ("enable", row, column), tri.enable_point,
                           common + (slew_ns, load_pf, init, work / f"enable_{row}_{column}")))
+            tasks.append((key + ("disable", row, column), tri.disable_point,
+                          common + (slew_ns, load_pf, init, work / f"disable_{row}_{column}")))
     tasks.append((key + ("pad_charge",), tri.pad_charge_point, common + (init, work / "pad_charge")))
+    dc_netlist = Path(dc_netlist).resolve()
+    if subcircuit_ports(dc_netlist, cell.name) != common[1]:
+        raise ScarpadError(f"{cell.name}: {dc_netlist} has other ports than {netlist}")
     for data in (0, 1):
         for enable in (0, 1):
             tasks.append((key + ("leakage", data, enable), tri.leakage_point,
-                          common + (data, enable, init, work / f"leakage_{data}{enable}")))
+                          (cell, common[1], str(dc_netlist), corner, data, enable, init,
+                           work / f"leakage_{data}{enable}")))
     return tasks
 
 
@@ -284,8 +292,8 @@ def driver_cell(cell, corner, results, area):
         return grid_table(template, quantity, lambda row, column: results[key + (group, row, column)][edge],
                           after[edge], edge == "rise", vdd, DRIVER_SLEWS, DRIVER_LOADS)
 
-    def disable_table(edge, quantity):
-        rows = [[results[key + ("enable", row, column)][edge][quantity] * 1e9
+    def disable_table(data, quantity):
+        rows = [[results[key + ("disable", row, column)][data][quantity] * 1e9
                  for column in range(len(DRIVER_LOADS))] for row in range(len(DRIVER_SLEWS))]
         return Table("delay_3x4", DRIVER_SLEWS, DRIVER_LOADS, rows)
 
@@ -304,10 +312,10 @@ def driver_cell(cell, corner, results, area):
     # a disable from low is a rise to Z, from high a fall to Z; its
     # transition is the turn-off edge of the gate that released PAD
     disable_arc = Timing(cell.enable, "negative_unate", {
-        "cell_rise": disable_table("disable_low", "delay"),
-        "rise_transition": disable_table("disable_low", "slew"),
-        "cell_fall": disable_table("disable_high", "delay"),
-        "fall_transition": disable_table("disable_high", "slew"),
+        "cell_rise": disable_table(0, "delay"),
+        "rise_transition": disable_table(0, "slew"),
+        "cell_fall": disable_table(1, "delay"),
+        "fall_transition": disable_table(1, "slew"),
     }, kind="three_state_disable")
     powers = [Power(cell.data, energy_tables("data")), Power(cell.enable, energy_tables("enable"))]
 
@@ -316,7 +324,7 @@ def driver_cell(cell, corner, results, area):
     data_rise = data_point["rise"]["charge"] / vdd * 1e12
     data_fall = data_point["fall"]["charge"] / vdd * 1e12
     enable_rise = (enable_point["rise"]["charge"] + enable_point["fall"]["charge"]) / 2 / vdd * 1e12
-    enable_fall = enable_point["disable_charge"] / vdd * 1e12
+    enable_fall = results[key + ("disable",) + DRIVER_MIDDLE]["charge"] / vdd * 1e12
     pad = results[key + ("pad_charge",)]
     pad_rise, pad_fall = pad["rise"] / vdd * 1e12, pad["fall"] / vdd * 1e12
 
@@ -351,7 +359,7 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
             if isinstance(recipe, seq.FlipFlop):
                 keyed += flip_flop_tasks(recipe, corner, netlist, work, init)
             elif isinstance(recipe, tri.ThreeStateDriver):
-                keyed += driver_tasks(recipe, corner, netlist, work, init)
+                keyed += driver_tasks(recipe, corner, netlist, Path(extracted) / "dc" / f"{name}.spice", work, init)
             else:
                 keyed += one_input_tasks(recipe, corner, netlist, work, init)
     results = run_pool([(function, arguments) for _, function, arguments in keyed], jobs or os.cpu_count())

@@ -13,8 +13,11 @@ from scarpad.characterise.measure import Waveforms, crossing, integral, slew
 from scarpad.characterise.runner import deck_head, printed_value, run_ngspice
 
 START_NS = 1.0
-DISABLE_NS = 4.0
+QUIET_NS = 2.0
 PAD_RAMP_NS = 1.0
+DISABLE_STEP_PS = 10.0
+DISABLE_START_NS = 0.2
+DISABLE_WINDOW_NS = 1.0
 PAD_SWEEP_MARGIN_V = 0.1
 PAD_SWEEP_STEP_V = 0.01
 
@@ -46,12 +49,12 @@ def time_step_ps(load_pf):
     return min(100.0, max(10.0, 4.0 * load_pf))
 
 
-def port_line(cell, ports):
-    nodes = {cell.data: "a", cell.enable: "oe", cell.output: "pad", "VDD": "vdd", "VSS": "vss"}
+def port_line(cell, ports, copy=""):
+    nodes = {cell.data: f"a{copy}", cell.enable: "oe", cell.output: f"pad{copy}", "VDD": "vdd", "VSS": "vss"}
     missing = [port for port in ports if port not in nodes]
     if missing:
         raise ScarpadError(f"{cell.name}: no node for port {', '.join(missing)}")
-    return f"XDUT {' '.join(nodes[port] for port in ports)} {cell.name}"
+    return f"XDUT{copy} {' '.join(nodes[port] for port in ports)} {cell.name}"
 
 
 def pwl(points):
@@ -102,18 +105,18 @@ def data_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
 # ----------------------------------------------------------------------------
 
 def enable_times(slew_ns, load_pf):
-    """OE rises with A high, falls, A falls while PAD floats, OE rises
-    and falls again; each enable starts with PAD at the other rail."""
+    """OE rises with A high, falls, A falls while PAD floats, and OE rises
+    again; each enable starts with PAD at the other rail.  The disable of
+    this run only sets PAD free, and disables are timed in runs of their
+    own."""
     ramp = ramp_ns(slew_ns)
     enable = ramp + settle_ns(load_pf)
-    disable = ramp + DISABLE_NS
     rise = START_NS
     first_off = rise + enable
-    data_fall = first_off + disable
-    fall = data_fall + ramp + DISABLE_NS
-    second_off = fall + enable
+    data_fall = first_off + ramp + QUIET_NS
+    fall = data_fall + ramp + QUIET_NS
     return {"ramp": ramp, "rise": rise, "first_off": first_off, "data_fall": data_fall, "fall": fall,
-            "second_off": second_off, "stop": second_off + disable}
+            "stop": fall + enable}
 
 
 def disable_edge(wave, vdd, start, stop, gate, direction, label):
@@ -134,28 +137,45 @@ def enable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
     ramp = times["ramp"]
     oe = pwl([(0, LOW), (times["rise"], LOW), (times["rise"] + ramp, HIGH),
               (times["first_off"], HIGH), (times["first_off"] + ramp, LOW),
-              (times["fall"], LOW), (times["fall"] + ramp, HIGH),
-              (times["second_off"], HIGH), (times["second_off"] + ramp, LOW)])
+              (times["fall"], LOW), (times["fall"] + ramp, HIGH)])
     a = pwl([(0, HIGH), (times["data_fall"], HIGH), (times["data_fall"] + ramp, LOW)])
     sources = [f"VA a 0 {a}", f"VOE oe 0 {oe}"]
     tail = [".ic v(pad)=0", ".control", "set wr_singlescale",
             f"tran {time_step_ps(load_pf):g}p {times['stop'] + 0.5:g}n",
-            f"wrdata wave.txt v(oe) v(pad) i(vvdd) i(voe) v(xdut.{cell.pull_up_gate}) "
-            f"v(xdut.{cell.pull_down_gate})", ".endc"]
+            "wrdata wave.txt v(oe) v(pad) i(vvdd) i(voe)", ".endc"]
     run_ngspice(folder, deck(cell, ports, netlist, corner, f"OE slew {slew_ns:g} ns, load {load_pf:g} pF",
                              sources, load_pf, tail), text, init)
-    wave = Waveforms(folder / "wave.txt", ["in", "out", "vdd_current", "in_current", "pull_up", "pull_down"])
+    wave = Waveforms(folder / "wave.txt", ["in", "out", "vdd_current", "in_current"])
     vdd, ns = corner.vdd, 1e-9
     return {
         "rise": measure_edge(wave, vdd, 1, times["rise"] * ns, times["first_off"] * ns, Label(text, False)),
-        "fall": measure_edge(wave, vdd, 1, times["fall"] * ns, times["second_off"] * ns, Label(text, True)),
-        "disable_high": disable_edge(wave, vdd, times["first_off"] * ns, times["data_fall"] * ns,
-                                     "pull_up", 1, text),
-        "disable_low": disable_edge(wave, vdd, times["second_off"] * ns, times["stop"] * ns,
-                                    "pull_down", -1, text),
-        "disable_charge": integral(wave.time, wave["in_current"], times["second_off"] * ns,
-                                   times["stop"] * ns),
+        "fall": measure_edge(wave, vdd, 1, times["fall"] * ns, times["stop"] * ns, Label(text, True)),
     }
+
+
+def disable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
+    """OE falls on two copies, one with A low and one with A high, each
+    with PAD driven to A's level by the operating point.  The run is short,
+    with a step fine enough for the gates' own edges, which are far faster
+    than PAD's at a heavy load."""
+    text = f"{cell.name} {cell.enable}->{cell.output} disable at {corner.name}, slew {slew_ns:g} ns, load {load_pf:g} pF"
+    ramp = ramp_ns(slew_ns)
+    stop = DISABLE_START_NS + ramp + DISABLE_WINDOW_NS
+    lines = deck_head(f"{cell.name} at {corner.name}, disable, OE slew {slew_ns:g} ns, load {load_pf:g} pF",
+                      corner, f".include {netlist}", OPTIONS)
+    lines += [f"VOE oe 0 {pwl([(0, HIGH), (DISABLE_START_NS, HIGH), (DISABLE_START_NS + ramp, LOW)])}",
+              f"VA0 a0 0 {LOW}",
+              f"VA1 a1 0 {HIGH}", port_line(cell, ports, "0"), port_line(cell, ports, "1"),
+              f"CLOAD0 pad0 0 {load_pf:g}p", f"CLOAD1 pad1 0 {load_pf:g}p",
+              ".control", "set wr_singlescale", f"tran {DISABLE_STEP_PS:g}p {stop + 0.1:g}n",
+              f"wrdata wave.txt v(oe) v(xdut0.{cell.pull_down_gate}) v(xdut1.{cell.pull_up_gate}) i(voe)",
+              ".endc", ".end", ""]
+    run_ngspice(folder, "\n".join(lines), text, init)
+    wave = Waveforms(folder / "wave.txt", ["in", "pull_down", "pull_up", "in_current"])
+    # the NMOS gate falls to let go of a low PAD, the PMOS gate rises to let go of a high one
+    return {0: disable_edge(wave, corner.vdd, 0.0, stop * 1e-9, "pull_down", -1, text),
+            1: disable_edge(wave, corner.vdd, 0.0, stop * 1e-9, "pull_up", 1, text),
+            "charge": integral(wave.time, wave["in_current"], 0.0, stop * 1e-9) / 2}
 
 
 # ----------------------------------------------------------------------------
@@ -166,8 +186,8 @@ def pad_charge_point(cell, ports, netlist, corner, init, folder):
     """Charge into PAD from an ideal ramp with OE low, both ways."""
     text = f"{cell.name} {cell.output} charge at {corner.name} with {cell.enable} low"
     first = START_NS
-    second = first + PAD_RAMP_NS + DISABLE_NS
-    stop = second + PAD_RAMP_NS + DISABLE_NS
+    second = first + PAD_RAMP_NS + QUIET_NS
+    stop = second + PAD_RAMP_NS + QUIET_NS
     ramp = pwl([(0, LOW), (first, LOW), (first + PAD_RAMP_NS, HIGH), (second, HIGH),
                 (second + PAD_RAMP_NS, LOW)])
     sources = [f"VA a 0 {LOW}", f"VOE oe 0 {LOW}", f"VPAD pad 0 {ramp}"]
@@ -203,7 +223,8 @@ def leakage_point(cell, ports, netlist, corner, data, enable, init, folder):
     """Supply power in one input state.  With OE low PAD floats on
     picoamperes, so an operating point leaves its level, and with it the
     leakage, to the solver's tolerance; PAD is swept by a source instead,
-    and the supply current is taken where that source delivers none."""
+    its own level is where that source delivers none, and PAD is held
+    there for the operating point."""
     text = f"{cell.name} leakage at {corner.name} with {cell.data} = {data}, {cell.enable} = {enable}"
     level = {0: LOW, 1: HIGH}
     sources = [f"VA a 0 {level[data]}", f"VOE oe 0 {level[enable]}"]
@@ -215,11 +236,20 @@ def leakage_point(cell, ports, netlist, corner, data, enable, init, folder):
     sweep = (f"dc vpad {-PAD_SWEEP_MARGIN_V:g} {corner.vdd + PAD_SWEEP_MARGIN_V:g} {PAD_SWEEP_STEP_V:g}")
     tail = [".control", sweep, "set wr_singlescale", "let supply = -(i(vvdd) + i(vpad))",
             "wrdata sweep.txt i(vpad) supply", ".endc"]
-    run_ngspice(folder, deck(cell, ports, netlist, corner, title, sources + ["VPAD pad 0 0"], None, tail),
+    run_ngspice(folder / "sweep", deck(cell, ports, netlist, corner, title, sources + ["VPAD pad 0 0"], None, tail),
                 text, init)
-    wave = Waveforms(folder / "sweep.txt", ["pad_current", "supply_current"])
+    wave = Waveforms(folder / "sweep" / "sweep.txt", ["pad_current", "supply_current"])
     try:
-        _, current = floating_level(wave.time, wave["pad_current"], wave["supply_current"])
+        level, _ = floating_level(wave.time, wave["pad_current"], wave["supply_current"])
     except ScarpadError as error:
         raise ScarpadError(f"{text}: {error}") from None
-    return current * corner.vdd
+
+    # The sweep's currents scatter by some tenths of a picoampere from point
+    # to point, so the power is taken from an operating point at that level,
+    # counting what the PAD source delivers as well, which makes it hardly
+    # depend on where in the sweep's scatter the level fell.
+    tail = [".control", "op", "let leak_power = -i(vvdd) * v(vdd) - i(vpad) * v(pad)", "print leak_power",
+            ".endc"]
+    log = run_ngspice(folder, deck(cell, ports, netlist, corner, title, sources + [f"VPAD pad 0 {level:.6f}"],
+                                   None, tail), text, init)
+    return printed_value(log, "leak_power", text)
