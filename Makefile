@@ -25,8 +25,9 @@ ROW_LIB   := build/lib/.rows
 DRIVER_LIB := build/lib/.drivers
 MODELS    := build/verilog/.written
 
-# cells with a characterisation recipe
-ROW_CELLS := hinv_x2 hdff_x1
+# cells with a characterisation recipe; fill cells take only their area
+ROW_CELLS := hinv_x2 hbuf_x4 htie hdff_x1
+FILLS     := hfill_1 hfill_2 hfill_4
 DRIVERS   := odrv_dmin odrv_d1u odrv_d5u
 # extracted for the hand pairs, not characterised
 CLAMPS    := rclamp
@@ -55,7 +56,7 @@ $(EXTRACTED): $(BUILT)
 	touch $@
 
 $(ROW_LIB): $(EXTRACTED) signoff/scarpad.limits.toml
-	$(STAGE) char-rows pooled $(SCARPAD) characterise --out build/lib $(ROW_CELLS)
+	$(STAGE) char-rows pooled $(SCARPAD) characterise --out build/lib $(ROW_CELLS) $(FILLS)
 	touch $@
 
 $(DRIVER_LIB): $(EXTRACTED) signoff/scarpad.limits.toml

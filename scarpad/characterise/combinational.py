@@ -26,6 +26,13 @@ class OneInputCell:
     function: str
     inverting: bool
 
+    def __post_init__(self):
+        expected = f"!{self.input}" if self.inverting else self.input
+        if self.function != expected:
+            sense = "inverting" if self.inverting else "non-inverting"
+            raise ScarpadError(f"{self.name}: function {self.function!r} is not that of a {sense} cell "
+                               f"from {self.input} ({expected!r})")
+
 
 def ramp_ns(slew_ns):
     """Full-swing length of the straight ramp whose derated slew is slew_ns."""

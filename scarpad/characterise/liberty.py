@@ -56,7 +56,7 @@ class Cell:
     name: str
     area: float
     pins: list
-    leakage: list           # (when, value in pW)
+    leakage: list           # (when or None, value in pW)
     flip_flop: dict = None  # clocked_on, next_state
 
 
@@ -94,7 +94,10 @@ def cell_lines(cell):
         average = sum(value for _, value in cell.leakage) / len(cell.leakage)
         lines.append(f"    cell_leakage_power : {number(average)};")
     for when, value in cell.leakage:
-        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+        lines += ["    leakage_power () {", f"      value : {number(value)};"]
+        if when is not None:
+            lines.append(f'      when : "{when}";')
+        lines.append("    }")
     if cell.flip_flop:
         lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell.flip_flop["clocked_on"]}";',
                   f'      next_state : "{cell.flip_flop["next_state"]}";', "    }"]

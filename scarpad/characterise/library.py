@@ -8,6 +8,7 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 from scarpad.characterise import combinational as comb
+from scarpad.characterise import constant
 from scarpad.characterise import sequential as seq
 from scarpad.characterise import three_state as tri
 from scarpad.characterise.corners import load_corners
@@ -51,7 +52,10 @@ DRIVER_MIDDLE = (1, 2)
 
 CELLS = {
     "hinv_x2": comb.OneInputCell("hinv_x2", "A", "Y", "!A", inverting=True),
+    "hbuf_x4": comb.OneInputCell("hbuf_x4", "A", "X", "A", inverting=False),
+    "htie": constant.TieCell("htie", high="HI", low="LO"),
     "hdff_x1": seq.FlipFlop("hdff_x1", "CLK", "D", "Q", slave="s1", master="m1"),
+    **{name: constant.FillCell(name) for name in ("hfill_1", "hfill_2", "hfill_4")},
     **{name: tri.ThreeStateDriver(name, "A", "OE", "PAD", pull_up_gate="pg", pull_down_gate="ng")
        for name in ("odrv_dmin", "odrv_d1u", "odrv_d5u")},
 }
@@ -246,6 +250,27 @@ def flip_flop_cell(cell, corner, results, area):
                 flip_flop={"clocked_on": cell.clock, "next_state": cell.data})
 
 
+def tie_tasks(cell, corner, netlist, work, init):
+    netlist = Path(netlist).resolve()
+    folder = Path(work).resolve() / corner.name / cell.name / "operating_point"
+    ports = subcircuit_ports(netlist, cell.name)
+    return [((cell.name, corner.name, "operating_point"), constant.tie_point,
+             (cell, ports, str(netlist), corner, init, folder))]
+
+
+def tie_cell(cell, corner, results, area):
+    """Liberty cell of a tie cell: constant outputs, no arcs, one leakage."""
+    point = results[(cell.name, corner.name, "operating_point")]
+    pins = [Pin(cell.high, "output", {"function": "1"}), Pin(cell.low, "output", {"function": "0"})]
+    return Cell(cell.name, area, pins, [(None, point["leakage"] * 1e12)])
+
+
+def fill_cell(cell, area):
+    """Liberty cell of a fill cell: its area, and no pin but the supplies,
+    which this library leaves out."""
+    return Cell(cell.name, area, [], [])
+
+
 def driver_tasks(cell, corner, netlist, work, init):
     netlist = Path(netlist).resolve()
     work = Path(work).resolve() / corner.name / cell.name
@@ -348,8 +373,12 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
         for name in names:
             recipe = CELLS[name]
             netlist = Path(extracted) / f"{name}.spice"
+            if isinstance(recipe, constant.FillCell):
+                continue
             if isinstance(recipe, seq.FlipFlop):
                 keyed += flip_flop_tasks(recipe, corner, netlist, work, init)
+            elif isinstance(recipe, constant.TieCell):
+                keyed += tie_tasks(recipe, corner, netlist, work, init)
             elif isinstance(recipe, tri.ThreeStateDriver):
                 keyed += driver_tasks(recipe, corner, netlist, work, init)
             else:
@@ -366,8 +395,12 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
     for corner in corners:
         for name in names:
             recipe, area = CELLS[name], lef_area(Path(lef_dir) / f"{name}.lef", name)
-            if isinstance(recipe, seq.FlipFlop):
+            if isinstance(recipe, constant.FillCell):
+                cell = fill_cell(recipe, area)
+            elif isinstance(recipe, seq.FlipFlop):
                 cell = flip_flop_cell(recipe, corner, by_key, area)
+            elif isinstance(recipe, constant.TieCell):
+                cell = tie_cell(recipe, corner, by_key, area)
             elif isinstance(recipe, tri.ThreeStateDriver):
                 cell = driver_cell(recipe, corner, by_key, area)
             else:

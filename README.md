@@ -1,6 +1,6 @@
 # Scarpad
 
-Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hdff_x1`, `htap` and `hend` on the `scarpad_hv` site (0.48 × 5.04 µm), the three-state output driver `odrv` in three variants, a block in double guard rings, and the RC-triggered rail clamp `rclamp`, whose clamp NMOS sits in the same rings. The datasheet is `doc/datasheet.rst`.
+Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hbuf_x4`, `hdff_x1`, `htie`, `htap`, `hend` and the fill cells `hfill_1`, `hfill_2` and `hfill_4` on the `scarpad_hv` site (0.48 × 5.04 µm), the three-state output driver `odrv` in three variants, a block in double guard rings, and the RC-triggered rail clamp `rclamp`, whose clamp NMOS sits in the same rings. The datasheet is `doc/datasheet.rst`.
 
 ## Build and test
 
