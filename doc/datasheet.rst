@@ -104,19 +104,27 @@ rows sharing a bar always coincide, also where one of the rows is cut.
 4. Pins
 =======
 
-Every signal pin is a Metal1 shape at least 0.29 µm wide and 1.09 µm tall,
-centred on a Metal2 column (x = 0.48 k inside the cell) and covering the Metal1
-tracks at y = 2.10 and 2.52 µm. It holds a Via1 with its end caps in either
-direction, so the router needs no Metal1 patch at the pin. The LEF pins are
-these pads and the two rails. All other Metal1 of a cell (the source straps, the
-drain strap and its link to the Y pad, the tie strap of ``htap``) lies under LEF
-obstructions, so the router never lands a via on a narrow wire.
+Every signal pin of ``hinv_x2``, ``hbuf_x4`` and ``htie`` is a Metal1 shape at
+least 0.29 µm wide and 1.09 µm tall, centred on a Metal2 column (x = 0.48 k
+inside the cell) and covering the Metal1 tracks at y = 2.10 and 2.52 µm. It
+holds a Via1 with its end caps in either direction, so the router needs no
+Metal1 patch at the pin. The LEF pins are these pads and the two rails. All
+other Metal1 of a cell (the source straps, the drain strap and its link to the
+output pad, the tie strap of ``htap``) lies under LEF obstructions, so the
+router never lands a via on a narrow wire. ``scarpad/checks/pins.py`` checks
+the rule in ``tests/test_row_cells.py``.
+
+The pins of ``hdff_x1`` are pads of 0.29 × 0.32 µm on Metal2 columns. CLK
+meets the rule, but the obstructions of route bars that start at the centres of
+the D and Q pads cross them, so no Via1 site with its end caps stays clear.
+The test lists it as a miss and ``signoff/pending`` holds it
+(``plan:view:hdff_pin_pads``).
 
 5. Row Cells
 ============
 
 The row cells delivered are listed in the following table. Areas are the
-``CELL.area_um2`` figures of ``signoff run signoff/scarpad.toml`` on 2026-12-19.
+``CELL.area_um2`` figures of ``signoff run signoff/scarpad.toml`` on 2026-12-20.
 
 ========= =================== ======= ============== ========== ==================================================
 cell      function            sites   size (µm)      area (µm²) devices
@@ -125,7 +133,33 @@ hinv_x2   Y = !A              5       2.40 × 5.04    12.10      2 NMOS fingers 
 htap      ties                2       0.96 × 5.04    4.84       none, one column of four substrate-tie contacts
 hend      row end cap         3       1.44 × 5.04    7.26       none, bars set back on the outer side
 hdff_x1   Q = D on rising CLK 32      15.36 × 5.04   77.41      10 NMOS (0.50/0.45), 10 PMOS (0.70/0.45)
+hbuf_x4   X = A               13      6.24 × 5.04    31.45      2 + 4 NMOS fingers (1.04/0.45), 2 + 4 PMOS fingers (1.60/0.45)
+htie      HI = 1, LO = 0      4       1.92 × 5.04    9.68       1 NMOS (1.04/0.45), 1 PMOS (1.60/0.45), each gate tied through the other device
+hfill_1   fill                1       0.48 × 5.04    2.42       none, rails, bars and wells only
+hfill_2   fill                2       0.96 × 5.04    4.84       none, rails, bars and wells only
+hfill_4   fill                4       1.92 × 5.04    9.68       none, rails, bars and wells only
 ========= =================== ======= ============== ========== ==================================================
+
+``hbuf_x4`` is a first stage of two fingers, the size of ``hinv_x2``, driving a
+second stage of four, with A on the Metal2 column at x = 0.48 µm and X at
+3.84 µm. Its timing at an input slew of 0.15 ns into 100 fF, both grid points,
+is given in the following table from the committed Liberty files of ``scarpad
+characterise`` on 2026-12-20, which the ``arcs`` check of ``signoff run
+signoff/scarpad.toml`` on the same day simulated again within its bounds.
+
+====== ============ ============ ============ ============ ============ =============================
+corner cell_rise    cell_fall    rise slew    fall slew    A (fF)       leakage, !A and A (pW)
+       (ps)         (ps)         (ps)         (ps)
+====== ============ ============ ============ ============ ============ =============================
+tt     223.9        210.2        318.2        191.5        10.41        3.16 and 2.79
+ss     331.6        299.2        501.1        283.4        9.96         401.4 and 281.6
+====== ============ ============ ============ ============ ============ =============================
+
+In ``htie`` the NMOS, gate on HI, pulls LO down, and the PMOS, gate on LO,
+pulls HI up, so no gate connects straight to a rail. Its Liberty holds HI and
+LO with the functions 1 and 0 and no timing arcs. The fill cells carry no
+device, and their Liberty holds only their area. Characterising the five cells
+at both corners took 0.93 core-minutes in ``make`` on 2026-12-20.
 
 The pins of ``hinv_x2`` are A on the Metal2 column at x = 0.48 µm and Y at
 x = 1.44 µm. The sources of both fingers sit at the side edges and are strapped
