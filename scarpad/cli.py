@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 
-RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u"]
+RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp"]
 
 
 def command_build(arguments):
@@ -69,18 +69,18 @@ def command_verilog(arguments):
 
 
 def command_check_rings(arguments):
-    from scarpad.checks.rings import check_rings, odrv_ring_specs
+    from scarpad.checks.rings import cell_ring_specs, check_rings
     from scarpad.kit import DEFAULT_KIT
     from scarpad.layers import Layers
     from scarpad.rules import RULE_TABLE, load_rules
-    specs = odrv_ring_specs(load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit))
+    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
     layers = Layers(arguments.kit or DEFAULT_KIT)
 
     # a missing or unreadable cell fails the run but the rest are still checked
     failed = False
     for cell in arguments.cells:
         try:
-            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, specs, layers)
+            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, cell_ring_specs(rules, cell), layers)
         except ScarpadError as error:
             print(f"scarpad: {error}", file=sys.stderr)
             failed = True
@@ -104,6 +104,18 @@ def command_drain_resistance(arguments):
             continue
         print("\n".join(result.lines()))
     return 1 if failed else 0
+
+
+def command_bench_times(arguments):
+    from scarpad.characterise.corners import load_corners
+    from scarpad.studies.bench_log import bench_seconds
+    total = 0.0
+    for bench in arguments.benches:
+        for corner in load_corners():
+            seconds = bench_seconds(arguments.spec, bench, corner.name)
+            total += seconds
+            print(f"{bench:14s} {corner.name:4s} {seconds:8.1f} s")
+    print(f"{'total':19s} {total:8.1f} s  ({total / 60:.2f} core-minutes)")
 
 
 def main(argv=None):
@@ -144,6 +156,10 @@ def main(argv=None):
                                 help="PAD to output drain resistance of extracted odrv netlists")
     drain.add_argument("netlists", nargs="+", metavar="NETLIST", help="netlists of signoff extract")
     drain.set_defaults(run=command_drain_resistance)
+    times = commands.add_parser("bench-times", help="core time of signoff's bench runs at every corner")
+    times.add_argument("benches", nargs="+", metavar="BENCH")
+    times.add_argument("--spec", default="build/signoff/scarpad/spec", help="signoff's bench run folders")
+    times.set_defaults(run=command_bench_times)
     check = commands.add_parser("check", help="the project's own layout checks")
     checks = check.add_subparsers(dest="check", required=True)
     rings = checks.add_parser("rings", help="guard-ring closure, contacts and straps")
