@@ -12,6 +12,8 @@ from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
+from scarpad.studies.trigger_tau import agrees as tau_agrees
+from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -168,3 +170,88 @@ def test_bench_seconds_of_a_garbled_log_raises(tmp_path, text, message):
 def test_bench_seconds_without_the_run_raises(tmp_path):
     with pytest.raises(ScarpadError, match="not found"):
         bench_seconds(tmp_path, "rclamp_edge", "tt")
+
+
+# ----------------------------------------------------------------------------
+# rclamp trigger time constant
+# ----------------------------------------------------------------------------
+
+TRIGGER_CASES = ROOT / "tests" / "cases" / "trigger_tau"
+
+
+@pytest.fixture(scope="module")
+def rclamp_trigger():
+    # fails with a one-line message when signoff extract has not been run
+    return trigger_of(EXTRACTED / "rclamp.spice")
+
+
+@pytest.fixture(scope="module")
+def rclamp_simulated(rclamp_trigger, tmp_path_factory):
+    return simulated_time_constant(rclamp_trigger, tmp_path_factory.mktemp("trigger_tau"))
+
+
+def test_rclamp_trigger_is_one_rppd_and_four_mim_units(rclamp_trigger):
+    assert (rclamp_trigger.supply_net, rclamp_trigger.ground_net) == ("VDD", "VSS")
+    assert len(rclamp_trigger.resistors) == 1
+    assert len(rclamp_trigger.capacitors) == 4
+
+
+@pytest.mark.parametrize("figure", ["ohms", "farads", "seconds"])
+def test_trigger_time_constant_against_ngspice(rclamp_trigger, rclamp_simulated, figure):
+    hand = getattr(hand_time_constant(rclamp_trigger), figure)
+    simulated = getattr(rclamp_simulated, figure)
+    print(f"\nrclamp trigger {figure}: ngspice {simulated:.4g}, hand {hand:.4g}, ratio {simulated / hand:.3f}")
+    assert tau_agrees(hand, simulated)
+    assert not tau_agrees(hand, 2 * simulated)
+    assert not tau_agrees(hand, simulated / 2)
+
+
+@pytest.mark.parametrize("simulated, passes", [
+    (1.0, True), (1.414, True), (1.415, False), (0.708, True), (0.707, False),
+])
+def test_trigger_band_edges(simulated, passes):
+    assert tau_agrees(1.0, simulated) is passes
+
+
+def test_trigger_band_needs_a_positive_hand_value():
+    with pytest.raises(ScarpadError, match="not positive"):
+        tau_agrees(0.0, 1.0)
+
+
+@pytest.mark.parametrize("case", ["trigger.spice", "trigger_reversed.spice"])
+def test_trigger_case_hand_values(case):
+    trigger = trigger_of(TRIGGER_CASES / case)
+    assert (trigger.supply_net, trigger.trigger_net, trigger.ground_net) == ("VDD", "trig", "VSS")
+    assert [device.name for device in trigger.resistors] == ["X1", "X2"]
+    hand = hand_time_constant(trigger)
+    assert hand.ohms == pytest.approx(260 * 300)
+    assert hand.farads == pytest.approx(1.5e-15 * 1500)
+
+
+def test_trigger_case_against_ngspice(tmp_path):
+    trigger = trigger_of(TRIGGER_CASES / "trigger.spice")
+    simulated = simulated_time_constant(trigger, tmp_path)
+    assert simulated.ohms == pytest.approx(260 * 300, rel=0.05)
+    assert simulated.farads == pytest.approx(1.5e-15 * 1500, rel=0.05)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.spice", "not found"),
+    ("no_rppd.spice", "no rppd in clampcase"),
+    ("no_cap.spice", "no cap_cmim in clampcase"),
+    ("garbled_width.spice", "'wide' is not a number"),
+    ("garbled_field.spice", "cannot read '25u'"),
+    ("no_length.spice", "cap_cmim X3 has no l"),
+    ("two_terminals.spice", "has 2 terminals, expected 3"),
+    ("bent.spice", "has bends"),
+    ("unknown_parameter.spice", "parameter ps is not one"),
+    ("parallel.spice", "do not form one chain"),
+    ("stray.spice", "X2 of clampcase do not form one chain"),
+    ("chain_open.spice", "0 rppd end on mid"),
+    ("split_caps.spice", "not all between one pair of nets"),
+    ("chain_to_ground.spice", "ends on VSS"),
+    ("no_ends.spice", "has no .ends"),
+])
+def test_trigger_bad_netlist_fails(case, message):
+    with pytest.raises(ScarpadError, match=message):
+        trigger_of(TRIGGER_CASES / case)

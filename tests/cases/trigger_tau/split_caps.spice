@@ -1,0 +1,6 @@
+* trigger_tau test case: cap_cmim top plates on two nets
+.subckt clampcase VDD VSS
+X1 VDD trig VSS rppd l=100u w=0.5u
+X3 trig VSS cap_cmim l=20u w=25u
+X4 gate VSS cap_cmim l=20u w=25u
+.ends clampcase
