@@ -12,10 +12,11 @@
 * gate jumps in current where ngspice passes from its forward to its
 * breakdown branch at -3 n Vt, and when the inverter pulls the gate back to
 * 0 V after the edge the transient stops there ("Timestep too small").
-* ngspice adds gmin across each diode junction, and this netlist has no
-* other diode, so the extra current is at most gmin times the gate voltage,
-* which is printed at both measuring times.  The ramp bench runs with the
-* default.
+* ngspice adds gmin across each diode junction.  The kit's MOS model uses
+* a fixed one of its own and its rppd model has no junction, so only the
+* antenna diode takes it, and the extra current is at most gmin times the
+* gate voltage, which is printed at both measuring times.  The ramp bench
+* runs with the default.
 
 .param rsource = 10
 .param edge = 10n

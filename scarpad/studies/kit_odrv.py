@@ -355,7 +355,7 @@ def report_text(found):
         heading("2. Extraction"),
         "",
         f"The kit cells were extracted by ``signoff extract {KIT_CONFIG}`` with the results given in "
-        "the following table. The rail-clamp cells are extracted for a later comparison only.",
+        "the following table. The rail-clamp cells are compared in ``doc/study_rclamp_kit.rst``.",
         "",
         rst_table(["cell", "use", "result"],
                   [[f"``{cell}``", "output stage" if cell in STAGE_CELLS else "rail clamp",
