@@ -7,7 +7,7 @@
 odrv beside the Kit's 30 mA Output Stage
 ========================================
 
-The figures below were made by ``make study`` on 2026-12-20, which took 3.5 minutes of
+The figures below were made by ``make study`` on 2026-12-20, which took 2.2 minutes of
 wall time.
 
 1. Comparison
@@ -31,18 +31,18 @@ sg13g2_DCPDiode) are left out as well.
 =============
 
 The kit cells were extracted by ``signoff extract signoff/kit_io.toml`` with the results
-given in the following table. The rail-clamp cells are extracted for a later comparison
-only.
+given in the following table. The rail-clamp cells are compared in
+``doc/study_rclamp_kit.rst``.
 
-==========================  ============  ===========================================================================================================================================================================================================
+==========================  ============  =======
 cell                        use           result
-==========================  ============  ===========================================================================================================================================================================================================
+==========================  ============  =======
 ``sg13g2_Clamp_N15N15D``    output stage  written
 ``sg13g2_Clamp_P15N15D``    output stage  written
-``sg13g2_Clamp_N43N43D4R``  rail clamp    FAIL: the layout does not match the schematic: the port tie has no label on a drawn shape of the top cell
-``sg13g2_RCClampResistor``  rail clamp    FAIL: the layout does not match the schematic: rppd: 1 in the layout, 0 in the schematic (parallel ones as one); in the layout, port pin1 also has 1 rppd end; in the layout, port pin2 also has 1 rppd end
+``sg13g2_Clamp_N43N43D4R``  rail clamp    written
+``sg13g2_RCClampResistor``  rail clamp    written
 ``sg13g2_RCClampInverter``  rail clamp    written
-==========================  ============  ===========================================================================================================================================================================================================
+==========================  ============  =======
 
 ``sg13g2_Clamp_N15N15D`` is extracted with wiring capacitance only (``parasitics =
 "c"``), because Magic's resistance extraction of that cell stops on signal 11. Its NMOS
@@ -136,7 +136,7 @@ in the following table at the two gate levels.
 ======  ==================  =====================
 corner  NMOS gate 0 V (nA)  NMOS gate 0.15 V (nA)
 ======  ==================  =====================
-tt      0.000938            0.0473
+tt      0.000933            0.0473
 ss      0.213               3.66
 ======  ==================  =====================
 
