@@ -637,7 +637,55 @@ tt     121.6 mA           0.020 µA         0.07 nA
 ss     94.6 mA            0.026 µA         7.1 nA
 ====== ================== ================ ================
 
-7.5 Checks
+The clamp current, the trigger node and VDD at the cell over the 10 ns edge at
+tt are plotted in ``doc/study_rclamp_edge.png`` from ``doc/study_rclamp_edge.csv``,
+written by ``make study`` on 2026-12-20. The clamp turns on at about 3.5 ns, when
+VDD passes the inverter's and the clamp's thresholds while TRIG is still near
+0 V. From there VDD at the cell rises only slowly, because the current through the
+10 Ω source grows with it, and at 10 ns the clamp holds VDD at 2.08 V (tt) and
+2.05 V (ss). The edge figure is therefore set mostly by the 10 Ω source, and it
+ranks clamps by the voltage that they hold at that current more than by the
+current that they could carry.
+
+The trigger time constant of the extracted netlist is compared with the rule
+table in ``tests/test_hand_models.py``: 100.1 kΩ and 5.000 pF give 0.5005 µs by
+the rppd sheet resistance and MIM capacitance, and an ngspice run of the same
+extracted instances at tt gives 97.84 kΩ, 5.018 pF and 0.4910 µs, held within a
+factor of √2 each.
+
+7.5 Beside the Kit's Rail Clamp
+-------------------------------
+
+``make study`` runs the rail clamp of the kit's 3.3 V supply pad
+``sg13g2_IOPadIOVdd`` (``sg13g2_Clamp_N43N43D4R``, ``sg13g2_RCClampResistor``
+and ``sg13g2_RCClampInverter``, wired as in the pad) through the same two
+conditions, outside CI, and writes ``doc/study_rclamp_kit.rst``. The kit cells
+come from the netlists that ``signoff extract signoff/kit_io.toml`` writes. Two
+of them need a schematic of the project's own, written from the kit's CDL,
+because the CDL names the clamp's ground port ``tie`` where the layout labels
+``iovss``, and lists 30 ``res_rppd`` segments where the layout draws 26 rppd.
+The clamp cell is extracted with wiring capacitance only, because Magic's
+resistance extraction of it stops on signal 11. The kit's edge run stalls on the
+model of the clamp gate's antenna diode, so the kit's edge deck alone sets
+``gmin`` to 10 µS, and the study refuses a run in which that conductance carries
+more than 0.1 % of a figure. The figures of ``make study`` on 2026-12-20 are
+given in the following table, with the kit clamp's area as the sum of its three
+cells' bounding boxes in the kit's GDS.
+
+====== ========== ========== ============ ============= ========== ============
+corner clamp      edge (mA)  ramp peak    DC leakage    area (µm²) edge
+                             (µA)         (nA)                     (µA/µm²)
+====== ========== ========== ============ ============= ========== ============
+tt     rclamp     121.63     0.0203       0.074         4,048.3    30.0
+tt     kit clamp  128.71     0.0211       0.042         5,902.7    21.8
+ss     rclamp     94.62      0.0260       7.08          4,048.3    23.4
+ss     kit clamp  92.42      0.0263       7.60          5,902.7    15.7
+====== ========== ========== ============ ============= ========== ============
+
+The DC leakage is read 0.1 ms after the ramp. In the pad the kit's three cells
+lie within 81.24 × 95.69 µm, the gaps between them included.
+
+7.6 Checks
 ----------
 
 drc, lvs, pex, lef and original pass in ``signoff run signoff/scarpad.toml`` on

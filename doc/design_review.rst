@@ -15,7 +15,8 @@ from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
-20 to 23 while ``odrv`` was characterised. The
+20 to 23 while ``odrv`` was characterised, and row 24 while ``rclamp`` was
+compared with the kit's clamp. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -321,3 +322,17 @@ A row whose part is not built yet names the part and its row in
      - ``rebuilt`` of the CI run on 2026-12-20 failed on that entry before
        the fix; the runs of ``scarpad characterise`` on 2026-12-20 named
        here.
+   * - 24
+     - The edge bench of ``rclamp`` feeds VDD through 10 Ω, and at 10 ns
+       both ``rclamp`` and the kit's clamp hold VDD near 2.0 to 2.1 V, so
+       the current is about the supply less that voltage over 10 Ω. The
+       50 mA row then ranks clamps by the voltage that they hold at that
+       current more than by the current that they could carry.
+     - low
+     - None in the bench, whose source, edge and limit are the
+       specification's. The held voltage is printed beside the current in
+       the kit comparison (``VDD at 10 ns``), and the datasheet says what
+       the figure measures.
+     - ``make study`` of 2026-12-20 (``doc/study_rclamp_kit.rst``); spec
+       row ``rclamp_edge_ma`` in ``signoff run signoff/scarpad.toml``.
+
