@@ -7,33 +7,14 @@ import sys
 from pathlib import Path
 
 from scarpad import ScarpadError
+from scarpad.studies.study_csv import read_columns
 
 COLUMNS = ("time_ns", "clamp_ma", "trigger_v", "vdd_v")
 
 
 def read_edge(path):
     """Columns of the edge CSV by name, after its generator line."""
-    path = Path(path)
-    if not path.is_file():
-        raise ScarpadError(f"edge CSV {path} not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != COLUMNS:
-        raise ScarpadError(f"{path}: header is not {','.join(COLUMNS)}")
-    columns = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise ScarpadError(f"{path}: row {number} has {len(fields)} fields, expected {len(COLUMNS)}")
-        for name, field in zip(COLUMNS, fields):
-            try:
-                columns[name].append(float(field))
-            except ValueError:
-                raise ScarpadError(f"{path}: row {number}: '{field}' is not a number") from None
-    if len(columns["time_ns"]) < 2:
-        raise ScarpadError(f"{path}: fewer than two rows")
-    if any(later <= earlier for earlier, later in zip(columns["time_ns"], columns["time_ns"][1:])):
-        raise ScarpadError(f"{path}: time_ns does not rise from row to row")
-    return columns
+    return read_columns(path, COLUMNS, "edge")
 
 
 def plot_edge(csv_path, png_path):
