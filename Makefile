@@ -14,16 +14,22 @@ RINGS     := $(SCARPAD) check rings --gds-dir build/gds
 STAGE     := tools/stage
 
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build lib verilog views test pytest row-cut rings signoff pending study clean
+.PHONY: all build lib verilog views overlay chain test pytest row-cut rings signoff pending study clean
 
-SOURCES   := $(shell find scarpad -name '*.py') rules/sg13g2.yaml
+# the overlay builder draws nothing, so it is left out of the drawing's sources
+SOURCES   := $(shell find scarpad -name '*.py' -not -path 'scarpad/flow/*') rules/sg13g2.yaml
 BUILT     := build/.built
 EXTRACTED := build/extracted/.extracted
 LIBERTY   := build/lib/.characterised
 ROW_LIB   := build/lib/.rows
 DRIVER_LIB := build/lib/.drivers
 MODELS    := build/verilog/.written
+
+PLATFORM  := build/platform/config.mk
+FLOW_WORK := $(CURDIR)/build/flow
+CHAIN     := build/chain/6_final.odb
 
 # cells with a characterisation recipe; fill cells take only their area
 ROW_CELLS := hinv_x2 hbuf_x4 htie hdff_x1
@@ -78,6 +84,24 @@ $(MODELS): $(VENV_DONE) $(SOURCES) $(wildcard lib/*.lib) $(wildcard verilog/func
 	$(STAGE) verilog fixed $(SCARPAD) verilog --lib lib --out build/verilog
 	touch $@
 
+# Platform overlay of the kit's ORFS platform, with the committed views
+overlay: $(PLATFORM)
+
+$(PLATFORM): $(BUILT) $(wildcard scarpad/flow/*.py) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
+	$(STAGE) overlay fixed $(SCARPAD) overlay --out build/platform
+
+# Routed chain block; every route starts from an empty work folder, because
+# the flow's own dependencies do not cover the overlay's scripts
+chain: $(CHAIN)
+
+$(CHAIN): $(PLATFORM) $(wildcard flow/chain/*)
+	rm -rf $(FLOW_WORK)/*/ihp-sg13g2/chain build/chain
+	mkdir -p $(FLOW_WORK) build/chain
+	$(STAGE) route fixed $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/chain/config.mk \
+	    WORK_HOME=$(FLOW_WORK) NUM_CORES=2 > $(FLOW_WORK)/chain.log 2>&1 || { tail -n 30 $(FLOW_WORK)/chain.log; exit 1; }
+	cp $(FLOW_WORK)/results/ihp-sg13g2/chain/base/6_final.gds build/chain/
+	cp $(FLOW_WORK)/results/ihp-sg13g2/chain/base/6_final.odb build/chain/
+
 # Copy built views over the committed ones, after a change that moves them
 views: all
 	cp build/lef/*.lef lef/
@@ -86,7 +110,7 @@ views: all
 	cp build/verilog/*.v verilog/
 
 # Tests and sign-off; the hand pairs that read signoff's figures run after it
-test: all
+test: all chain
 	$(STAGE) pytest fixed $(PYTEST) -m "not signoff_figures"
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
@@ -105,7 +129,7 @@ row-cut: $(VENV_DONE)
 rings: build
 	$(RINGS)
 
-signoff: all
+signoff: all chain
 	$(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 

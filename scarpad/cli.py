@@ -118,6 +118,18 @@ def command_bench_times(arguments):
     print(f"{'total':19s} {total:8.1f} s  ({total / 60:.2f} core-minutes)")
 
 
+def command_overlay(arguments):
+    from scarpad.characterise.corners import load_corners
+    from scarpad.flow.overlay import build_overlay
+    names = {corner.name: corner.liberty_name for corner in load_corners()}
+    typical = arguments.typical or Path(arguments.lib) / f"{names['tt']}.lib"
+    slow = arguments.slow or Path(arguments.lib) / f"{names['ss']}.lib"
+    choice = build_overlay(arguments.out, arguments.lef, typical, slow, arguments.gds, arguments.flow_home)
+    print(f"wrote {arguments.out}: buffer {choice.buffer[0]}, tie {choice.tie_high[0]}, "
+          f"fill {' '.join(choice.fills)}, end cap {choice.endcap}, tap {choice.tap}, "
+          f"don't use {' '.join(choice.dont_use) or 'none'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scarpad")
     parser.add_argument("--kit", default=None, help="kit under PDK_ROOT (default: the rule table's)")
@@ -166,6 +178,15 @@ def main(argv=None):
     rings.add_argument("--gds-dir", default="build/gds")
     rings.add_argument("cells", nargs="*", metavar="CELL", default=RING_CELLS)
     rings.set_defaults(run=command_check_rings)
+    overlay = commands.add_parser("overlay", help="ORFS platform of the row cells over the kit's ihp-sg13g2")
+    overlay.add_argument("--out", default="build/platform")
+    overlay.add_argument("--flow-home", default=None, help="OpenROAD-flow-scripts flow folder (default: $FLOW_HOME)")
+    overlay.add_argument("--lef", default="lef", help="LEF folder of the site and the cells")
+    overlay.add_argument("--lib", default="lib", help="Liberty folder, one file per locked corner")
+    overlay.add_argument("--typical", default=None, help="typical Liberty (default: the tt corner's)")
+    overlay.add_argument("--slow", default=None, help="slow Liberty (default: the ss corner's)")
+    overlay.add_argument("--gds", default="build/gds", help="folder of the cells' GDS")
+    overlay.set_defaults(run=command_overlay)
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)

@@ -1,0 +1,2 @@
+# overlay case: not LEF at all
+this file holds { no sites and no macros }

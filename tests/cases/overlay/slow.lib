@@ -1,0 +1,25 @@
+/* overlay case: slow Liberty of a small row library */
+library (cases_slow) {
+  nom_voltage : 3.0;
+  cell (inv) {
+    area : 12.1;
+    pin (A) { direction : input; }
+    pin (Y) { direction : output; function : "!A"; }
+  }
+  cell (buf) {
+    area : 16.9;
+    pin (A) { direction : input; }
+    pin (X) { direction : output; function : "A"; }
+  }
+  cell (tie) {
+    area : 9.7;
+    pin (HI) { direction : output; function : "1"; }
+    pin (LO) { direction : output; function : "0"; }
+  }
+  cell (drv) {
+    area : 600.0;
+    pin (A) { direction : input; }
+    pin (OE) { direction : input; }
+    pin (PAD) { direction : output; function : "A"; three_state : "!OE"; }
+  }
+}

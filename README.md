@@ -7,11 +7,14 @@ Scarpad is a generated 3.3 V cell library and I/O protection test die for the IH
 On a fresh machine, two commands do all the set-up and the work:
 
     make          # Python environment in .venv, then every cell's GDS and LEF in build/
-    make test     # pytest, the guard-ring check, signoff run signoff/scarpad.toml, then the pending list
+    make test     # the routed chain block, pytest, the guard-ring check, signoff run signoff/scarpad.toml,
+                  # then the pending list
 
 An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
 
 The resistance from the PAD pin to the output drains of extracted drivers is printed by `scarpad drain-resistance build/extracted/odrv_dmin.spice ...` after `make`, which extracts the drivers.
+
+The `chain` block (a 16-bit shift register of `hdff_x1`, `flow/chain/`) is placed and routed by OpenROAD-flow-scripts with `make chain`, which leaves `build/chain/6_final.odb` and `6_final.gds` for the `routed` check of `signoff`. The flow runs on a platform overlay that `scarpad overlay` writes to `build/platform/` from the kit's ihp-sg13g2 platform under `$FLOW_HOME`, with the committed LEF and Liberty and the built GDS in place of the kit's cells. The overlay is rebuilt whenever those views change and is never committed.
 
 `make` also extracts the characterised cells with `signoff extract`, characterises the row cells and the output drivers in two stages with `scarpad characterise` (each cell's Liberty group goes to `build/lib/cells/`), joins the groups into one Liberty file per corner in `build/lib` with `scarpad liberty`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
 
@@ -30,6 +33,7 @@ The following tools must be on the machine, as they are on the project's machine
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and fault checks |
 | IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | layer map, KLayout DRC decks, ngspice models |
 | KLayout, Magic, Netgen, ngspice | called by `signoff` and by the project's own checks |
+| OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), with `openroad` and `yosys` | placing and routing the `chain` block |
 | Python 3.11 | the generator, with gdstk, NumPy, PyYAML, klayout and pytest from PyPI |
 
 ## Layout of the repository
@@ -42,6 +46,7 @@ The source folders are listed below.
 | `scarpad/` | the generator: rule loader, layer reader, row template, row cells, blocks, LEF and netlist writers, own checks |
 | `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv and rclamp schematics are generated and committed (`make views` refreshes them) |
 | `benches/` | ngspice decks that `signoff` runs, and the review-case study decks |
+| `flow/` | OpenROAD-flow-scripts design configurations, netlists and constraints of the routed blocks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` and `faults/` (planted test bugs) |
 | `tools/` | stage timer and its report, and `route_hdff.py`, which found the Metal1 routes of `hdff_x1` |
