@@ -24,3 +24,7 @@ export PLACE_DENSITY     = 0.60
 export MIN_ROUTING_LAYER = Metal2
 export MAX_ROUTING_LAYER = Metal4
 export OR_SEED           = 1
+
+# Timing-driven placement starts by removing every buffer of the netlist,
+# the clock buffer included, so it is off; the block has 15 ns of slack.
+export GPL_TIMING_DRIVEN = 0
