@@ -697,3 +697,96 @@ bench gave 1.98 mA (tt) and 1.96 mA (ss), and the row was reported missed. Both
 benches at both corners took 0.43 core-minutes in that run (``scarpad
 bench-times``, printed by ``make test``).
 
+
+
+8. Place and Route
+==================
+
+The row cells are placed and routed by OpenROAD-flow-scripts on a platform
+overlay. ``scarpad overlay`` (``make overlay``) copies the kit's ihp-sg13g2
+platform from ``$FLOW_HOME/platforms`` to ``build/platform/``, puts the
+library's LEF, Liberty and GDS in place of the kit's cells, and rewrites every
+setting that names a cell. The overlay is written from the committed LEF and
+Liberty and the built GDS, and is not committed. A design selects it with
+``PLATFORM = ihp-sg13g2`` and ``PLATFORM_DIR`` set to the absolute path of
+``build/platform``, and must fix ``OR_SEED``.
+
+8.1 Overlay Settings
+--------------------
+
+The settings of the overlay are given in the following table. The platform sets
+several of them with ``=``, so that a design configuration cannot override
+them, and the overlay therefore rewrites the platform's own lines. The reasons
+are the findings of a trial route of a 20-stage ``hinv_x2`` chain on
+2026-12-19.
+
+=========================== ======================================== ==========================================
+setting                     value                                    reason
+=========================== ======================================== ==========================================
+``PLACE_SITE``              ``scarpad_hv``                           the platform sets the kit's site with ``=``
+``SC_LEF``                  site and row macros in one LEF           the flow reads one cell LEF
+``TYP_LIB_FILES``           tt Liberty                               typical corner of section 2
+``SLOW_LIB_FILES``          ss Liberty                               slow corner of section 2
+``MIN_BUF_CELL_AND_PORTS``  ``hbuf_x4 A X``                          floorplan and placement stop with RSZ-0022
+                                                                     when the Liberty holds no buffer
+``ABC_DRIVER_CELL``         ``hbuf_x4``                              the platform names a kit cell with ``=``
+``TIEHI_CELL_AND_PORT``     ``htie HI``                              floorplan repairs tie fan-out with the tie
+``TIELO_CELL_AND_PORT``     ``htie LO``                              cell
+``FILL_CELLS``              ``hfill_4 hfill_2 hfill_1``              filler placement fails on one-site gaps
+                                                                     when the smallest fill is two sites wide
+``DONT_USE_CELLS``          ``odrv_dmin odrv_d1u odrv_d5u``          Liberty cells that are not row cells
+``PWR_NETS_VOLTAGES``       ``VDD 3.3``                              library supply
+``GDS_FILES``, KLayout map  absolute paths                           KLayout's DEF-to-GDS step resolves relative
+                                                                     paths against the results folder
+=========================== ======================================== ==========================================
+
+The overlay's scripts are given in the following table.
+
+==================== ============================================ ==========================================
+script               content                                      reason
+==================== ============================================ ==========================================
+``make_tracks.tcl``  tracks at 0.48 µm in x and 0.42 µm in y on   the platform puts Metal1 at 0.48 µm and
+                     the site grid, from the core corner          Metal2 at 0.42 µm, against the technology
+                                                                  LEF and the pins of section 4
+``tapcell.tcl``      ``hend`` at both row ends, ``htap`` every    no row cell passes DRC without its end cap
+                     20 µm                                        (section 5)
+``pdn.tcl``          Metal1 follow-pins 0.48 µm wide, Metal4      Metal5 runs along the rails, so Metal5
+                     stripes 1.2 µm wide at 19.2 µm, which are    stripes never cross them
+                     the block's VDD and VSS pins
+==================== ============================================ ==========================================
+
+Signal pins hold a Via1 with its end caps on a Metal2 column (section 4),
+because in the trial the detailed router reached 0 violations, but its Metal1
+patches at smaller pins broke M1.d and M1.b in the kit's DRC and shorted
+neighbours in LVS. Timing-driven global placement starts by removing every
+buffer of the netlist, so a structural design whose buffers must stay sets
+``GPL_TIMING_DRIVEN = 0``, as ``chain`` does.
+
+8.2 The chain Block
+-------------------
+
+``chain`` is a 16-bit shift register of ``hdff_x1`` with ``hinv_x2`` on the data
+input, its clock through ``hbuf_x4``, and a spare ``hinv_x2`` whose input
+``htie`` ties low, routed with a 20 ns clock by ``make chain`` (``flow/chain/``,
+``OR_SEED = 1``). Clock-tree synthesis adds three ``hbuf_x4`` below the
+netlist's clock buffer. The results of ``make chain`` and ``signoff run
+signoff/scarpad.toml --only routed`` on 2026-12-20 are given in the following
+table. The ``routed`` check found every row cell as now drawn in the block.
+
+============================== ===========================================
+item                           value
+============================== ===========================================
+die                            67.20 × 55.44 µm
+core                           57.60 × 45.36 µm, nine rows
+cell area                      1657 µm², 63 % of the core, fill excluded
+instances                      173, fill included
+wire length                    540 µm (Metal2 288 µm, Metal3 250 µm)
+detailed routing               3 violations after the first iteration, 0
+                               after the second
+DRC (kit deck), LVS            no violation; 406 devices match
+routing time                   33.4 s wall, 41.4 s CPU
+============================== ===========================================
+
+The D and Q pads of ``hdff_x1`` miss the pin rule of section 4. In this block
+the router lands its Via1 at the centre of each pad, and the kit's DRC and LVS
+pass, but a block that needs another access may not.
