@@ -104,21 +104,17 @@ rows sharing a bar always coincide, also where one of the rows is cut.
 4. Pins
 =======
 
-Every signal pin of ``hinv_x2``, ``hbuf_x4`` and ``htie`` is a Metal1 shape at
-least 0.29 µm wide and 1.09 µm tall, centred on a Metal2 column (x = 0.48 k
-inside the cell) and covering the Metal1 tracks at y = 2.10 and 2.52 µm. It
-holds a Via1 with its end caps in either direction, so the router needs no
-Metal1 patch at the pin. The LEF pins are these pads and the two rails. All
+Every signal pin of the row cells is a Metal1 shape at least 0.29 µm wide,
+centred on a Metal2 column (x = 0.48 k inside the cell). It holds a Via1 with
+its end caps clear of every obstruction, so the router needs no Metal1 patch at
+the pin. In ``hinv_x2``, ``hbuf_x4`` and ``htie`` the pins are 1.09 µm tall and
+cover the Metal1 tracks at y = 2.10 and 2.52 µm; in ``hdff_x1`` they are pads of
+0.29 × 0.32 µm (section 5). The LEF pins are these shapes and the two rails. All
 other Metal1 of a cell (the source straps, the drain strap and its link to the
-output pad, the tie strap of ``htap``) lies under LEF obstructions, so the
-router never lands a via on a narrow wire. ``scarpad/checks/pins.py`` checks
-the rule in ``tests/test_row_cells.py``.
-
-The pins of ``hdff_x1`` are pads of 0.29 × 0.32 µm on Metal2 columns. CLK
-meets the rule, but the obstructions of route bars that start at the centres of
-the D and Q pads cross them, so no Via1 site with its end caps stays clear.
-The test lists it as a miss and ``signoff/pending`` holds it
-(``plan:view:hdff_pin_pads``).
+output pad, the tie strap of ``htap``, the routes of ``hdff_x1``) lies under LEF
+obstructions, so the router never lands a via on a narrow wire. Where a route
+of ``hdff_x1`` ends at a pad, its obstruction stops at the pad's edge.
+``scarpad/checks/pins.py`` checks the rule in ``tests/test_row_cells.py``.
 
 5. Row Cells
 ============
@@ -780,13 +776,10 @@ die                            67.20 × 55.44 µm
 core                           57.60 × 45.36 µm, nine rows
 cell area                      1657 µm², 63 % of the core, fill excluded
 instances                      173, fill included
-wire length                    540 µm (Metal2 288 µm, Metal3 250 µm)
+wire length                    538 µm (Metal2 288 µm, Metal3 250 µm)
 detailed routing               3 violations after the first iteration, 0
                                after the second
 DRC (kit deck), LVS            no violation; 406 devices match
 routing time                   33.4 s wall, 41.4 s CPU
 ============================== ===========================================
 
-The D and Q pads of ``hdff_x1`` miss the pin rule of section 4. In this block
-the router lands its Via1 at the centre of each pad, and the kit's DRC and LVS
-pass, but a block that needs another access may not.

@@ -27,11 +27,6 @@ LIBRARIES = [ROOT / "lib" / f"{corner.liberty_name}.lib" for corner in load_corn
 
 SITES = {"hbuf_x4": 13, "htie": 4, "hfill_1": 1, "hfill_2": 2, "hfill_4": 4}
 
-# D and Q of hdff_x1 carry the end of a route bar, which the LEF covers
-# with an obstruction across the pad's middle.
-HDFF_PADS = pytest.mark.xfail(strict=False, reason="hdff_x1 D and Q pads are crossed by route-bar obstructions")
-
-
 @pytest.fixture(scope="module")
 def rules():
     return load_rules()
@@ -86,8 +81,7 @@ def test_pin_columns(cells, name, column_x):
         assert shape.x0 + shape.x1 == 2 * x
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=HDFF_PADS) if name == "hdff_x1" else name
-                                  for name in ROW_CELLS])
+@pytest.mark.parametrize("name", list(ROW_CELLS))
 def test_every_row_cell_pin_takes_a_via(cells, rules, name):
     assert pin_problems(cells[name], rules) == []
 

@@ -51,6 +51,21 @@ CONTACT_ROWS = range(2, 7)      # rows where poly may be contacted
 NMOS_ROW, PMOS_ROW = 0, 8
 
 
+def outside_pads(bar, step, start, end, pin_cells, pad_of):
+    """The part of a bar from start to end (one step along x or y) that
+    lies outside the pads at its pin-cell ends."""
+    x0, y0, x1, y1 = bar.x0, bar.y0, bar.x1, bar.y1
+    if start in pin_cells:
+        pad = pad_of(*start)
+        x0, y0 = (pad.x1, y0) if step == (1, 0) else (x0, pad.y1)
+    if end in pin_cells:
+        pad = pad_of(*end)
+        x1, y1 = (pad.x0, y1) if step == (1, 0) else (x1, pad.y0)
+    if x0 >= x1 or y0 >= y1:
+        raise ScarpadError(f"hdff_x1: the bar from {start} to {end} lies wholly in pads")
+    return Rect(x0, y0, x1, y1)
+
+
 def draw_hdff_x1(rules):
     t = RowTemplate(rules)
     sites = len(COLUMNS) + 1
@@ -142,6 +157,11 @@ def draw_hdff_x1(rules):
 
     # Metal1: a square on each cell, bars between neighbours of one net, and
     # end caps along x at contacts; pin cells are left to their pads
+    pad_x, pad_y = rules["pin_width"], rules["pin_pad_height"]
+
+    def pad_of(column, row):
+        return centred(x_of(column), y_of(row), pad_x, pad_y)
+
     for (column, row), net in grid.items():
         x, y = x_of(column), y_of(row)
         if (column, row) not in pin_cells:
@@ -152,10 +172,14 @@ def draw_hdff_x1(rules):
             if grid.get(neighbour) != net:
                 continue
             bar = Rect(x - wire, y - wire, x_of(neighbour[0]) + wire, y_of(neighbour[1]) + wire)
-            cell.add_wire(bar)
+            if (column, row) in pin_cells or neighbour in pin_cells:
+                # the obstruction stops at the pad, which must stay free for a Via1
+                cell.add("Metal1.drawing", bar)
+                cell.obstructions.append(outside_pads(bar, step, (column, row), neighbour, pin_cells, pad_of))
+            else:
+                cell.add_wire(bar)
 
     # pins: pads that hold a Via1 with its end caps
-    pad_x, pad_y = rules["pin_width"], rules["pin_pad_height"]
     for pin, (net, column, row) in PINS.items():
         direction = "OUTPUT" if pin == "Q" else "INPUT"
         x, y = x_of(column), y_of(row)
