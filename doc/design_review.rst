@@ -15,8 +15,9 @@ from a second review of the plan, and each was run in the shortest simulation
 that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
-20 to 23 while ``odrv`` was characterised, and row 24 while ``rclamp`` was
-compared with the kit's clamp. The
+20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
+compared with the kit's clamp, and rows 25 and 26 while the row cells were
+completed and ``chain`` was routed. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -335,4 +336,26 @@ A row whose part is not built yet names the part and its row in
        the figure measures.
      - ``make study`` of 2026-12-20 (``doc/study_rclamp_kit.rst``); spec
        row ``rclamp_edge_ma`` in ``signoff run signoff/scarpad.toml``.
+   * - 25
+     - The D and Q pads of ``hdff_x1`` (0.29 × 0.32 µm) were crossed by the
+       LEF obstructions of the route bars that start at their centres, so
+       no Via1 site with its end caps stayed clear, and the router would
+       patch Metal1 at those pins, as the trial route showed breaking M1.d
+       and M1.b.
+     - medium
+     - The obstruction of a bar that ends at a pad stops at the pad's edge;
+       the drawn Metal1 is unchanged.
+     - ``tests/test_row_cells.py`` (the pin rule, a listed miss until the
+       fix), ``tests/test_route_hdff.py`` (the clipping at both ends);
+       ``signoff run --only routed,lef,rebuilt`` on 2026-12-20 after the
+       fix.
+   * - 26
+     - Timing-driven global placement in OpenROAD-flow-scripts starts by
+       removing every buffer of the netlist, and took out the clock buffer
+       ``hbuf_x4`` of the structural ``chain`` netlist.
+     - low
+     - ``chain`` sets ``GPL_TIMING_DRIVEN = 0``; the datasheet tells users of
+       structural netlists to do the same.
+     - ``make chain`` and the routed check of 2026-12-20, in which the clock
+       buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
 
