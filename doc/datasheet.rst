@@ -403,29 +403,31 @@ transition is PAD's 20 to 80 % edge over the derate of 0.6.
 corner variant     load    rise    fall    rise         fall         enable       disable
                    (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
 ====== =========== ======= ======= ======= ============ ============ ============ ============
-tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.237
-tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.237
-tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.239
-tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.239
-tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.259
-tt     odrv_d5u    30      2.023   1.788   4.213        3.339        2.012        0.259
-ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.339
-ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.339
-ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.341
-ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.341
-ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.365
-ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.365
+tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.238
+tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.240
+tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.240
+tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.242
+tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.260
+tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.262
+ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.340
+ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.343
+ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.342
+ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.345
+ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.366
+ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.369
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 
 The enable column is OE to PAD rising with A high, and the disable column OE to
 the turn-off of the PMOS that held PAD high (section 2). The input capacitance is
-0.164 pF on A and 0.104 pF on OE at tt, 0.157 and 0.099 pF at ss, from about 85
-µm and 55 µm of pre-driver gate. Leakage at tt is 9.0 pW with A and OE low and
-32.9 pW with both high (``odrv_dmin``). The Verilog models carry the delays of
+0.164 pF on A and 0.106 pF on OE at tt, 0.157 and 0.101 pF at ss, from about 85
+µm and 55 µm of pre-driver gate. Leakage of ``odrv_dmin`` at tt is 9.3 pW with A
+and OE low and 32.2 pW with both high. It is taken from a capacitance-only
+extraction, because at a few picoamperes it moved by up to 11 % with the node
+order of the resistance extraction (design review row 22). The Verilog models carry the delays of
 the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
 Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
-share. Characterising the three variants at both corners took 5.9 core-minutes
-in the ``char-odrv`` stage of ``make`` on 2026-12-20, on 8 cores.
+share. Characterising the three variants at both corners took 5.4 core-minutes
+in the ``char-odrv`` stage of ``.ci/run`` on 2026-12-20.
 
 6.6 Beside the Kit's 30 mA Driver
 ---------------------------------
