@@ -7,8 +7,8 @@ import numbers
 
 from scarpad import ScarpadError
 from scarpad.blocks.predriver import draw_predriver
-from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, finish_block, grown, snap_down,
-                                       ring_sides, strap_ring_side, via_field)
+from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, finish_block, grown, join_straps,
+                                       ring_sides, snap_down, strap_ring_side, via_field)
 from scarpad.geometry import CellLayout, Rect
 from scarpad.rules import on_grid
 
@@ -180,16 +180,11 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
     pmos_vdd = Rect(pmos["inner"].x0, pmos["buses"]["VDD"][0], right, pmos["buses"]["VDD"][1])
     vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, bottom_strap.y0 + dim.via_endcap, vdd_x + strap, pmos_vdd.y1))
     vss_strap = cell.add("Metal2.drawing", Rect(vss_x, nmos_vss.y0, vss_x + strap, top_strap.y1 - dim.via_endcap))
-    for metal2, metal3 in ((vdd_strap, bottom_strap), (vdd_strap, pmos_vdd),
-                           (vss_strap, nmos_vss), (vss_strap, top_strap)):
-        overlap = Rect(metal2.x0, max(metal2.y0, metal3.y0), metal2.x1, min(metal2.y1, metal3.y1))
-        via_field(cell, "Via2.drawing", grown(overlap, -dim.via_endcap), dim.via2, dim.via_pitch)
 
-    # pre-driver rails out to their straps
-    for rail, metal2 in ((pre.vss_rail, vss_strap), (pre.vdd_rail, vdd_strap)):
-        cell.add("Metal1.drawing", Rect(rail.x0, rail.y0, metal2.x1, rail.y1))
-        overlap = Rect(metal2.x0, rail.y0, metal2.x1, rail.y1)
-        via_field(cell, "Via1.drawing", grown(overlap, -dim.via_endcap), dim.via1, dim.via_pitch)
+    # buses and the pre-driver rails joined to the straps
+    join_straps(cell, dim, ((vdd_strap, bottom_strap), (vdd_strap, pmos_vdd), (vss_strap, nmos_vss),
+                            (vss_strap, top_strap)),
+                ((pre.vss_rail, vss_strap), (pre.vdd_rail, vdd_strap)))
 
     # PAD: the two drain buses and a link over the pre-driver
     pad_low, pad_high = nmos["buses"]["PAD"], pmos["buses"]["PAD"]

@@ -249,3 +249,16 @@ def finish_block(cell, vdd_straps, vss_straps, width, height):
     cell.width, cell.height = width, height
     cell.add("ThickGateOx.drawing", Rect(0, 0, width, height))
     return cell
+
+
+def join_straps(cell, dim, buses, rails):
+    """Via2 fields where each (Metal2 strap, Metal3 bus) pair overlaps, and
+    each (Metal1 rail, Metal2 strap) pair run out to the strap and joined by
+    a Via1 field."""
+    for metal2, metal3 in buses:
+        overlap = Rect(metal2.x0, max(metal2.y0, metal3.y0), metal2.x1, min(metal2.y1, metal3.y1))
+        via_field(cell, "Via2.drawing", grown(overlap, -dim.via_endcap), dim.via2, dim.via_pitch)
+    for rail, metal2 in rails:
+        cell.add("Metal1.drawing", Rect(rail.x0, rail.y0, metal2.x1, rail.y1))
+        overlap = Rect(metal2.x0, rail.y0, metal2.x1, rail.y1)
+        via_field(cell, "Via1.drawing", grown(overlap, -dim.via_endcap), dim.via1, dim.via_pitch)

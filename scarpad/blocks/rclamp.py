@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import moved_anchors, output_device
-from scarpad.blocks.primitives import GRID, Dimensions, bounding, draw_fingers, finish_block, grown, snap_down, spread, via_field
+from scarpad.blocks.primitives import (GRID, Dimensions, bounding, draw_fingers, finish_block, grown, join_straps,
+                                       snap_down, spread, via_field)
 from scarpad.geometry import CellLayout, Rect, centred
 from scarpad.rules import on_grid
 
@@ -407,16 +408,11 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
     vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, bottom_strap.y0 + dim.via_endcap, vdd_x + strap,
                                                 inverter.vdd_rail.y1))
     vss_strap = cell.add("Metal2.drawing", Rect(vss_x, vss_bus.y0, vss_x + strap, top_strap.y1 - dim.via_endcap))
-    for metal2, metal3 in ((vdd_strap, bottom_strap), (vdd_strap, vdd_bus), (vss_strap, vss_bus),
-                           (vss_strap, top_strap)):
-        overlap = Rect(metal2.x0, max(metal2.y0, metal3.y0), metal2.x1, min(metal2.y1, metal3.y1))
-        via_field(cell, "Via2.drawing", grown(overlap, -dim.via_endcap), dim.via2, dim.via_pitch)
 
-    # inverter rails out to their straps
-    for rail, metal2 in ((inverter.vss_rail, vss_strap), (inverter.vdd_rail, vdd_strap)):
-        cell.add("Metal1.drawing", Rect(rail.x0, rail.y0, metal2.x1, rail.y1))
-        overlap = Rect(metal2.x0, rail.y0, metal2.x1, rail.y1)
-        via_field(cell, "Via1.drawing", grown(overlap, -dim.via_endcap), dim.via1, dim.via_pitch)
+    # buses and the inverter rails joined to the straps
+    join_straps(cell, dim, ((vdd_strap, bottom_strap), (vdd_strap, vdd_bus), (vss_strap, vss_bus),
+                            (vss_strap, top_strap)),
+                ((inverter.vss_rail, vss_strap), (inverter.vdd_rail, vdd_strap)))
 
     # lower plates tied down to the VSS bus where they cover it; the Metal5
     # links join the rest
