@@ -57,20 +57,29 @@ def load_corners(path=LIMITS):
     return corners
 
 
-def model_header(corner, kit="ihp-sg13g2"):
-    """Model sections for a corner, as signoff selects them."""
+# device families of the kit's corner libraries
+FAMILIES = ("mos_lv", "mos_hv", "res", "cap", "hbt", "dio")
+
+
+def model_header(corner, kit="ihp-sg13g2", families=FAMILIES):
+    """Model sections for a corner, as signoff selects them, of the
+    device families named."""
     models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
     if not models.is_dir():
         raise ScarpadError(f"kit {kit} has no ngspice models at {models}")
-    sections = [
-        ("cornerMOSlv.lib", f"mos_{corner.process}"),
-        ("cornerMOShv.lib", f"mos_{corner.process}"),
-        ("cornerRES.lib", f"res_{corner.res}"),
-        ("cornerCAP.lib", f"cap_{corner.cap}"),
-        ("cornerHBT.lib", "hbt_typ"),
-        ("cornerDIO.lib", f"dio_{corner.process}"),
-    ]
-    lines = [f".lib {models / library} {section}" for library, section in sections]
+    unknown = [family for family in families if family not in FAMILIES]
+    if unknown:
+        raise ScarpadError(f"no model family {', '.join(unknown)} (known: {', '.join(FAMILIES)})")
+    sections = {
+        "mos_lv": ("cornerMOSlv.lib", f"mos_{corner.process}"),
+        "mos_hv": ("cornerMOShv.lib", f"mos_{corner.process}"),
+        "res":    ("cornerRES.lib", f"res_{corner.res}"),
+        "cap":    ("cornerCAP.lib", f"cap_{corner.cap}"),
+        "hbt":    ("cornerHBT.lib", "hbt_typ"),
+        "dio":    ("cornerDIO.lib", f"dio_{corner.process}"),
+    }
+    lines = [f".lib {models / sections[family][0]} {sections[family][1]}" for family in FAMILIES
+             if family in families]
     lines += [f".include {models / 'sg13g2_bondpad.lib'}",
               ".option seed=1",
               f".temp {corner.temp:g}",

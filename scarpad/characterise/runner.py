@@ -22,6 +22,11 @@ FAULT = re.compile(r"^\s*(error|fatal|warning|.*could not find|.*not found|.*sin
 
 OPTIONS = ".option method=gear reltol=1e-4"
 
+# The cells hold thick-oxide MOS, rppd and cap_cmim only.  The low-voltage
+# MOS and bipolar sections take about 0.27 s of every run to parse and model
+# no device of theirs, so they are left out.
+CELL_FAMILIES = ("mos_hv", "res", "cap", "dio")
+
 
 def write_spice_init(folder, kit="ihp-sg13g2"):
     """An ngspice start-up file that loads the kit's compiled models, for
@@ -40,7 +45,8 @@ def write_spice_init(folder, kit="ihp-sg13g2"):
 
 def deck_head(title, corner, netlist_line, options=OPTIONS):
     """Title, models, cell netlist, options and supplies of a deck."""
-    return [f"* {title}", model_header(corner), netlist_line, options, "VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
+    return [f"* {title}", model_header(corner, families=CELL_FAMILIES), netlist_line, options,
+            "VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
 
 
 def prepare_run(folder, deck, label, init):
