@@ -23,7 +23,9 @@ PAD_SWEEP_STEP_V = 0.01
 
 # The block's RC netlist makes each step costly.  At 0.1 ns into 30 pF the
 # delays, slews and supply energy of reltol=1e-3 agree with 1e-4 within 0.1 %.
-OPTIONS = ".option method=gear reltol=1e-3"
+# KLU factors its some 600 nodes in about a third of the time of the default
+# solver, with the same time points and waveforms to the printed digits.
+OPTIONS = ".option method=gear reltol=1e-3 klu"
 
 
 @dataclass(frozen=True)
@@ -38,8 +40,9 @@ class ThreeStateDriver:
 
 def settle_ns(load_pf):
     """Time for PAD to settle within 1 % of the supply after an edge, long
-    enough for the heaviest load at the slow corner."""
-    return 4.0 + 0.3 * load_pf
+    enough for the heaviest load at the slow corner.  A light load settles
+    sooner than the heavy loads' line gives, on a line of its own."""
+    return min(4.0 + 0.3 * load_pf, 1.5 + 0.5 * load_pf)
 
 
 def time_step_ps(load_pf):
