@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from scarpad import ScarpadError
-from scarpad.characterise.combinational import SETTLE_TOLERANCE, edge_times, time_step_ps
+from scarpad.characterise.combinational import SETTLE_TOLERANCE, edge_times, settle_ns, time_step_ps
 from scarpad.characterise.measure import Waveforms, integral, settled
 from scarpad.characterise.runner import deck_head, run_ngspice, write_spice_init
 from scarpad.kit import kit_root
@@ -237,7 +237,7 @@ def split_netlist(cell, ports, devices, capacitors):
 
 def split_deck(cell, ports, netlist, corner, slew_ns, load_pf):
     # the characteriser's edges, so that the windows are the Liberty's
-    ramp, first, second, stop = edge_times(slew_ns)
+    ramp, first, second, stop = edge_times(slew_ns, settle_ns(load_pf))
     nodes = {INPUT: "in", OUTPUT: "out", SUPPLY: "vdd", GROUND: "vss"}
     return "\n".join(deck_head(f"{cell} with PMOS gates and rail diffusions split at {corner.name}, "
                                 f"input slew {slew_ns:g} ns, load {load_pf:g} pF", corner, netlist) + [
@@ -263,7 +263,7 @@ def device_charges(cell, ports, devices, capacitors, corner, slew_ns, load_pf, f
     label = f"{cell} split run at {corner.name}"
     run_ngspice(folder / "split", split_deck(cell, ports, netlist, corner, slew_ns, load_pf), label, init)
     wave = Waveforms(folder / "split" / "wave.txt", ["out", "gate_current", "rail_current"])
-    _, first, second, stop = (value * 1e-9 for value in edge_times(slew_ns))
+    _, first, second, stop = (value * 1e-9 for value in edge_times(slew_ns, settle_ns(load_pf)))
     for at, level in ((second, 0.0), (stop, corner.vdd)):
         if not settled(wave.time, wave["out"], level, SETTLE_TOLERANCE * corner.vdd, at):
             raise ScarpadError(f"{label}: Y has not settled at {at * 1e9:g} ns")
