@@ -2,7 +2,10 @@
 # sequential.py    flip-flop: clock-to-Q, setup, hold, pulse width
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from scarpad import ScarpadError
 from scarpad.characterise.bisect import STEPS, bisect
@@ -20,6 +23,11 @@ CONSTRAINT_WINDOW_NS = 6.0
 SEARCH_STEP_PS = 20
 SETTLE_NS_DATA = 4.0
 
+# a search step after the reference ends this many times the reference's
+# settling time, and a margin, after its last input ramp
+TAIL_SHARE = 2.0
+TAIL_MARGIN_NS = 0.5
+
 
 @dataclass(frozen=True)
 class FlipFlop:
@@ -32,9 +40,16 @@ class FlipFlop:
 
 
 def settle_ns(load_pf):
-    """Time for Q to settle after a clock edge, long enough for the slave
-    node to swing a large load at the slow corner."""
-    return 6.0 + 150.0 * load_pf
+    """Time for Q to settle after a clock ramp.  In the grid runs Q came
+    within 0.1 % of its rail in at most 0.77 of this, and took 29 ns into
+    300 fF at the slow corner."""
+    return 2.0 + 120.0 * load_pf
+
+
+def clock_step_ps(slew_ns, load_pf):
+    """Largest time step of a clock-to-Q run: that of the clock ramp, or
+    3 ps and 75 ps per pF for the slower Q edge of a heavier load."""
+    return max(time_step_ps(slew_ns), 3.0 + 75.0 * load_pf)
 
 
 def ports_line(cell, ports):
@@ -86,7 +101,7 @@ def clock_to_q_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folde
     text = f"{cell.name} {cell.clock}->{cell.output} at {corner.name}, slew {slew_ns:g} ns, load {load_pf:g} pF"
     body = deck(cell, ports, netlist, corner, f"clock slew {slew_ns:g} ns, load {load_pf:g} pF", clock, data,
                 load_pf, state_lines(cell, corner, 0, 1))
-    step = max(time_step_ps(slew_ns), settle * 1000 / 2000)
+    step = clock_step_ps(slew_ns, load_pf)
     body += "\n".join([".control", "set wr_singlescale", f"tran {step:g}p {stop + 0.5:g}n",
                        "wrdata wave.txt v(clk) v(q) i(vvdd) i(vclk)", ".endc", ".end", ""])
     run_ngspice(folder, body, text, init)
@@ -116,26 +131,74 @@ def clock_to_q_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folde
 # constraints by bisection
 # ----------------------------------------------------------------------------
 
-def edge_search(folder, body, text, init, stop, low, high, parameter, measure):
-    """Bisect a deck parameter in one ngspice session.  measure(wave) gives
-    clock-to-Q of a step, or None where Q failed to follow."""
+@dataclass(frozen=True)
+class Step:
+    """Timing of one search step in ns: its deck parameters (name and
+    value in ns), the start of the launching clock edge, the end of its
+    last input ramp, and the end of its longest window."""
+    parameters: tuple
+    launch: float
+    last_edge: float
+    stop: float
+
+    def end(self, tail):
+        """Window end, tail after the last input ramp and never past stop."""
+        return min(self.stop, self.last_edge + tail)
+
+
+def settling_time(wave, vdd, window, direction, launch):
+    """Time from the launching clock edge until Q stays within the settling
+    tolerance of the rail that it moved to, to the end of the window."""
+    start, stop = window
+    target = vdd if direction == 1 else 0.0
+    inside = (wave.time >= start) & (wave.time <= stop)
+    time = wave.time[inside]
+    away = np.nonzero(np.abs(wave["q"][inside] - target) > SETTLE_TOLERANCE * vdd)[0]
+    if len(away) == 0 or away[-1] + 1 >= len(time):
+        raise ScarpadError(f"Q does not settle at {target:g} V before {stop:.4g} s")
+    return time[away[-1] + 1] - launch(wave, window)
+
+
+def step_commands(step, end, wave_file):
+    """ngspice commands of one step.  alterparam takes one assignment and
+    drops any after it without a word, so each parameter has its own."""
+    return (["set wr_singlescale"]
+            + [f"alterparam {name}={value * 1e-9:.6e}" for name, value in step.parameters]
+            + ["reset", f"tran {SEARCH_STEP_PS}p {end + 0.5:g}n", f"wrdata {wave_file} v(clk) v(q)"])
+
+
+def edge_search(folder, body, text, init, low, high, step_at, vdd, direction, launch):
+    """Bisect a deck parameter in one ngspice session.  The step at high is
+    the reference and runs its longest window.  Every other step ends
+    TAIL_SHARE times the reference's settling time, and TAIL_MARGIN_NS,
+    after its last input ramp.  A shorter run gives the same time points up
+    to its end, because its largest step stays SEARCH_STEP_PS."""
     results = {}
     with Session(folder, body, text, init) as session:
-        def delay(value):
-            if value not in results:
-                step = len(results)
-                session.run(["set wr_singlescale", f"alterparam {parameter(value)}", "reset",
-                             f"tran {SEARCH_STEP_PS}p {stop + 0.5:g}n", f"wrdata step{step}.txt v(clk) v(q)"])
-                results[value] = measure(Waveforms(folder / f"step{step}.txt", ["clk", "q"]))
-            return results[value]
+        def run(value, end):
+            step, count = step_at(value), len(results)
+            session.run(step_commands(step, end, f"step{count}.txt"))
+            wave = Waveforms(folder / f"step{count}.txt", ["clk", "q"])
+            window = (step.launch * 1e-9, end * 1e-9)
+            results[value] = follows(wave, vdd, window, direction, lambda w: launch(w, window))
+            return wave, window
 
-        reference = delay(high)
+        wave, window = run(high, step_at(high).stop)
+        reference = results[high]
         if reference is None:
             raise ScarpadError(f"{text}: Q does not follow even at {high:g} ns")
+        settling = float(settling_time(wave, vdd, window, direction, launch)) * 1e9
+        tail = TAIL_SHARE * settling + TAIL_MARGIN_NS
+
+        def delay(value):
+            if value not in results:
+                run(value, step_at(value).end(tail))
+            return results[value]
+
         tolerance = (high - low) / 2 ** STEPS
         value = bisect(lambda v: delay(v) is not None and delay(v) <= PUSH_OUT * reference,
                        low, high, tolerance, name=text)
-    return {"value": value, "reference": reference, "steps": len(results)}
+    return {"value": value, "reference": reference, "steps": len(results), "tail": tail}
 
 
 def follows(wave, vdd, window, direction, launch):
@@ -148,6 +211,22 @@ def follows(wave, vdd, window, direction, launch):
         return None
     target = vdd if direction == 1 else 0.0
     return moved if settled(wave.time, wave["q"], target, SETTLE_TOLERANCE * vdd, window[1]) else None
+
+
+def rising_clock(wave, window, vdd):
+    return crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, *window)
+
+
+def edges_step(clock, data, clock_ramp, data_ramp, stop):
+    """Step of a clock and a data edge, moved earlier by whole largest
+    steps until the first edge starts less than one step after START_NS.
+    The quiet lead before a late edge costs as much as the edges, and a
+    move by whole steps keeps the time points in phase with the edges, so
+    that the run is the same."""
+    largest = SEARCH_STEP_PS / 1000
+    shift = largest * math.floor((min(clock, data) - START_NS) / largest)
+    return Step((("tc", clock - shift), ("td", data - shift)), clock - shift,
+                max(clock + clock_ramp, data + data_ramp) - shift, stop - shift)
 
 
 def constraint_search(cell, ports, netlist, corner, kind, data_rises, clock_slew_ns, data_slew_ns, init, folder):
@@ -172,23 +251,18 @@ def constraint_search(cell, ports, netlist, corner, kind, data_rises, clock_slew
     q_direction = 1 if q_start == 0 else -1
     text = (f"{cell.name} {kind} of {'rising' if data_rises else 'falling'} {cell.data} at {corner.name}, "
             f"clock slew {clock_slew_ns:g} ns, data slew {data_slew_ns:g} ns")
-    body = deck(cell, ports, netlist, corner, text, pwl([(0, LOW), (t_clock, LOW), (t_clock + clock_ramp, HIGH)]),
+    body = deck(cell, ports, netlist, corner, text, f"pwl(0 {LOW} {{tc}} {LOW} {{tc+{clock_ramp * 1e-9:g}}} {HIGH})",
                 f"pwl(0 {data_start} {{td}} {data_start} {{td+{data_ramp * 1e-9:g}}} {data_end})",
                 CONSTRAINT_LOAD_PF, state_lines(cell, corner, q_start, 1 if data_start == HIGH else 0),
-                params=[".param td=1e-9"]) + ".end\n"
+                params=[".param tc=1e-9 td=1e-9"]) + ".end\n"
+
+    def step_at(value):
+        offset = -value if kind == "setup" else value
+        return edges_step(t_clock, clock_half + offset - data_ramp / 2, clock_ramp, data_ramp, stop)
 
     vdd = corner.vdd
-    window = (t_clock * 1e-9, stop * 1e-9)
-
-    def parameter(value):
-        offset = -value if kind == "setup" else value
-        return f"td={(clock_half + offset - data_ramp / 2) * 1e-9:.6e}"
-
-    def measure(wave):
-        return follows(wave, vdd, window, q_direction,
-                       lambda w: crossing(w.time, w["clk"], DELAY_LEVEL * vdd, 1, *window))
-
-    return edge_search(folder, body, text, init, stop, low, high, parameter, measure)
+    return edge_search(folder, body, text, init, low, high, step_at, vdd, q_direction,
+                       lambda wave, window: rising_clock(wave, window, vdd))
 
 
 def pulse_width_search(cell, ports, netlist, corner, high_pulse, clock_slew_ns, init, folder):
@@ -197,7 +271,6 @@ def pulse_width_search(cell, ports, netlist, corner, high_pulse, clock_slew_ns, 
     ramp = ramp_ns(clock_slew_ns)
     low, high = 0.001, 2 * ramp + 4.0
     t_first = START_NS + 1.0
-    stop = t_first + high + 2 * ramp + CONSTRAINT_WINDOW_NS
     text = (f"{cell.name} {'high' if high_pulse else 'low'} clock pulse at {corner.name}, "
             f"clock slew {clock_slew_ns:g} ns")
     # A pulse narrower than the ramp is a triangle whose top is lower than
@@ -218,18 +291,20 @@ def pulse_width_search(cell, ports, netlist, corner, high_pulse, clock_slew_ns, 
                 params=[".param tw=1e-9"]) + ".end\n"
 
     vdd = corner.vdd
-    window = (t_first * 1e-9, stop * 1e-9)
 
-    def launch(wave):
+    def launch(wave, window):
         # the rising clock edge that launches Q: the first for a high pulse,
         # the one after the fall for a low pulse
         if high_pulse:
-            return crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, *window)
+            return rising_clock(wave, window, vdd)
         fall = crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, -1, *window)
         return crossing(wave.time, wave["clk"], DELAY_LEVEL * vdd, 1, fall, window[1])
 
-    return edge_search(folder, body, text, init, stop, low, high, lambda width: f"tw={width * 1e-9:.6e}",
-                       lambda wave: follows(wave, vdd, window, 1, launch))
+    def step_at(width):
+        return Step((("tw", width),), t_first, t_first + width + 2 * ramp,
+                    t_first + high + 2 * ramp + CONSTRAINT_WINDOW_NS)
+
+    return edge_search(folder, body, text, init, low, high, step_at, vdd, 1, launch)
 
 
 # ----------------------------------------------------------------------------
