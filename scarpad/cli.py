@@ -43,14 +43,23 @@ def command_odrv(arguments):
 
 
 def command_characterise(arguments):
-    from scarpad.characterise.library import CELLS, characterise
+    from scarpad.characterise.library import CELLS, characterise, cpu_lines
     names = arguments.cells or list(CELLS)
-    written, seconds = characterise(names, arguments.out, arguments.work, arguments.extracted,
+    written, records = characterise(names, arguments.out, arguments.work, arguments.extracted,
                                     arguments.lef, arguments.jobs)
     for path in written:
         print(f"wrote {path}")
-    for name, value in seconds.items():
-        print(f"{name:12s} {value / 60:.2f} core-minutes")
+    print("\n".join(cpu_lines(records)))
+
+
+def command_char_times(arguments):
+    from scarpad.characterise.library import cpu_lines, cpu_records
+    if not Path(arguments.work).is_dir():
+        raise ScarpadError(f"no run folders at {arguments.work}")
+    records = cpu_records(arguments.work)
+    if not records:
+        raise ScarpadError(f"{arguments.work} holds no run folders")
+    print("\n".join(cpu_lines(records)))
 
 
 def command_liberty(arguments):
@@ -156,6 +165,10 @@ def main(argv=None):
     characterise.add_argument("--lef", default="lef", help="LEF folder, for the cell areas")
     characterise.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the cores)")
     characterise.set_defaults(run=command_characterise)
+    char_times = commands.add_parser("char-times", help="core time of a finished characterisation by cell, corner "
+                                                        "and kind of run")
+    char_times.add_argument("--work", default="build/characterise", help="run folders")
+    char_times.set_defaults(run=command_char_times)
     liberty = commands.add_parser("liberty", help="one Liberty file per corner from the characterised cells")
     liberty.add_argument("--out", default="build/lib")
     liberty.set_defaults(run=command_liberty)

@@ -390,11 +390,7 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
                 keyed += one_input_tasks(recipe, corner, netlist, work, init)
     results = run_pool([(function, arguments) for _, function, arguments in keyed], jobs or os.cpu_count())
     by_key = {key: result for (key, _, _), result in zip(keyed, results)}
-
-    # core time per cell, from each run's own record
-    seconds = {name: 0.0 for name in names}
-    for key, _, arguments in keyed:
-        seconds[key[0]] += float((Path(arguments[-1]) / "cpu_seconds").read_text())
+    records = cpu_records(work, {Path(arguments[-1]) for _, _, arguments in keyed})
 
     written = []
     for corner in corners:
@@ -414,7 +410,58 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(cell_text(cell))
             written.append(path)
-    return written, seconds
+    return written, records
+
+
+# ----------------------------------------------------------------------------
+# core time from the runner's records
+# ----------------------------------------------------------------------------
+
+GRID_INDEX = re.compile(r"(_\d+)+$")
+
+
+def run_kind(folder_name):
+    """Kind of a run from its folder's name, less its grid indices."""
+    return GRID_INDEX.sub("", folder_name)
+
+
+def cpu_records(work, folders=None):
+    """Core seconds and run count by (cell, corner, kind) from the
+    cpu_seconds records under work/CORNER/CELL/RUN, sub-runs included;
+    folders, where given, limits them to those run folders."""
+    work = Path(work)
+    if folders is None:
+        folders = {path for path in work.glob("*/*/*") if path.is_dir()}
+    records = {}
+    for folder in sorted(folders):
+        files = sorted(Path(folder).rglob("cpu_seconds"))
+        if not files:
+            raise ScarpadError(f"run folder {folder} holds no cpu_seconds record")
+        seconds = 0.0
+        for path in files:
+            try:
+                seconds += float(path.read_text())
+            except ValueError:
+                raise ScarpadError(f"{path}: {path.read_text().strip()!r} is not a number of seconds") from None
+        corner, cell, run = Path(folder).resolve().relative_to(work.resolve()).parts
+        key = (cell, corner, run_kind(run))
+        count, total = records.get(key, (0, 0.0))
+        records[key] = (count + len(files), total + seconds)
+    return records
+
+
+def cpu_lines(records):
+    """Table of core seconds by cell, corner and kind, with totals."""
+    lines = [f"{'cell':12s} {'corner':6s} {'kind':18s} {'runs':>5s} {'core s':>9s}"]
+    by_cell = {}
+    for (cell, corner, kind), (count, seconds) in sorted(records.items()):
+        lines.append(f"{cell:12s} {corner:6s} {kind:18s} {count:5d} {seconds:9.1f}")
+        by_cell[cell] = by_cell.get(cell, 0.0) + seconds
+    for cell, seconds in sorted(by_cell.items()):
+        lines.append(f"{cell:12s} {'all':6s} {'all':18s} {'':5s} {seconds:9.1f}  ({seconds / 60:.2f} core-minutes)")
+    total = sum(by_cell.values())
+    lines.append(f"{'total':12s} {'':6s} {'':18s} {'':5s} {total:9.1f}  ({total / 60:.2f} core-minutes)")
+    return lines
 
 
 def fragment_path(out, corner, name):
