@@ -22,7 +22,9 @@ The `chain` block (a 16-bit shift register of `hdff_x1`, `flow/chain/`) is place
 
 ## Characterisation engine
 
-The project's own runner (`scarpad/characterise/`) is the engine. `lctime` from PyPI was to be tried first, but this machine's PyPI refuses it (HTTP 403), so it could not be run. A reading of a public copy of its source showed further that it reads a cell through KLayout's SPICE reader, which keeps MOS devices only, while the kit's devices are subcircuits (`X... sg13_hv_nmos`), that it writes no leakage, and that it writes no enable and disable arcs of a three-state output. The runner uses the netlists of `signoff extract`, the model sections and compiled OSDI models that `signoff` uses, one ngspice thread and one run folder per run, and a process pool over the cores.
+The project's own runner (`scarpad/characterise/`) is the engine. `lctime` from PyPI was to be tried first, but this machine's PyPI refuses it (HTTP 403), so it could not be run. A reading of a public copy of its source showed further that it reads a cell through KLayout's SPICE reader, which keeps MOS devices only, while the kit's devices are subcircuits (`X... sg13_hv_nmos`), that it writes no leakage, and that it writes no enable and disable arcs of a three-state output. The runner uses the netlists of `signoff extract`, the model sections that `signoff` selects for the device families in the cells (thick-oxide MOS, resistor, capacitor and diode), the compiled OSDI models that `signoff` uses, one ngspice thread and one run folder per run, and a process pool over the cores.
+
+`scarpad characterise` ends with the core time of its ngspice runs by cell, corner and kind of run (grid, setup, leakage and so on), summed from the `cpu_seconds` record that each run leaves in its folder, and `scarpad char-times --work DIR` prints the same table for a finished run. `.ci/run` ends with `tools/stage_report --complete`, which sets the two-core time of each build stage beside its share of the CI budget of the plan (section 12), marks a share that is overrun, and fails when a stage is missing from the log or a line of it cannot be read.
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
 
