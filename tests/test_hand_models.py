@@ -2,6 +2,7 @@
 # test_hand_models.py    extracted figures against hand calculations
 # ----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,8 @@ from scarpad.blocks.odrv import VARIANTS, draw_odrv
 from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
+from scarpad.studies.disable_current import (EDGES, POINTS, WAVE_FILE, bench_delays, disable_agrees, disable_delay,
+                                             liberty_disable, read_vectors)
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
 from scarpad.studies.trigger_tau import agrees as tau_agrees
 from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
@@ -255,3 +258,192 @@ def test_trigger_case_against_ngspice(tmp_path):
 def test_trigger_bad_netlist_fails(case, message):
     with pytest.raises(ScarpadError, match=message):
         trigger_of(TRIGGER_CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# disable delay of odrv_dmin, against the drain current
+# ----------------------------------------------------------------------------
+
+SIGNOFF_CONFIG = ROOT / "signoff" / "scarpad.toml"
+DISABLE_BENCH = "odrv_disable"
+OTHER_EDGE = {"from_low": "from_high", "from_high": "from_low"}
+
+
+def corner_liberty(corner):
+    corners = tomllib.loads(SIGNOFF_CONFIG.read_text())["corner"]
+    found = [entry["lib"] for entry in corners if entry["name"] == corner]
+    assert len(found) == 1 and len(found[0]) == 1, f"{SIGNOFF_CONFIG}: corner {corner} needs one Liberty file"
+    return ROOT / found[0][0]
+
+
+@pytest.mark.signoff_figures
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("point", POINTS)
+@pytest.mark.parametrize("edge", EDGES)
+def test_odrv_disable_against_drain_current(corner, point, edge):
+    # figures of the odrv_disable bench and its post script in the last signoff run
+    slew = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_slew_ns")
+    load = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_load_pf")
+    simulated = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_{edge}_ns", log_name="post.log")
+    liberty_path = corner_liberty(corner)
+    liberty = liberty_disable(liberty_path, "odrv_dmin", slew, load, edge)
+    swapped = liberty_disable(liberty_path, "odrv_dmin", slew, load, OTHER_EDGE[edge])
+    print(f"\nodrv_dmin disable {edge} at {corner}, {slew:g} ns, {load:g} pF: signoff {simulated:.4f} ns, "
+          f"Liberty {liberty:.4f} ns, ratio {simulated / liberty:.3f}; other edge's table {swapped:.4f} ns")
+    assert disable_agrees(liberty, simulated)
+    assert not disable_agrees(liberty, 2 * simulated)
+    assert not disable_agrees(liberty, simulated / 2)
+    assert not disable_agrees(swapped, simulated)
+
+
+@pytest.mark.parametrize("simulated, passes", [
+    (1.0, True), (1.05, True), (1.051, False), (1 / 1.05 + 1e-6, True), (1 / 1.05 - 1e-3, False),
+])
+def test_disable_band_edges(simulated, passes):
+    assert disable_agrees(1.0, simulated) is passes
+
+
+def test_disable_band_needs_a_positive_liberty_value():
+    with pytest.raises(ScarpadError, match="not positive"):
+        disable_agrees(0.0, 1.0)
+
+
+# reading the bench's waveforms
+
+def disable_case(enable_at=1.0, off_at=1.3, before=3e-3, floor=0.0, names=None):
+    """OE falls through 50 % of 3.3 V at enable_at; the current falls from
+    `before` through 10 % of it at off_at (ns) to floor times `before`."""
+    rows = []
+    for step in range(401):
+        time = step * 1e-11
+        oe = 3.3 * min(1.0, max(0.0, 0.5 - (time - enable_at * 1e-9) / 0.2e-9))
+        share = min(1.0, max(floor, 0.1 - (time - off_at * 1e-9) / 0.1e-9 * 0.9))
+        rows.append((time, oe, before * share, -before * share))
+    names = names or ["time", "v(oe_mid)", "i(vmid_from_low)", "i(vmid_from_high)"]
+    return "\n".join([" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]) + "\n"
+
+
+def case_vectors(tmp_path, text):
+    path = tmp_path / WAVE_FILE
+    path.write_text(text)
+    return read_vectors(path)
+
+
+@pytest.mark.parametrize("off_at", [1.3, 2.1])
+@pytest.mark.parametrize("current", ["i(vmid_from_low)", "i(vmid_from_high)"])
+def test_disable_delay_is_oe_to_ten_percent(tmp_path, off_at, current):
+    vectors = case_vectors(tmp_path, disable_case(off_at=off_at))
+    delay = disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors[current], 3.3, "case")
+    assert delay == pytest.approx((off_at - 1.0) * 1e-9, abs=1e-13)
+
+
+def test_current_that_never_falls_to_ten_percent_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(floor=0.2))
+    with pytest.raises(ScarpadError, match="never falls to 10%"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_current_that_falls_before_oe_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(enable_at=2.0, off_at=1.0))
+    with pytest.raises(ScarpadError, match="before OE reaches 50%"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_oe_that_never_falls_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(enable_at=5.0))
+    with pytest.raises(ScarpadError, match="OE does not fall"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_no_current_before_the_edge_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(before=0.0))
+    with pytest.raises(ScarpadError, match="no drain current before the edge"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_missing_vector_is_refused(tmp_path):
+    path = tmp_path / WAVE_FILE
+    path.write_text(disable_case())
+    with pytest.raises(ScarpadError, match=r"no vector v\(oe_heavy\)"):
+        bench_delays(path, 3.3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(oe_mid)\n0 3.3\n1e-9 x\n", "'x' is not a number"),
+    ("time v(oe_mid)\n0 3.3\n1e-9\n", "1 values under 2 names"),
+    ("time v(oe_mid)\n0 3.3\n", "2 lines"),
+    ("time v(oe_mid)\n1e-9 3.3\n0 0\n", "time runs backwards"),
+    ("t v(oe_mid)\n0 3.3\n1e-9 0\n", "no time column"),
+    ("time v(oe_mid)\n0 3.3\n1e-9 nan\n", "not finite"),
+])
+def test_garbled_waveform_is_refused(tmp_path, text, message):
+    path = tmp_path / WAVE_FILE
+    path.write_text(text)
+    with pytest.raises(ScarpadError, match=message):
+        read_vectors(path)
+
+
+def test_missing_waveform_is_refused(tmp_path):
+    with pytest.raises(ScarpadError, match="was not written"):
+        bench_delays(tmp_path / WAVE_FILE, 3.3)
+
+
+# reading the Liberty's disable tables
+
+def disable_liberty(tmp_path, rise, fall, variable_1="input_net_transition", arcs=1):
+    arc = f'''
+      timing () {{
+        related_pin : "OE";
+        timing_type : three_state_disable;
+        cell_rise (delay_2x2) {{ index_1 ("0.1, 0.64"); index_2 ("14, 30"); values ("1, {rise}", "3, 4"); }}
+        cell_fall (delay_2x2) {{ index_1 ("0.1, 0.64"); index_2 ("14, 30"); values ("5, {fall}", "7, 8"); }}
+      }}'''
+    text = f'''library (case) {{
+  lu_table_template (delay_2x2) {{
+    variable_1 : {variable_1};
+    variable_2 : total_output_net_capacitance;
+  }}
+  cell (odrv_case) {{
+    pin (PAD) {{
+      direction : output;{arc * arcs}
+    }}
+  }}
+}}
+'''
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 0.5), (0.5, 0.3)])
+def test_liberty_disable_reads_each_edge_from_its_own_table(tmp_path, rise, fall):
+    path = disable_liberty(tmp_path, rise, fall)
+    assert liberty_disable(path, "odrv_case", 0.1, 30, "from_low") == pytest.approx(rise)
+    assert liberty_disable(path, "odrv_case", 0.1, 30, "from_high") == pytest.approx(fall)
+    assert liberty_disable(path, "odrv_case", 0.64, 14, "from_high") == pytest.approx(7)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.2, 30, "input slew 0.2 is not a point"),
+    (0.1, 20, "load 20 is not a point"),
+])
+def test_liberty_disable_off_the_grid_is_refused(tmp_path, slew, load, message):
+    with pytest.raises(ScarpadError, match=message):
+        liberty_disable(disable_liberty(tmp_path, 0.3, 0.5), "odrv_case", slew, load, "from_low")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"variable_1": "input_transition_time"}, "not indexed by input slew and load"),
+    ({"arcs": 0}, "0 three_state_disable arcs"),
+    ({"arcs": 2}, "2 three_state_disable arcs"),
+])
+def test_liberty_disable_of_an_unexpected_library_is_refused(tmp_path, arguments, message):
+    with pytest.raises(ScarpadError, match=message):
+        liberty_disable(disable_liberty(tmp_path, 0.3, 0.5, **arguments), "odrv_case", 0.1, 30, "from_low")
+
+
+def test_liberty_disable_of_a_missing_cell_or_file_is_refused(tmp_path):
+    with pytest.raises(ScarpadError, match="no such cell"):
+        liberty_disable(disable_liberty(tmp_path, 0.3, 0.5), "odrv_none", 0.1, 30, "from_low")
+    with pytest.raises(ScarpadError, match="not found"):
+        liberty_disable(tmp_path / "none.lib", "odrv_case", 0.1, 30, "from_low")

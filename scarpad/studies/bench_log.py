@@ -12,10 +12,11 @@ from scarpad.characterise.runner import printed_value
 CURRENT_BAND = 1.25
 
 
-def bench_figure(spec_folder, bench, corner, name):
+def bench_figure(spec_folder, bench, corner, name, log_name="run.log"):
     """A 'name = number' line of one bench run at one corner, as signoff
-    leaves it in spec_folder/BENCH/CORNER/run.log."""
-    log = Path(spec_folder) / bench / corner / "run.log"
+    leaves it in spec_folder/BENCH/CORNER/run.log, or in post.log for the
+    figures of the bench's post script."""
+    log = Path(spec_folder) / bench / corner / log_name
     if not log.is_file():
         raise ScarpadError(f"{log} not found (run signoff run signoff/scarpad.toml first)")
     return printed_value(log.read_text(errors="replace"), name, str(log))
