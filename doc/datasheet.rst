@@ -51,11 +51,16 @@ middle of the grid (0.4 ns and 30 fF for row cells, 0.64 ns and 14 pF for
 ``odrv``). Leakage is taken in each input state from an operating point.
 
 A three-state enable of ``odrv`` starts with PAD at the other rail. A disable
-is timed from OE at 50 % to the gate of the output device that held PAD at
-50 %, where that device stops driving, and its transition is that gate's edge,
-because PAD itself holds its level on the load. A disable from low is the
-rise table and a disable from high the fall table. The PAD capacitance is the
-charge drawn by an ideal 1 ns ramp on PAD with OE low, divided by the swing.
+is timed from OE at 50 % until the output device that held PAD has let go,
+when its drain current has fallen to 10 % of its value before the edge. For
+that run PAD is held by a source at 10 % of the supply from its rail, the edge
+of a valid level, and the source reads the current. PAD does not move, so the
+load has no part and each disable table repeats one value across its loads.
+The transition of a disable is that device's gate edge from 20 to 80 % over
+the derate, because PAD has no edge of its own. A disable from low is the rise
+table and a disable from high the fall table (section 6.5). The PAD
+capacitance is the charge drawn by an ideal 1 ns ramp on PAD with OE low,
+divided by the swing.
 
 3. Row Template
 ===============
@@ -396,29 +401,32 @@ The timing of each variant at an input slew of 0.1 ns is given in the following
 table, read from the committed Liberty files written by ``scarpad characterise``
 on 2026-12-20. The ``arcs`` check of ``signoff run signoff/scarpad.toml`` on the
 same day simulated the A-to-PAD and enable tables again and agreed within its
-bounds of 5 % or 2 ps. Delay is from A at 50 % to PAD at 50 % with OE high, and
-transition is PAD's 20 to 80 % edge over the derate of 0.6.
+bounds of 5 % or 2 ps. The disable tables, which that check does not simulate,
+were written again by ``scarpad characterise`` on 2026-12-20 with the definition
+of section 2 and are held to a second simulation below. Delay is from A at 50 %
+to PAD at 50 % with OE high, and transition is PAD's 20 to 80 % edge over the
+derate of 0.6.
 
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 corner variant     load    rise    fall    rise         fall         enable       disable
                    (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
 ====== =========== ======= ======= ======= ============ ============ ============ ============
-tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.238
-tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.240
-tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.240
-tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.242
-tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.260
-tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.262
-ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.340
-ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.343
-ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.342
-ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.345
-ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.366
-ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.369
+tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.374
+tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.374
+tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.378
+tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.378
+tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.423
+tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.423
+ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.529
+ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.529
+ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.533
+ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.533
+ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.585
+ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.585
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 
-The enable column is OE to PAD rising with A high, and the disable column OE to
-the turn-off of the PMOS that held PAD high (section 2). The input capacitance is
+The enable column is OE to PAD rising with A high, and the disable column OE
+until the PMOS that held PAD high has let go (section 2). The input capacitance is
 0.164 pF on A and 0.106 pF on OE at tt, 0.157 and 0.101 pF at ss, from about 85
 µm and 55 µm of pre-driver gate. Leakage of ``odrv_dmin`` at tt is 9.3 pW with A
 and OE low and 32.2 pW with both high. It is taken from a capacitance-only
@@ -428,6 +436,50 @@ the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
 Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
 share. Characterising the three variants at both corners took 5.4 core-minutes
 in the ``char-odrv`` stage of ``.ci/run`` on 2026-12-20.
+
+The disable was first timed from OE at 50 % to the gate of the output device at
+50 %. With the threshold of the thick-oxide devices near 0.7 V, a device whose
+gate has moved half the swing still has about 0.9 V of overdrive and carries
+most of its current, so that definition read 12 to 56 % early against the drain
+current (design review row 30). The Liberty files now time the disable by the
+drain current, as section 2 gives it.
+
+The bench ``odrv_disable`` simulates the disables of ``odrv_dmin`` a second time
+through ``signoff``, with its models and corner sections, from a deck of its
+own, and its post script (``scarpad.studies.disable_current``) reads the held
+current. It runs at the slews of two table entries, the middle (0.64 ns,
+14 pF) and the fastest slew into the largest load (0.1 ns, 30 pF), with both
+edges at both corners. ``tests/test_hand_models.py`` runs after ``signoff`` and holds each
+figure within a factor of 1.05 of the Liberty entry of its edge. Twice and half
+the figure, and the other edge's entry at the same point, must fall outside
+that band, and the two edges' entries differ by 18 to 27 % at these points.
+The figures are given in the following table, beside the gate-timed entries of
+the Liberty files as committed before the change. The bench figures are those
+of ``signoff sim signoff/scarpad.toml odrv_disable`` at each corner on
+2026-12-20.
+
+====== ========= ====== ====== ============ ============ ============ =========
+corner disable   slew   load   gate at 50 % Liberty      odrv_disable ratio
+       from      (ns)   (pF)   (ns)         (ns)         (ns)
+====== ========= ====== ====== ============ ============ ============ =========
+tt     low       0.64   14     0.515        0.579        0.578        0.998
+tt     low       0.1    30     0.401        0.464        0.464        1.000
+tt     high      0.64   14     0.356        0.492        0.492        0.999
+tt     high      0.1    30     0.240        0.374        0.374        1.000
+ss     low       0.64   14     0.694        0.778        0.777        0.999
+ss     low       0.1    30     0.588        0.671        0.671        1.000
+ss     high      0.64   14     0.451        0.640        0.640        1.000
+ss     high      0.1    30     0.343        0.529        0.529        1.000
+====== ========= ====== ====== ============ ============ ============ =========
+
+The ratio is the bench figure over the Liberty entry. PAD is held rather than
+pulled, because with a pull on the grid load the current at PAD still charges
+the drain junction after the device has let go, a share Cj / (Cj + CL) of the
+pull's current, which stays above 10 % for ``odrv_d1u`` and ``odrv_d5u`` at the
+lightest loads (design review row 31). The held level moves the figure a
+little. At tt, holding PAD at 5 % and at 20 % of the supply moved the figures
+of ``odrv_dmin`` by +3 to +7 % and by −3 to −12 % (``signoff sim`` of trial
+copies of the deck, 2026-12-20).
 
 6.6 Beside the Kit's 30 mA Driver
 ---------------------------------

@@ -17,7 +17,8 @@ plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
 20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
 compared with the kit's clamp, and rows 25 and 26 while the row cells were
-completed and ``chain`` was routed. The
+completed and ``chain`` was routed. Rows 30 and 31 were found when the disable
+arcs of ``odrv`` were simulated a second time. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -358,4 +359,42 @@ A row whose part is not built yet names the part and its row in
        structural netlists to do the same.
      - ``make chain`` and the routed check of 2026-12-20, in which the clock
        buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
-
+   * - 30
+     - The Liberty timed a disable from OE at 50 % to the gate of the output
+       device at 50 %. With the threshold near 0.7 V the device then still has
+       about 0.9 V of overdrive and carries most of its current. The bench
+       ``odrv_disable`` timed the same disables of ``odrv_dmin`` to the drain
+       current at 10 % of its value, and the gate-timed tables read early by
+       12 to 16 % from low and 38 to 56 % from high, up to 0.19 ns at ss. At
+       0.64 ns and tt the rise table (0.515 ns) lay within 5 % of the drain
+       current's disable from high (0.492 ns), so a swapped edge passed the
+       pair, which failed at all eight points.
+     - medium
+     - The Liberty keeps the drain-current definition, because it times the
+       moment at which the driver has let go of PAD, which is what a check of
+       two drivers on one wire needs, and it reads no inner node, so a driver
+       with another pre-driver is timed alike. The transition stays the gate's
+       edge, since PAD has none. The three variants were characterised again
+       and their disable entries moved later by 0.06 to 0.26 ns.
+     - The pair in ``tests/test_hand_models.py`` after ``signoff run`` (eight
+       points within 0.2 %, design review row 31 for the set-up);
+       ``tests/test_three_state.py`` (the current's crossing, a current that
+       stays above 10 % or falls before OE, no current).
+   * - 31
+     - The disable was first simulated with PAD on the grid load against a
+       1 kΩ pull to the other rail, reading the current at PAD. Once the
+       device lets go, PAD rises on the pull and the current still charges
+       the drain junction, a share Cj / (Cj + CL) of the pull's current: 13 %
+       for ``odrv_d1u`` and 36 % for ``odrv_d5u`` at 2 pF. The
+       characterisation of 2026-12-20 with that set-up stopped on
+       ``odrv_d1u`` at 0.1 ns and 2 pF, whose current stayed at 12 %. The
+       figure also followed the pull, by −4 to −9 % at 330 Ω and +5 to +13 %
+       at 3.3 kΩ for ``odrv_dmin`` at tt.
+     - low
+     - PAD is held by a source at 10 % of the supply from its rail, the edge
+       of a valid level, in both the characterisation and the bench. PAD does
+       not move, so no junction current is read and the load has no part, and
+       the disable tables repeat one value across their loads. Holding at 5 %
+       and 20 % moved the figures by +3 to +7 % and −3 to −12 % at tt.
+     - The runs of ``scarpad characterise`` and ``signoff sim`` of 2026-12-20
+       named here; the disable tables of the committed Liberty files.

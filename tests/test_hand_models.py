@@ -12,8 +12,8 @@ from scarpad.blocks.odrv import VARIANTS, draw_odrv
 from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
-from scarpad.studies.disable_current import (EDGES, POINTS, WAVE_FILE, bench_delays, disable_agrees, disable_delay,
-                                             liberty_disable, read_vectors)
+from scarpad.studies.disable_current import (EDGES, POINTS, WAVE_FILE, DisableTable, bench_delays, disable_agrees,
+                                             disable_delay, disable_tables, grid_points, read_vectors)
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
 from scarpad.studies.trigger_tau import agrees as tau_agrees
 from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
@@ -282,12 +282,14 @@ def corner_liberty(corner):
 @pytest.mark.parametrize("edge", EDGES)
 def test_odrv_disable_against_drain_current(corner, point, edge):
     # figures of the odrv_disable bench and its post script in the last signoff run
-    slew = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_slew_ns")
-    load = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_load_pf")
+    tables = disable_tables(corner_liberty(corner), "odrv_dmin")
+    row, column = grid_points(tables[edge])[point]
+    slew, load = tables[edge].slews[row], tables[edge].loads[column]
+    bench_slew = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_slew_ns")
+    assert bench_slew == pytest.approx(slew, rel=1e-6), f"the bench ran {bench_slew:g} ns, the table's slew is {slew:g} ns"
     simulated = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_{edge}_ns", log_name="post.log")
-    liberty_path = corner_liberty(corner)
-    liberty = liberty_disable(liberty_path, "odrv_dmin", slew, load, edge)
-    swapped = liberty_disable(liberty_path, "odrv_dmin", slew, load, OTHER_EDGE[edge])
+    liberty = tables[edge].values[row][column]
+    swapped = tables[OTHER_EDGE[edge]].values[row][column]
     print(f"\nodrv_dmin disable {edge} at {corner}, {slew:g} ns, {load:g} pF: signoff {simulated:.4f} ns, "
           f"Liberty {liberty:.4f} ns, ratio {simulated / liberty:.3f}; other edge's table {swapped:.4f} ns")
     assert disable_agrees(liberty, simulated)
@@ -310,7 +312,7 @@ def test_disable_band_needs_a_positive_liberty_value():
 
 # reading the bench's waveforms
 
-def disable_case(enable_at=1.0, off_at=1.3, before=3e-3, floor=0.0, names=None):
+def disable_case(enable_at=1.0, off_at=1.3, before=3e-3, floor=0.0):
     """OE falls through 50 % of 3.3 V at enable_at; the current falls from
     `before` through 10 % of it at off_at (ns) to floor times `before`."""
     rows = []
@@ -319,7 +321,7 @@ def disable_case(enable_at=1.0, off_at=1.3, before=3e-3, floor=0.0, names=None):
         oe = 3.3 * min(1.0, max(0.0, 0.5 - (time - enable_at * 1e-9) / 0.2e-9))
         share = min(1.0, max(floor, 0.1 - (time - off_at * 1e-9) / 0.1e-9 * 0.9))
         rows.append((time, oe, before * share, -before * share))
-    names = names or ["time", "v(oe_mid)", "i(vmid_from_low)", "i(vmid_from_high)"]
+    names = ["time", "v(oe_mid)", "i(vmid_from_low)", "i(vmid_from_high)"]
     return "\n".join([" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]) + "\n"
 
 
@@ -388,7 +390,7 @@ def test_missing_waveform_is_refused(tmp_path):
         bench_delays(tmp_path / WAVE_FILE, 3.3)
 
 
-# reading the Liberty's disable tables
+# the Liberty's disable tables
 
 def disable_liberty(tmp_path, rise, fall, variable_1="input_net_transition", arcs=1):
     arc = f'''
@@ -416,20 +418,17 @@ def disable_liberty(tmp_path, rise, fall, variable_1="input_net_transition", arc
 
 
 @pytest.mark.parametrize("rise, fall", [(0.3, 0.5), (0.5, 0.3)])
-def test_liberty_disable_reads_each_edge_from_its_own_table(tmp_path, rise, fall):
-    path = disable_liberty(tmp_path, rise, fall)
-    assert liberty_disable(path, "odrv_case", 0.1, 30, "from_low") == pytest.approx(rise)
-    assert liberty_disable(path, "odrv_case", 0.1, 30, "from_high") == pytest.approx(fall)
-    assert liberty_disable(path, "odrv_case", 0.64, 14, "from_high") == pytest.approx(7)
+def test_disable_tables_read_each_edge_from_its_own_table(tmp_path, rise, fall):
+    tables = disable_tables(disable_liberty(tmp_path, rise, fall), "odrv_case")
+    assert tables["from_low"].values[0][1] == pytest.approx(rise)
+    assert tables["from_high"].values[0][1] == pytest.approx(fall)
+    assert tables["from_high"].values[1][0] == pytest.approx(7)
+    assert (tables["from_low"].slews, tables["from_low"].loads) == ([0.1, 0.64], [14, 30])
 
 
-@pytest.mark.parametrize("slew, load, message", [
-    (0.2, 30, "input slew 0.2 is not a point"),
-    (0.1, 20, "load 20 is not a point"),
-])
-def test_liberty_disable_off_the_grid_is_refused(tmp_path, slew, load, message):
-    with pytest.raises(ScarpadError, match=message):
-        liberty_disable(disable_liberty(tmp_path, 0.3, 0.5), "odrv_case", slew, load, "from_low")
+def test_grid_points_are_the_middle_and_the_fastest_slew_into_the_largest_load():
+    table = DisableTable([0.1, 0.64, 2.5], [2, 6, 14, 30], [[0] * 4] * 3)
+    assert grid_points(table) == {"mid": (1, 2), "heavy": (0, 3)}
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -437,13 +436,20 @@ def test_liberty_disable_off_the_grid_is_refused(tmp_path, slew, load, message):
     ({"arcs": 0}, "0 three_state_disable arcs"),
     ({"arcs": 2}, "2 three_state_disable arcs"),
 ])
-def test_liberty_disable_of_an_unexpected_library_is_refused(tmp_path, arguments, message):
+def test_disable_tables_of_an_unexpected_library_are_refused(tmp_path, arguments, message):
     with pytest.raises(ScarpadError, match=message):
-        liberty_disable(disable_liberty(tmp_path, 0.3, 0.5, **arguments), "odrv_case", 0.1, 30, "from_low")
+        disable_tables(disable_liberty(tmp_path, 0.3, 0.5, **arguments), "odrv_case")
 
 
-def test_liberty_disable_of_a_missing_cell_or_file_is_refused(tmp_path):
+def test_disable_tables_of_a_missing_cell_or_file_are_refused(tmp_path):
     with pytest.raises(ScarpadError, match="no such cell"):
-        liberty_disable(disable_liberty(tmp_path, 0.3, 0.5), "odrv_none", 0.1, 30, "from_low")
+        disable_tables(disable_liberty(tmp_path, 0.3, 0.5), "odrv_none")
     with pytest.raises(ScarpadError, match="not found"):
-        liberty_disable(tmp_path / "none.lib", "odrv_case", 0.1, 30, "from_low")
+        disable_tables(tmp_path / "none.lib", "odrv_case")
+
+
+def test_disable_tables_without_a_fall_table_are_refused(tmp_path):
+    path = disable_liberty(tmp_path, 0.3, 0.5)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "cell_fall" not in line))
+    with pytest.raises(ScarpadError, match="no cell_fall"):
+        disable_tables(path, "odrv_case")

@@ -17,39 +17,63 @@ COLUMNS = ["in", "out", "vdd_current", "in_current", "pull_up", "pull_down"]
 
 # disable delay from waveforms
 
-def disable_wave(tmp_path, enable_at, gate_at, gate_direction):
-    """OE falls through 50 % of 3.3 V at enable_at; the chosen gate moves
-    through 50 % at gate_at (ns)."""
+DISABLE_COLUMNS = ["in", "pull_down", "pull_up", "in_current", "drain_0", "drain_1"]
+
+
+def disable_wave(tmp_path, enable_at, gate_at, off_at, floor=0.0):
+    """OE falls through 50 % of 3.3 V at enable_at, the PMOS gate rises
+    through 50 % at gate_at and both drain currents fall through 10 % of
+    their first value at off_at (ns), down to floor times that value."""
     time = np.linspace(0, 4e-9, 4001)
     oe = np.interp(time, [0, enable_at * 1e-9 - 5e-11, enable_at * 1e-9 + 5e-11, 4e-9], [3.3, 3.3, 0, 0])
-    edge = np.interp(time, [0, gate_at * 1e-9 - 5e-11, gate_at * 1e-9 + 5e-11, 4e-9], [0, 0, 3.3, 3.3])
-    gate = edge if gate_direction == 1 else 3.3 - edge
+    gate = np.interp(time, [0, gate_at * 1e-9 - 5e-11, gate_at * 1e-9 + 5e-11, 4e-9], [0, 0, 3.3, 3.3])
+    share = np.clip(0.1 - (time - off_at * 1e-9) / 1e-10 * 0.9, floor, 1.0)
     zeros = np.zeros_like(time)
-    data = np.column_stack([time, oe, zeros, zeros, zeros, gate, 3.3 - gate])
+    data = np.column_stack([time, oe, 3.3 - gate, gate, zeros, 3e-3 * share, -2e-3 * share])
     path = tmp_path / "wave.txt"
     np.savetxt(path, data)
-    return Waveforms(path, COLUMNS)
+    return Waveforms(path, DISABLE_COLUMNS)
 
 
-@pytest.mark.parametrize("enable_at, gate_at", [(1.0, 1.3), (1.0, 2.1)])
-def test_disable_delay_is_enable_to_gate(tmp_path, enable_at, gate_at):
-    wave = disable_wave(tmp_path, enable_at, gate_at, 1)
-    disable = tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", 1, "case")
-    assert disable["delay"] == pytest.approx((gate_at - enable_at) * 1e-9, abs=1e-12)
-    # 20 to 80 % of a 0.1 ns straight edge, over the derate of 0.6
+@pytest.mark.parametrize("current", ["drain_0", "drain_1"])
+@pytest.mark.parametrize("enable_at, gate_at, off_at", [(1.0, 1.3, 1.5), (1.0, 2.1, 1.2)])
+def test_disable_delay_is_enable_to_drain_current(tmp_path, enable_at, gate_at, off_at, current):
+    wave = disable_wave(tmp_path, enable_at, gate_at, off_at)
+    disable = tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", current, 1, "case")
+    assert disable["delay"] == pytest.approx((off_at - enable_at) * 1e-9, abs=1e-12)
+    # 20 to 80 % of a 0.1 ns straight gate edge, over the derate of 0.6
     assert disable["slew"] == pytest.approx(0.06e-9 / 0.6, rel=1e-3)
 
 
 def test_disable_delay_without_the_gate_edge_raises(tmp_path):
-    wave = disable_wave(tmp_path, 1.0, 1.3, 1)
+    wave = disable_wave(tmp_path, 1.0, 1.3, 1.5)
     with pytest.raises(ScarpadError, match="case: does not fall"):
-        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", -1, "case")
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", "drain_0", -1, "case")
 
 
 def test_disable_delay_with_the_gate_edge_outside_the_window_raises(tmp_path):
-    wave = disable_wave(tmp_path, 1.0, 3.8, 1)
+    wave = disable_wave(tmp_path, 1.0, 3.8, 1.5)
     with pytest.raises(ScarpadError, match="case: does not rise"):
-        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", 1, "case")
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", "drain_0", 1, "case")
+
+
+def test_disable_current_that_stays_above_ten_percent_raises(tmp_path):
+    wave = disable_wave(tmp_path, 1.0, 1.3, 1.5, floor=0.11)
+    with pytest.raises(ScarpadError, match="case: does not fall through 0.1 "):
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", "drain_0", 1, "case")
+
+
+def test_disable_current_that_falls_before_oe_raises(tmp_path):
+    wave = disable_wave(tmp_path, 2.0, 2.3, 1.5)
+    with pytest.raises(ScarpadError, match="case: does not fall through 0.1 "):
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", "drain_0", 1, "case")
+
+
+def test_disable_without_drain_current_raises(tmp_path):
+    wave = disable_wave(tmp_path, 1.0, 1.3, 1.5)
+    wave.columns["drain_0"] = np.zeros_like(wave.time)
+    with pytest.raises(ScarpadError, match="case: no drain current before the edge"):
+        tri.disable_edge(wave, 3.3, 0.5e-9, 3.5e-9, "pull_up", "drain_0", 1, "case")
 
 
 def test_garbled_waveform_raises(tmp_path):

@@ -14,7 +14,7 @@ module odrv_d1u (A, OE, PAD);
 
   specify
     (A => PAD) = (1.081, 1.052);
-    (OE => PAD) = (1.045, 1.177, 0.591, 1.045, 0.358, 1.177);
+    (OE => PAD) = (1.045, 1.177, 0.677, 1.045, 0.533, 1.177);
   endspecify
 endmodule
 `endcelldefine

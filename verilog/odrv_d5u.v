@@ -14,7 +14,7 @@ module odrv_d5u (A, OE, PAD);
 
   specify
     (A => PAD) = (1.184, 1.132);
-    (OE => PAD) = (1.143, 1.245, 0.606, 1.143, 0.376, 1.245);
+    (OE => PAD) = (1.143, 1.245, 0.698, 1.143, 0.585, 1.245);
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module odrv_dmin (A, OE, PAD);
 
   specify
     (A => PAD) = (1.066, 1.038);
-    (OE => PAD) = (1.030, 1.164, 0.586, 1.030, 0.356, 1.164);
+    (OE => PAD) = (1.030, 1.164, 0.671, 1.030, 0.529, 1.164);
   endspecify
 endmodule
 `endcelldefine

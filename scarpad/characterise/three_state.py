@@ -18,6 +18,8 @@ PAD_RAMP_NS = 1.0
 DISABLE_STEP_PS = 10.0
 DISABLE_START_NS = 0.2
 DISABLE_WINDOW_NS = 1.0
+DISABLE_HOLD_SHARE = 0.1
+DISABLE_CURRENT_SHARE = 0.1
 PAD_SWEEP_MARGIN_V = 0.1
 PAD_SWEEP_STEP_V = 0.01
 
@@ -119,16 +121,19 @@ def enable_times(slew_ns, load_pf):
             "stop": fall + enable}
 
 
-def disable_edge(wave, vdd, start, stop, gate, direction, label):
-    """OE at 50 % falling to the output device's gate at 50 %, where that
-    device stops driving PAD, and the gate's derated slew."""
+def disable_edge(wave, vdd, start, stop, gate, current, direction, label):
+    """OE at 50 % falling to the output device's drain current at 10 % of
+    its value before the edge, and the derated slew of that device's gate."""
+    before = wave[current][0]
+    if before == 0:
+        raise ScarpadError(f"{label}: no drain current before the edge")
     try:
         t_enable = crossing(wave.time, wave["in"], DELAY_LEVEL * vdd, -1, start, stop)
-        t_gate = crossing(wave.time, wave[gate], DELAY_LEVEL * vdd, direction, start, stop)
+        t_off = crossing(wave.time, wave[current] / before, DISABLE_CURRENT_SHARE, -1, t_enable, stop)
         transition = slew(wave.time, wave[gate], SLEW_LOW * vdd, SLEW_HIGH * vdd, direction, start, stop)
     except ScarpadError as error:
         raise ScarpadError(f"{label}: {error}") from None
-    return {"delay": t_gate - t_enable, "slew": transition / SLEW_DERATE}
+    return {"delay": t_off - t_enable, "slew": transition / SLEW_DERATE}
 
 
 def enable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
@@ -155,9 +160,10 @@ def enable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
 
 def disable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
     """OE falls on two copies, one with A low and one with A high, each
-    with PAD driven to A's level by the operating point.  The run is short,
-    with a step fine enough for the gates' own edges, which are far faster
-    than PAD's at a heavy load."""
+    with PAD held by a source at 10 % of the supply from A's rail, which
+    reads the output device's current.  PAD does not move, so the load has
+    no part and no junction current adds to the reading.  The run is short,
+    with a step fine enough for the gates' own edges."""
     text = f"{cell.name} {cell.enable}->{cell.output} disable at {corner.name}, slew {slew_ns:g} ns, load {load_pf:g} pF"
     ramp = ramp_ns(slew_ns)
     stop = DISABLE_START_NS + ramp + DISABLE_WINDOW_NS
@@ -166,15 +172,16 @@ def disable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
     lines += [f"VOE oe 0 {pwl([(0, HIGH), (DISABLE_START_NS, HIGH), (DISABLE_START_NS + ramp, LOW)])}",
               f"VA0 a0 0 {LOW}",
               f"VA1 a1 0 {HIGH}", port_line(cell, ports, "0"), port_line(cell, ports, "1"),
-              f"CLOAD0 pad0 0 {load_pf:g}p", f"CLOAD1 pad1 0 {load_pf:g}p",
+              f"VHOLD0 pad0 0 {{{DISABLE_HOLD_SHARE:g} * vdd}}", f"VHOLD1 pad1 0 {{{1 - DISABLE_HOLD_SHARE:g} * vdd}}",
               ".control", "set wr_singlescale", f"tran {DISABLE_STEP_PS:g}p {stop + 0.1:g}n",
-              f"wrdata wave.txt v(oe) v(xdut0.{cell.pull_down_gate}) v(xdut1.{cell.pull_up_gate}) i(voe)",
+              f"wrdata wave.txt v(oe) v(xdut0.{cell.pull_down_gate}) v(xdut1.{cell.pull_up_gate}) i(voe) "
+              f"i(vhold0) i(vhold1)",
               ".endc", ".end", ""]
     run_ngspice(folder, "\n".join(lines), text, init)
-    wave = Waveforms(folder / "wave.txt", ["in", "pull_down", "pull_up", "in_current"])
-    # the NMOS gate falls to let go of a low PAD, the PMOS gate rises to let go of a high one
-    return {0: disable_edge(wave, corner.vdd, 0.0, stop * 1e-9, "pull_down", -1, text),
-            1: disable_edge(wave, corner.vdd, 0.0, stop * 1e-9, "pull_up", 1, text),
+    wave = Waveforms(folder / "wave.txt", ["in", "pull_down", "pull_up", "in_current", "drain_0", "drain_1"])
+    # the NMOS lets go of a low PAD as its gate falls, the PMOS of a high one as its gate rises
+    return {0: disable_edge(wave, corner.vdd, 0.0, stop * 1e-9, "pull_down", "drain_0", -1, text),
+            1: disable_edge(wave, corner.vdd, 0.0, stop * 1e-9, "pull_up", "drain_1", 1, text),
             "charge": integral(wave.time, wave["in_current"], 0.0, stop * 1e-9) / 2}
 
 

@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from scarpad import ScarpadError
@@ -19,8 +20,8 @@ CURRENT_SHARE = 0.1
 # a disable from low is the rise table, from high the fall table
 TABLES = {"from_low": "cell_rise", "from_high": "cell_fall"}
 
-# The two definitions of a disable from low and from high differ by 16 to
-# 23 % at the compared points, so the band is narrower than that.
+# The disables from low and from high differ by 18 to 27 % at the compared
+# points, so a swapped edge must fall outside a band narrower than that.
 DISABLE_BAND = 1.05
 
 
@@ -117,38 +118,42 @@ def bench_delays(path, vdd):
 # the Liberty's disable tables
 # ----------------------------------------------------------------------------
 
-def grid_position(index, value, what, name):
-    for position, entry in enumerate(index):
-        if math.isclose(entry, value, rel_tol=1e-6):
-            return position
-    raise ScarpadError(f"{name}: {what} {value:g} is not a point of the table's index "
-                       f"({', '.join(f'{entry:g}' for entry in index)})")
+@dataclass
+class DisableTable:
+    slews: list             # ns, rows
+    loads: list             # pF, columns
+    values: list            # ns
 
 
-def liberty_disable(path, cell_name, slew_ns, load_pf, edge):
-    """Disable delay of a Liberty file at a grid point, in ns, from the
-    table of that edge; the point must lie on the table's index."""
-    if edge not in TABLES:
-        raise ScarpadError(f"edge {edge} is neither {' nor '.join(TABLES)}")
+def disable_tables(path, cell_name):
+    """The disable table of each edge of a cell in a Liberty file."""
     library = read_liberty(path)
     name = f"{Path(path).name} {cell_name}"
     cell = library.child("cell", cell_name)
     if cell is None:
         raise ScarpadError(f"{name}: no such cell")
-    found = [(pin, timing) for pin in cell.children("pin") for timing in pin.children("timing")
+    found = [timing for pin in cell.children("pin") for timing in pin.children("timing")
              if timing.attributes.get("timing_type") == "three_state_disable"]
     if len(found) != 1:
         raise ScarpadError(f"{name}: {len(found)} three_state_disable arcs, expected one")
-    table = found[0][1].child(TABLES[edge])
-    if table is None:
-        raise ScarpadError(f"{name}: the disable arc has no {TABLES[edge]}")
-    template = library.child("lu_table_template", table.arguments[0] if table.arguments else None)
-    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2")) if template else None
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
-        raise ScarpadError(f"{name}: {TABLES[edge]} is not indexed by input slew and load")
-    row = grid_position(table_index(table, "index_1", name), slew_ns, "input slew", name)
-    column = grid_position(table_index(table, "index_2", name), load_pf, "load", name)
-    return table_values(table, name)[row][column]
+    tables = {}
+    for edge, kind in TABLES.items():
+        table = found[0].child(kind)
+        if table is None:
+            raise ScarpadError(f"{name}: the disable arc has no {kind}")
+        template = library.child("lu_table_template", table.arguments[0] if table.arguments else None)
+        variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2")) if template else None
+        if variables != ("input_net_transition", "total_output_net_capacitance"):
+            raise ScarpadError(f"{name}: {kind} is not indexed by input slew and load")
+        tables[edge] = DisableTable(table_index(table, "index_1", name), table_index(table, "index_2", name),
+                                    table_values(table, name))
+    return tables
+
+
+def grid_points(table):
+    """Row and column of the table's middle, and of its fastest slew into
+    its largest load."""
+    return {"mid": (len(table.slews) // 2, len(table.loads) // 2), "heavy": (0, len(table.loads) - 1)}
 
 
 def disable_agrees(liberty, simulated):
