@@ -109,11 +109,13 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# Tests and sign-off; the hand pairs that read signoff's figures run after it
+# Tests and sign-off; the hand pairs that read signoff's figures run after it,
+# with the second simulation of the odrv disable arcs, which no spec row runs
 test: all chain
 	$(STAGE) pytest fixed $(PYTEST) -m "not signoff_figures"
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
+	$(STAGE) disable-sim pooled $(SIGNOFF) sim signoff/scarpad.toml odrv_disable
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
 	$(SCARPAD) bench-times rclamp_edge rclamp_ramp
 	@$(MAKE) --no-print-directory pending

@@ -449,14 +449,15 @@ through ``signoff``, with its models and corner sections, from a deck of its
 own, and its post script (``scarpad.studies.disable_current``) reads the held
 current. It runs at the slews of two table entries, the middle (0.64 ns,
 14 pF) and the fastest slew into the largest load (0.1 ns, 30 pF), with both
-edges at both corners. ``tests/test_hand_models.py`` runs after ``signoff`` and holds each
-figure within a factor of 1.05 of the Liberty entry of its edge. Twice and half
-the figure, and the other edge's entry at the same point, must fall outside
-that band, and the two edges' entries differ by 18 to 27 % at these points.
-The figures are given in the following table, beside the gate-timed entries of
-the Liberty files as committed before the change. The bench figures are those
-of ``signoff sim signoff/scarpad.toml odrv_disable`` at each corner on
-2026-12-20.
+edges at both corners. The bench has no spec row, so ``make test`` runs it by
+``signoff sim signoff/scarpad.toml odrv_disable`` after the sign-off run, in
+33 s of wall time and 44 s of CPU time (``disable-sim`` stage, 2026-12-20).
+``tests/test_hand_models.py`` then holds each figure within a factor of 1.05 of
+the Liberty entry of its edge. Twice and half the figure, and the other edge's
+entry at the same point, must fall outside that band, and the two edges'
+entries differ by 18 to 27 % at these points. The figures of that run are
+given in the following table, beside the gate-timed entries of the Liberty
+files as committed before the change.
 
 ====== ========= ====== ====== ============ ============ ============ =========
 corner disable   slew   load   gate at 50 % Liberty      odrv_disable ratio

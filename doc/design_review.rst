@@ -376,8 +376,9 @@ A row whose part is not built yet names the part and its row in
        with another pre-driver is timed alike. The transition stays the gate's
        edge, since PAD has none. The three variants were characterised again
        and their disable entries moved later by 0.06 to 0.26 ns.
-     - The pair in ``tests/test_hand_models.py`` after ``signoff run`` (eight
-       points within 0.2 %, design review row 31 for the set-up);
+     - The pair in ``tests/test_hand_models.py`` after ``signoff sim
+       signoff/scarpad.toml odrv_disable`` in ``make test`` (eight points
+       within 0.2 % on 2026-12-20, row 31 for the set-up);
        ``tests/test_three_state.py`` (the current's crossing, a current that
        stays above 10 % or falls before OE, no current).
    * - 31

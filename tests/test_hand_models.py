@@ -266,6 +266,7 @@ def test_trigger_bad_netlist_fails(case, message):
 
 SIGNOFF_CONFIG = ROOT / "signoff" / "scarpad.toml"
 DISABLE_BENCH = "odrv_disable"
+DISABLE_SPEC = ROOT / "build" / "signoff" / f"scarpad.sim.{DISABLE_BENCH}" / "spec"
 OTHER_EDGE = {"from_low": "from_high", "from_high": "from_low"}
 
 
@@ -281,13 +282,13 @@ def corner_liberty(corner):
 @pytest.mark.parametrize("point", POINTS)
 @pytest.mark.parametrize("edge", EDGES)
 def test_odrv_disable_against_drain_current(corner, point, edge):
-    # figures of the odrv_disable bench and its post script in the last signoff run
+    # figures of the odrv_disable bench and its post script, run by signoff sim after signoff run
     tables = disable_tables(corner_liberty(corner), "odrv_dmin")
     row, column = grid_points(tables[edge])[point]
     slew, load = tables[edge].slews[row], tables[edge].loads[column]
-    bench_slew = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_slew_ns")
+    bench_slew = bench_figure(DISABLE_SPEC, DISABLE_BENCH, corner, f"{point}_slew_ns")
     assert bench_slew == pytest.approx(slew, rel=1e-6), f"the bench ran {bench_slew:g} ns, the table's slew is {slew:g} ns"
-    simulated = bench_figure(SIGNOFF_SPEC, DISABLE_BENCH, corner, f"{point}_{edge}_ns", log_name="post.log")
+    simulated = bench_figure(DISABLE_SPEC, DISABLE_BENCH, corner, f"{point}_{edge}_ns", log_name="post.log")
     liberty = tables[edge].values[row][column]
     swapped = tables[OTHER_EDGE[edge]].values[row][column]
     print(f"\nodrv_dmin disable {edge} at {corner}, {slew:g} ns, {load:g} pF: signoff {simulated:.4f} ns, "

@@ -18,7 +18,7 @@ def bench_figure(spec_folder, bench, corner, name, log_name="run.log"):
     figures of the bench's post script."""
     log = Path(spec_folder) / bench / corner / log_name
     if not log.is_file():
-        raise ScarpadError(f"{log} not found (run signoff run signoff/scarpad.toml first)")
+        raise ScarpadError(f"{log} not found (signoff has not run this bench)")
     return printed_value(log.read_text(errors="replace"), name, str(log))
 
 
