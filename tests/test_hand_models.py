@@ -7,11 +7,13 @@ from pathlib import Path
 import pytest
 
 from scarpad import ScarpadError
+from scarpad.characterise.corners import load_corners
 from scarpad.blocks.odrv import VARIANTS, draw_odrv
 from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
+from scarpad.studies.noise_hand import body_runs, clamp_models, junction_current
 from scarpad.studies.trigger_tau import agrees as tau_agrees
 from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
 
@@ -255,3 +257,39 @@ def test_trigger_case_against_ngspice(tmp_path):
 def test_trigger_bad_netlist_fails(case, message):
     with pytest.raises(ScarpadError, match=message):
         trigger_of(TRIGGER_CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# pad clamp junction path, odrv_dmin
+# ----------------------------------------------------------------------------
+
+# One height where the junctions sit on their exponential, where a factor of
+# 2 in saturation current is a factor of 2 in current, and one where the
+# card's bulk resistances carry the current.
+JUNCTION_HEIGHTS_V = (0.8, 3.0)
+SOURCE_OHM = 50.0
+
+
+@pytest.fixture(scope="module", params=[corner.name for corner in load_corners()])
+def pad_clamp(request, tmp_path_factory):
+    corner = next(corner for corner in load_corners() if corner.name == request.param)
+    folder = tmp_path_factory.mktemp(f"pad_clamp_{corner.name}")
+    # fails with a one-line message when signoff extract has not been run
+    clamps = clamp_models(EXTRACTED / "odrv_dmin.spice", corner, folder, SOURCE_OHM)
+    runs = {height: body_runs(EXTRACTED / "odrv_dmin.spice", corner, folder / f"{height:g}", height, SOURCE_OHM)
+            for height in JUNCTION_HEIGHTS_V}
+    return corner, clamps, runs
+
+
+@pytest.mark.parametrize("height", JUNCTION_HEIGHTS_V)
+@pytest.mark.parametrize("polarity", ["over", "under"])
+def test_junction_path_against_body_current(pad_clamp, polarity, height):
+    # the output device of the polarity alone, its body on a node of its own
+    corner, clamps, runs = pad_clamp
+    run = runs[height][polarity]
+    hand = junction_current(clamps[polarity], run.drain_v)
+    print(f"\nodrv_dmin {polarity} {height:g} V at {corner.name}: PAD {run.drain_v:.4f} V beyond the rail, "
+          f"body {1000 * run.body_a:.5g} mA, hand {1000 * hand:.5g} mA, ratio {run.body_a / hand:.4f}")
+    assert current_agrees(hand, run.body_a)
+    assert not current_agrees(hand, 2 * run.body_a)
+    assert not current_agrees(hand, run.body_a / 2)
