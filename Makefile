@@ -115,7 +115,7 @@ test: all chain
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
-	$(SCARPAD) bench-times rclamp_edge rclamp_ramp
+	$(SCARPAD) bench-times rclamp_edge rclamp_ramp odrv_noise
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(VENV_DONE)
@@ -133,13 +133,16 @@ signoff: all chain
 	$(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 
-# Kit comparisons of odrv and rclamp, outside CI: reports and plots under doc/
+# Kit comparisons of odrv and rclamp and the pad noise margin sweep, outside CI:
+# reports and plots under doc/
 study: $(EXTRACTED)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.5"
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_odrv --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_iv doc/study_odrv_kit_iv.csv doc/study_odrv_kit_iv.png
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_rclamp --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_edge doc/study_rclamp_edge.csv doc/study_rclamp_edge.png
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.noise_study --out doc
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_noise doc/study_noise_margin.csv doc/study_noise_margin.png
 
 pending:
 	@echo "---- signoff/pending ----"
