@@ -785,3 +785,117 @@ DRC (kit deck), LVS            no violation; 406 devices match
 routing time                   33.4 s wall, 41.4 s CPU
 ============================== ===========================================
 
+
+
+10. Pad Noise Margin
+====================
+
+With OE low, ``odrv`` holds PAD only through its output devices. A pulse that
+drives PAD above VDD forward-biases the PMOS drain junctions into the NWell and
+turns on the PMOS in reverse, with PAD as its source and its gate on VDD. A
+pulse below VSS does the same with the NMOS drain junctions and the NMOS. The
+clamp level of ``odrv_dmin`` is characterised with the over- and undershoot
+pulse test of ESD protection for CMOS output buffers in scaled-down VLSI
+(section 4.4), in ``doc/study_noise_margin.rst``.
+
+10.1 Bench
+----------
+
+The bench ``odrv_noise`` runs the extracted ``odrv_dmin`` with OE low and A at
+both levels. A source of 50 Ω drives PAD with pulses 2 µs flat and 8 ns edges.
+Overshoot pulses rise from the corner's supply to the supply plus the height,
+undershoot pulses fall from 0 V to minus the height. The clamp level is PAD at
+the end of the flat top, and the clamp current the current through the 50 Ω
+there, positive into PAD. The bench's figures at its six heights, from the run
+of ``signoff sim`` in ``make study`` on 2026-12-20, are given in the following
+table for A low. A high gives the same levels within 0.2 mV.
+
+====== ========== ============ ============= ============= ==============
+corner height (V) overshoot    overshoot     undershoot    undershoot
+                  PAD (V)      current (mA)  PAD (V)       current (mA)
+====== ========== ============ ============= ============= ==============
+tt     0.4        3.699        0.02          −0.400        −0.00
+tt     0.8        4.018        1.64          −0.746        −1.07
+tt     1.2        4.229        5.43          −0.985        −4.31
+tt     2          4.498        16.05         −1.346        −13.08
+tt     3          4.804        29.92         −1.759        −24.81
+tt     5          5.395        58.10         −2.544        −49.13
+ss     0.4        3.396        0.08          −0.400        −0.01
+ss     0.8        3.708        1.85          −0.738        −1.24
+ss     1.2        3.886        6.28          −0.965        −4.71
+ss     2          4.159        16.83         −1.360        −12.80
+ss     3          4.476        30.47         −1.816        −23.69
+ss     5          5.091        58.19         −2.679        −46.43
+====== ========== ============ ============= ============= ==============
+
+The clamp conducts little until PAD is about 0.6 V beyond its rail, so smaller
+heights reach PAD almost whole. Above that PAD follows about a third of the
+further height on overshoot and two fifths on undershoot at tt, so that a 5 V
+pulse leaves PAD 2.1 V above VDD or 2.5 V below VSS (design review row 39). At
+the 5 V height PAD stands 5.4 V above the NMOS gate and 5.8 V below the PMOS
+gate at worst, where the thick-oxide devices are specified for 3.3 V. The kit's
+models do not judge that stress, and a pad that must take such pulses needs a
+clamp of its own. The output driver is no ESD protection, and no ESD level is
+claimed.
+
+10.2 Hand Model
+---------------
+
+The clamp level is compared with a hand model in
+``scarpad/studies/noise_hand.py``, which the bench's post script runs at every
+height that the deck ran. It has two parallel paths from the output drains to
+the rail. The drain junction of each finger carries the ideal current of the
+card's JUNCAP2 at the corner's temperature, with the finger's drain area and
+perimeter from the extracted netlist, behind the card's bulk resistances (500 Ω
+per NMOS finger and 258 Ω per PMOS finger). The reverse channel follows the
+square law with the threshold and gain of one DC point of the card, PAD 1.5 V
+beyond the rail. Both are in series with the drain resistance (section 6.4), the
+50 Ω source, and the wiring from the rail pin to the devices' far side and body
+taps, all read from the extracted netlist when the model runs.
+
+The spec rows ``odrv_noise_current_error`` and ``odrv_noise_level_error`` bound
+the model's worst error at 20 % of the clamp current and 0.1 V of the clamp
+level, over the heights where the bench or the model carries at least 20 % of
+the source's short-circuit current (the height over 50 Ω). Both tolerances were
+set before the first comparison. A factor of 2 in the clamp current, or a clamp
+level moved by half its distance beyond the rail, fails them by far. The post
+script's figures in the same run are given in the following table, together with
+the shares of the two paths at the 5 V height by the model.
+
+====== ============== ============ ======= ================ =================
+corner worst current  worst level  points  junction share,  junction share,
+       error (%)      error (V)    judged  overshoot 5 V    undershoot 5 V
+====== ============== ============ ======= ================ =================
+tt     2.12           0.052        14      75 %             45 %
+ss     1.91           0.044        14      83 %             56 %
+====== ============== ============ ======= ================ =================
+
+The junctions carry about half or more of the current from 1.6 V up, 45 to 83 %
+at 5 V, and the channels most of it at the lower heights (design review row 42).
+The worst level error lies at the 5 V undershoot at both corners, where the
+model gives PAD 0.05 V short of the bench. Over the whole sweep of the study,
+0.2 to 5 V in 0.2 V steps, the model holds both tolerances at every height it
+judges. Below about 1 V beyond the rail the one-point square law overstates the
+channel, whose effective threshold comes out near −0.1 V for the PMOS, so the
+heights up to 0.8 V, and the undershoot at 1.2 V, are not judged (design review
+row 41). The junction path alone agrees with the body current of a schematic run
+of each output device, its body on a node of its own, within 1 % at 0.8 and 3 V
+and both corners (``tests/test_hand_models.py``, band of a factor of 1.25).
+
+The model as first built held only the drain resistance. It missed the overshoot
+at 3 and 5 V by up to 0.31 V, because the extracted ``odrv_dmin`` joins VDD at
+its bottom strap, and the PMOS sources and their body taps reach it through
+6.6 Ω of the Metal2 strap that joins the two VDD pin shapes (design review row
+38). The same 6.6 Ω lies in the path of the source current of section 6.4.
+
+10.3 Limits
+-----------
+
+The kit's models hold no snapback, no second breakdown and no SCR action, so the
+clamp is characterised only by junction and channel conduction, and the figures
+of the reference, for a 0.6 µm process, are context only. Self-heating over the
+2 µs is not modelled. The bench ``odrv_noise`` took 0.32 core-minutes at both
+corners in the study's run, and 1.28 core-minutes in ``signoff run
+signoff/scarpad.toml --only spec`` on 2026-12-20 beside the other benches on a
+loaded machine, where both spec rows held with the figures above. Its post
+script takes under 2 s at each corner.

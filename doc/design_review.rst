@@ -17,7 +17,8 @@ plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
 20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
 compared with the kit's clamp, and rows 25 and 26 while the row cells were
-completed and ``chain`` was routed. The
+completed and ``chain`` was routed. Rows 38 to 42 were found while the pad
+noise margin of ``odrv_dmin`` was compared with its hand model. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -358,4 +359,74 @@ A row whose part is not built yet names the part and its row in
        structural netlists to do the same.
      - ``make chain`` and the routed check of 2026-12-20, in which the clock
        buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
-
+   * - 38
+     - The extracted ``odrv_dmin`` joins VDD at its label on the bottom strap.
+       The PMOS source bus, the other VDD pin shape, and the PMOS body taps
+       reach it only through the Metal2 strap on the right, 6.6 Ω shared by
+       both, against 0.49 Ω of drain resistance. Every bench feeds the PMOS
+       through it: the hand model with the drain resistance alone missed the
+       overshoot clamp level by 0.31 V at 5 V (tt and ss), and the same drop
+       lies in the path of the source current.
+     - medium
+     - The hand model takes the wiring from the rail pin to the devices' far
+       side and body taps from the extracted netlist, as a T of a shared part
+       and one part per path, so that it follows whatever layout is built.
+       The layout is not changed here. The strap that joins the two VDD pin
+       shapes should come down to the drain side's 0.5 Ω when ``odrv`` is
+       redrawn on the row grid (plan step 8), because a die that connects VDD
+       to the bottom strap alone sees the 6.6 Ω in every PMOS current.
+     - ``signoff sim signoff/scarpad.toml odrv_noise`` at tt and ss on
+       2026-12-20 with the model first built (worst level error 0.311 and
+       0.315 V) and with the wiring (0.052 and 0.044 V); spec rows
+       ``odrv_noise_current_error`` and ``odrv_noise_level_error``;
+       ``tests/test_noise_hand.py`` (the T on a case netlist).
+   * - 39
+     - A 5 V pulse from 50 Ω leaves the tristated PAD 2.1 V above VDD or
+       2.5 to 2.7 V below VSS, so PAD stands 5.4 V above the NMOS gate and
+       5.8 V below the PMOS gate, where the devices are specified for 3.3 V.
+       The kit's models do not judge the gate oxide, so no bench fails.
+     - medium
+     - None in ``odrv``, whose output devices are sized for current, not as a
+       pad clamp. The datasheet gives the clamp levels against height and
+       says that a pad that must take such pulses needs a clamp of its own,
+       and no ESD level is claimed.
+     - Bench ``odrv_noise`` and the sweep of ``make study`` on 2026-12-20
+       (``doc/study_noise_margin.rst``).
+   * - 40
+     - ngspice caps its time step at the print step when no maximum is
+       given. With a 1 ns print step the 30 µs deck of ``odrv_noise`` ran for
+       275 s at tt, so both corners would take 9 core-minutes against the
+       bench's 4.
+     - low
+     - A 50 ns print step, the pulses' corners being breakpoints: about 10 s
+       a corner when run alone (``make study``, 2026-12-20), with every level
+       at tt within 0.1 mV of the 1 ns run.
+     - ``signoff sim`` at tt with both steps on 2026-12-20; the bench times
+       that ``make test`` prints (``scarpad bench-times``).
+   * - 41
+     - The square law fitted at one DC point 1.5 V beyond the rail gives the
+       PMOS an effective threshold of −0.11 V (tt), so near threshold the
+       model overstates the channel: 0.92 against 0.02 mA at the 0.4 V
+       overshoot, 2.56 against 1.64 mA at 0.8 V (tt).
+     - low
+     - Heights are judged only where the bench or the model carries at least
+       20 % of the source's short-circuit current, where the current is no
+       longer a small difference of two levels. The heights below stay in the
+       tables of the study, marked as not judged.
+     - ``tests/test_noise_hand.py`` (the share just either side of 20 %);
+       the judged column of ``doc/study_noise_margin.rst``.
+   * - 42
+     - The plan expected the reverse channel to carry most of the clamp
+       current at every height, from a schematic run of one device. On the
+       extracted ``odrv_dmin`` the drain junctions carry 45 to 83 % at the
+       5 V height and about half or more from 1.6 V up, and the channel
+       leads only at the lower heights. The card puts 500 Ω (NMOS) and 258 Ω
+       (PMOS) of bulk resistance behind each finger's junction, so the
+       junction conducts from about 0.9 V beyond the rail at tt but then
+       grows as a resistance.
+     - low
+     - None in the design. The hand model keeps both paths with the card's
+       bulk resistances, and the study prints each path's share.
+     - ``tests/test_hand_models.py`` (junction path against the body current
+       of a schematic run, within 1 % at 0.8 and 3 V, both corners); the
+       shares in ``doc/study_noise_margin.rst``.

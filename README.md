@@ -16,7 +16,7 @@ The resistance from the PAD pin to the output drains of extracted drivers is pri
 
 The `chain` block (a 16-bit shift register of `hdff_x1`, `flow/chain/`) is placed and routed by OpenROAD-flow-scripts with `make chain`, which leaves `build/chain/6_final.odb` and `6_final.gds` for the `routed` check of `signoff`. The flow runs on a platform overlay that `scarpad overlay` writes to `build/platform/` from the kit's ihp-sg13g2 platform under `$FLOW_HOME`, with the committed LEF and Liberty and the built GDS in place of the kit's cells. The overlay is rebuilt whenever those views change and is never committed.
 
-`make study` runs the kit comparisons outside CI: the output stage of the kit's 30 mA driver and the rail clamp of its 3.3 V supply pad through the project's benches, with the kit cells extracted by `signoff extract signoff/kit_io.toml`. It rewrites `doc/study_odrv_kit.rst` and `doc/study_rclamp_kit.rst` with their CSV files and plots, and installs matplotlib into `.venv` for the plots.
+`make study` runs the kit comparisons outside CI: the output stage of the kit's 30 mA driver and the rail clamp of its 3.3 V supply pad through the project's benches, with the kit cells extracted by `signoff extract signoff/kit_io.toml`. It also sweeps the over- and undershoot pulses of the bench `odrv_noise` on `odrv_dmin` from 0.2 to 5 V beside the two-path hand model (`scarpad/studies/noise_hand.py`). It rewrites `doc/study_odrv_kit.rst`, `doc/study_rclamp_kit.rst` and `doc/study_noise_margin.rst` with their CSV files and plots, and installs matplotlib into `.venv` for the plots.
 
 `make` also extracts the characterised cells with `signoff extract`, characterises the row cells and the output drivers in two stages with `scarpad characterise` (each cell's Liberty group goes to `build/lib/cells/`), joins the groups into one Liberty file per corner in `build/lib` with `scarpad liberty`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
 
@@ -47,7 +47,7 @@ The source folders are listed below.
 | `rules/` | the rule table, each entry citing its kit rule and section |
 | `scarpad/` | the generator: rule loader, layer reader, row template, row cells, blocks, LEF and netlist writers, own checks |
 | `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv and rclamp schematics are generated and committed (`make views` refreshes them) |
-| `benches/` | ngspice decks that `signoff` runs, and the review-case study decks |
+| `benches/` | ngspice decks that `signoff` runs with their post scripts, and the review-case study decks |
 | `flow/` | OpenROAD-flow-scripts design configurations, netlists and constraints of the routed blocks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` and `faults/` (planted test bugs) |
