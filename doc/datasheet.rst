@@ -895,7 +895,8 @@ The kit's models hold no snapback, no second breakdown and no SCR action, so the
 clamp is characterised only by junction and channel conduction, and the figures
 of the reference, for a 0.6 µm process, are context only. Self-heating over the
 2 µs is not modelled. The bench ``odrv_noise`` took 0.32 core-minutes at both
-corners in the study's run, and 1.28 core-minutes in ``signoff run
-signoff/scarpad.toml --only spec`` on 2026-12-20 beside the other benches on a
-loaded machine, where both spec rows held with the figures above. Its post
-script takes under 2 s at each corner.
+corners in the study's run, one bench at a time, and 2.0 core-minutes in the
+whole ``signoff run signoff/scarpad.toml`` of 2026-12-20, beside the other
+benches on a machine loaded with other work (``scarpad bench-times``). Both spec
+rows held there with the figures above. Its post script takes under 2 s at each
+corner.

@@ -399,8 +399,8 @@ A row whose part is not built yet names the part and its row in
        bench's 4.
      - low
      - A 50 ns print step, the pulses' corners being breakpoints: about 10 s
-       a corner when run alone (``make study``, 2026-12-20), with every level
-       at tt within 0.1 mV of the 1 ns run.
+       a corner when run one bench at a time (``make study``, 2026-12-20),
+       with every level at tt within 0.1 mV of the 1 ns run.
      - ``signoff sim`` at tt with both steps on 2026-12-20; the bench times
        that ``make test`` prints (``scarpad bench-times``).
    * - 41
