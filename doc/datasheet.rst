@@ -51,11 +51,16 @@ middle of the grid (0.4 ns and 30 fF for row cells, 0.64 ns and 14 pF for
 ``odrv``). Leakage is taken in each input state from an operating point.
 
 A three-state enable of ``odrv`` starts with PAD at the other rail. A disable
-is timed from OE at 50 % to the gate of the output device that held PAD at
-50 %, where that device stops driving, and its transition is that gate's edge,
-because PAD itself holds its level on the load. A disable from low is the
-rise table and a disable from high the fall table. The PAD capacitance is the
-charge drawn by an ideal 1 ns ramp on PAD with OE low, divided by the swing.
+is timed from OE at 50 % until the output device that held PAD has let go,
+when its drain current has fallen to 10 % of its value before the edge. For
+that run PAD is held by a source at 10 % of the supply from its rail, the edge
+of a valid level, and the source reads the current. PAD does not move, so the
+load has no part and each disable table repeats one value across its loads.
+The transition of a disable is that device's gate edge from 20 to 80 % over
+the derate, because PAD has no edge of its own. A disable from low is the rise
+table and a disable from high the fall table (section 6.5). The PAD
+capacitance is the charge drawn by an ideal 1 ns ramp on PAD with OE low,
+divided by the swing.
 
 3. Row Template
 ===============
@@ -396,29 +401,32 @@ The timing of each variant at an input slew of 0.1 ns is given in the following
 table, read from the committed Liberty files written by ``scarpad characterise``
 on 2026-12-20. The ``arcs`` check of ``signoff run signoff/scarpad.toml`` on the
 same day simulated the A-to-PAD and enable tables again and agreed within its
-bounds of 5 % or 2 ps. Delay is from A at 50 % to PAD at 50 % with OE high, and
-transition is PAD's 20 to 80 % edge over the derate of 0.6.
+bounds of 5 % or 2 ps. The disable tables, which that check does not simulate,
+were written again by ``scarpad characterise`` on 2026-12-20 with the definition
+of section 2 and are held to a second simulation below. Delay is from A at 50 %
+to PAD at 50 % with OE high, and transition is PAD's 20 to 80 % edge over the
+derate of 0.6.
 
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 corner variant     load    rise    fall    rise         fall         enable       disable
                    (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
 ====== =========== ======= ======= ======= ============ ============ ============ ============
-tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.238
-tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.240
-tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.240
-tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.242
-tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.260
-tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.262
-ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.340
-ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.343
-ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.342
-ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.345
-ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.366
-ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.369
+tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.374
+tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.374
+tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.378
+tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.378
+tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.423
+tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.423
+ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.529
+ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.529
+ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.533
+ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.533
+ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.585
+ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.585
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 
-The enable column is OE to PAD rising with A high, and the disable column OE to
-the turn-off of the PMOS that held PAD high (section 2). The input capacitance is
+The enable column is OE to PAD rising with A high, and the disable column OE
+until the PMOS that held PAD high has let go (section 2). The input capacitance is
 0.164 pF on A and 0.106 pF on OE at tt, 0.157 and 0.101 pF at ss, from about 85
 µm and 55 µm of pre-driver gate. Leakage of ``odrv_dmin`` at tt is 9.3 pW with A
 and OE low and 32.2 pW with both high. It is taken from a capacitance-only
@@ -428,6 +436,51 @@ the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
 Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
 share. Characterising the three variants at both corners took 5.4 core-minutes
 in the ``char-odrv`` stage of ``.ci/run`` on 2026-12-20.
+
+The disable was first timed from OE at 50 % to the gate of the output device at
+50 %. With the threshold of the thick-oxide devices near 0.7 V, a device whose
+gate has moved half the swing still has about 0.9 V of overdrive and carries
+most of its current, so that definition read 12 to 56 % early against the drain
+current (design review row 30). The Liberty files now time the disable by the
+drain current, as section 2 gives it.
+
+The bench ``odrv_disable`` simulates the disables of ``odrv_dmin`` a second time
+through ``signoff``, with its models and corner sections, from a deck of its
+own, and its post script (``scarpad.studies.disable_current``) reads the held
+current. It runs at the slews of two table entries, the middle (0.64 ns,
+14 pF) and the fastest slew into the largest load (0.1 ns, 30 pF), with both
+edges at both corners. The bench has no spec row, so ``make test`` runs it by
+``signoff sim signoff/scarpad.toml odrv_disable`` after the sign-off run, in
+33 s of wall time and 44 s of CPU time (``disable-sim`` stage, 2026-12-20).
+``tests/test_hand_models.py`` then holds each figure within a factor of 1.05 of
+the Liberty entry of its edge. Twice and half the figure, and the other edge's
+entry at the same point, must fall outside that band, and the two edges'
+entries differ by 18 to 27 % at these points. The figures of that run are
+given in the following table, beside the gate-timed entries of the Liberty
+files as committed before the change.
+
+====== ========= ====== ====== ============ ============ ============ =========
+corner disable   slew   load   gate at 50 % Liberty      odrv_disable ratio
+       from      (ns)   (pF)   (ns)         (ns)         (ns)
+====== ========= ====== ====== ============ ============ ============ =========
+tt     low       0.64   14     0.515        0.579        0.578        0.998
+tt     low       0.1    30     0.401        0.464        0.464        1.000
+tt     high      0.64   14     0.356        0.492        0.492        0.999
+tt     high      0.1    30     0.240        0.374        0.374        1.000
+ss     low       0.64   14     0.694        0.778        0.777        0.999
+ss     low       0.1    30     0.588        0.671        0.671        1.000
+ss     high      0.64   14     0.451        0.640        0.640        1.000
+ss     high      0.1    30     0.343        0.529        0.529        1.000
+====== ========= ====== ====== ============ ============ ============ =========
+
+The ratio is the bench figure over the Liberty entry. PAD is held rather than
+pulled, because with a pull on the grid load the current at PAD still charges
+the drain junction after the device has let go, a share Cj / (Cj + CL) of the
+pull's current, which stays above 10 % for ``odrv_d1u`` and ``odrv_d5u`` at the
+lightest loads (design review row 31). The held level moves the figure a
+little. At tt, holding PAD at 5 % and at 20 % of the supply moved the figures
+of ``odrv_dmin`` by +3 to +7 % and by −3 to −12 % (``signoff sim`` of trial
+copies of the deck, 2026-12-20).
 
 6.6 Beside the Kit's 30 mA Driver
 ---------------------------------
@@ -785,3 +838,118 @@ DRC (kit deck), LVS            no violation; 406 devices match
 routing time                   33.4 s wall, 41.4 s CPU
 ============================== ===========================================
 
+
+
+10. Pad Noise Margin
+====================
+
+With OE low, ``odrv`` holds PAD only through its output devices. A pulse that
+drives PAD above VDD forward-biases the PMOS drain junctions into the NWell and
+turns on the PMOS in reverse, with PAD as its source and its gate on VDD. A
+pulse below VSS does the same with the NMOS drain junctions and the NMOS. The
+clamp level of ``odrv_dmin`` is characterised with the over- and undershoot
+pulse test of ESD protection for CMOS output buffers in scaled-down VLSI
+(section 4.4), in ``doc/study_noise_margin.rst``.
+
+10.1 Bench
+----------
+
+The bench ``odrv_noise`` runs the extracted ``odrv_dmin`` with OE low and A at
+both levels. A source of 50 Ω drives PAD with pulses 2 µs flat and 8 ns edges.
+Overshoot pulses rise from the corner's supply to the supply plus the height,
+undershoot pulses fall from 0 V to minus the height. The clamp level is PAD at
+the end of the flat top, and the clamp current the current through the 50 Ω
+there, positive into PAD. The bench's figures at its six heights, from the run
+of ``signoff sim`` in ``make study`` on 2026-12-20, are given in the following
+table for A low. A high gives the same levels within 0.2 mV.
+
+====== ========== ============ ============= ============= ==============
+corner height (V) overshoot    overshoot     undershoot    undershoot
+                  PAD (V)      current (mA)  PAD (V)       current (mA)
+====== ========== ============ ============= ============= ==============
+tt     0.4        3.699        0.02          −0.400        −0.00
+tt     0.8        4.018        1.64          −0.746        −1.07
+tt     1.2        4.229        5.43          −0.985        −4.31
+tt     2          4.498        16.05         −1.346        −13.08
+tt     3          4.804        29.92         −1.759        −24.81
+tt     5          5.395        58.10         −2.544        −49.13
+ss     0.4        3.396        0.08          −0.400        −0.01
+ss     0.8        3.708        1.85          −0.738        −1.24
+ss     1.2        3.886        6.28          −0.965        −4.71
+ss     2          4.159        16.83         −1.360        −12.80
+ss     3          4.476        30.47         −1.816        −23.69
+ss     5          5.091        58.19         −2.679        −46.43
+====== ========== ============ ============= ============= ==============
+
+The clamp conducts little until PAD is about 0.6 V beyond its rail, so smaller
+heights reach PAD almost whole. Above that PAD follows about a third of the
+further height on overshoot and two fifths on undershoot at tt, so that a 5 V
+pulse leaves PAD 2.1 V above VDD or 2.5 V below VSS (design review row 39). At
+the 5 V height PAD stands 5.4 V above the NMOS gate and 5.8 V below the PMOS
+gate at worst, where the thick-oxide devices are specified for 3.3 V. The kit's
+models do not judge that stress, and a pad that must take such pulses needs a
+clamp of its own. The output driver is no ESD protection, and no ESD level is
+claimed.
+
+10.2 Hand Model
+---------------
+
+The clamp level is compared with a hand model in
+``scarpad/studies/noise_hand.py``, which the bench's post script runs at every
+height that the deck ran. It has two parallel paths from the output drains to
+the rail. The drain junction of each finger carries the ideal current of the
+card's JUNCAP2 at the corner's temperature, with the finger's drain area and
+perimeter from the extracted netlist, behind the card's bulk resistances (500 Ω
+per NMOS finger and 258 Ω per PMOS finger). The reverse channel follows the
+square law with the threshold and gain of one DC point of the card, PAD 1.5 V
+beyond the rail. Both are in series with the drain resistance (section 6.4), the
+50 Ω source, and the wiring from the rail pin to the devices' far side and body
+taps, all read from the extracted netlist when the model runs.
+
+The spec rows ``odrv_noise_current_error`` and ``odrv_noise_level_error`` bound
+the model's worst error at 20 % of the clamp current and 0.1 V of the clamp
+level, over the heights where the bench or the model carries at least 20 % of
+the source's short-circuit current (the height over 50 Ω). Both tolerances were
+set before the first comparison. A factor of 2 in the clamp current, or a clamp
+level moved by half its distance beyond the rail, fails them by far. The post
+script's figures in the same run are given in the following table, together with
+the shares of the two paths at the 5 V height by the model.
+
+====== ============== ============ ======= ================ =================
+corner worst current  worst level  points  junction share,  junction share,
+       error (%)      error (V)    judged  overshoot 5 V    undershoot 5 V
+====== ============== ============ ======= ================ =================
+tt     2.12           0.052        14      75 %             45 %
+ss     1.91           0.044        14      83 %             56 %
+====== ============== ============ ======= ================ =================
+
+The junctions carry about half or more of the current from 1.6 V up, 45 to 83 %
+at 5 V, and the channels most of it at the lower heights (design review row 42).
+The worst level error lies at the 5 V undershoot at both corners, where the
+model gives PAD 0.05 V short of the bench. Over the whole sweep of the study,
+0.2 to 5 V in 0.2 V steps, the model holds both tolerances at every height it
+judges. Below about 1 V beyond the rail the one-point square law overstates the
+channel, whose effective threshold comes out near −0.1 V for the PMOS, so the
+heights up to 0.8 V, and the undershoot at 1.2 V, are not judged (design review
+row 41). The junction path alone agrees with the body current of a schematic run
+of each output device, its body on a node of its own, within 1 % at 0.8 and 3 V
+and both corners (``tests/test_hand_models.py``, band of a factor of 1.25).
+
+The model as first built held only the drain resistance. It missed the overshoot
+at 3 and 5 V by up to 0.31 V, because the extracted ``odrv_dmin`` joins VDD at
+its bottom strap, and the PMOS sources and their body taps reach it through
+6.6 Ω of the Metal2 strap that joins the two VDD pin shapes (design review row
+38). The same 6.6 Ω lies in the path of the source current of section 6.4.
+
+10.3 Limits
+-----------
+
+The kit's models hold no snapback, no second breakdown and no SCR action, so the
+clamp is characterised only by junction and channel conduction, and the figures
+of the reference, for a 0.6 µm process, are context only. Self-heating over the
+2 µs is not modelled. The bench ``odrv_noise`` took 0.32 core-minutes at both
+corners in the study's run, one bench at a time, and 2.0 core-minutes in the
+whole ``signoff run signoff/scarpad.toml`` of 2026-12-20, beside the other
+benches on a machine loaded with other work (``scarpad bench-times``). Both spec
+rows held there with the figures above. Its post script takes under 2 s at each
+corner.
