@@ -15,7 +15,7 @@ def report(log):
     return subprocess.run([str(REPORT), str(log)], capture_output=True, text=True)
 
 
-# budget of architecture section 12
+# shares of the budget of the plan, section 12
 
 def budget_line(output, name):
     return [line for line in output.splitlines() if line.startswith(name)][0]
@@ -63,7 +63,7 @@ def test_stage_without_a_share_is_named(tmp_path):
 
 def complete_log(tmp_path, leave_out=None):
     stages = ["install", "venv", "pip", "draw", "verilog", "overlay", "route", "pytest", "rings", "hand",
-              "extract-dc", "extract", "char-rows", "char-odrv", "liberty", "signoff"]
+              "extract-dc", "extract", "char-rows", "char-odrv", "liberty", "signoff", "disable-sim"]
     log = tmp_path / "times.txt"
     log.write_text("".join(f"{stage} fixed 1.0 1.0 0 0\n" for stage in stages if stage != leave_out))
     return log
