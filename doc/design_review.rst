@@ -19,7 +19,9 @@ plan as revised after the first landing. Rows 17 and 18 were found while
 compared with the kit's clamp, and rows 25 and 26 while the row cells were
 completed and ``chain`` was routed. Rows 30 and 31 were found when the disable
 arcs of ``odrv`` were simulated a second time, and rows 38 to 42 while the pad
-noise margin of ``odrv_dmin`` was compared with its hand model. The
+noise margin of ``odrv_dmin`` was compared with its hand model. Rows 49 and
+50 were found while characterisation was brought within its share of the CI
+budget. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -471,3 +473,60 @@ A row whose part is not built yet names the part and its row in
      - ``tests/test_hand_models.py`` (junction path against the body current
        of a schematic run, within 1 % at 0.8 and 3 V, both corners); the
        shares in ``doc/study_noise_margin.rst``.
+   * - 49
+     - Characterisation took 32.8 core-minutes in a CI run of d02ebe5, against
+       its share of 20 in the plan's budget (section 12), which then leaves no
+       reserve for the ring, igg, noise and die stages. The runs' own records
+       of a build of d02ebe5 put 31 % of it in the ``hdff_x1`` searches, 51 %
+       in the ``odrv`` runs and 18 % in the row-cell grids, and most of it was
+       spent where nothing moved: a row grid run let its output settle for 10
+       ns after each edge at steps down to 1 ps even into 2 fF, a clock-to-Q
+       run settled for 6 ns and 150 ns/pF, every search step ran from 0 to 6 ns
+       after the clock at 20 ps steps with up to 11.5 ns of quiet before its
+       first edge, every deck parsed the low-voltage MOS and bipolar model
+       sections, which no cell uses, and the default solver spent two fifths of
+       each ``odrv`` transient factoring the RC netlist.
+     - high
+     - Decks load only the sections of the device families in the cells.
+       ``odrv`` runs use KLU, with the same time points, and PAD settles for
+       1.5 ns and 0.5 ns/pF below 12.5 pF. Row grid runs settle for 1 ns and 25
+       ns/pF, clock-to-Q runs for 2 ns and 120 ns/pF with the old step rule; in
+       the runs of d02ebe5 the outputs of the row cells came within 0.1 % of
+       their rails in at most 0.77 of these, and PAD within 1 % in at most 0.80
+       of its new line. A search step after its reference ends twice the
+       reference's settling time and 0.5 ns after its last input ramp, and its
+       edges move earlier by whole 20 ps steps to start within one step of 1
+       ns. Both leave the step's waveform as it was, to rounding, up to the new
+       end (a shorter run keeps its time points, a move by whole steps keeps
+       them in phase with the edges), and a replay of all 84 searches of
+       d02ebe5 with the shorter windows changed no decision. Side by side on
+       one machine (``scarpad characterise --jobs 2`` of d02ebe5 and of this
+       change on the same netlists, each stage started together, load average 3
+       to 19 on 8 cores from other work), the two corners took 28.6 and 17.2
+       core-minutes, a factor of 1.67; an earlier pair, whose driver stages did
+       not start together, gave 29.4 and 19.0 (1.55) under load averages of 5
+       to 39. 163 of about 2,200 Liberty values moved, by at most 0.20 %
+       (``hinv_x2`` rise energy at ss), and every setup, hold and pulse entry
+       is unchanged. The high-pulse searches gain little, because Q dips by 2 %
+       when the long reference pulse ends, which sets their settling time to
+       the pulse's end.
+     - ``signoff run --only liberty,arcs,rebuilt`` on 2026-12-20 with the
+       Liberty of this change against that of d02ebe5 (32, 102 and 154 items
+       passed); ``tests/test_run_lengths.py``, ``tests/test_search_steps.py``
+       and ``tests/test_model_families.py`` (each rule at its limit and both
+       orders of its least or greatest); ``tools/stage_report``, which marks a
+       stage over its share, with ``tests/test_stage_budget.py``.
+   * - 50
+     - ngspice's ``alterparam`` takes one assignment and drops the rest of
+       the line without a warning. A search step that set the clock and data
+       times in one command ran with the data edge at its default time: the
+       hold of falling D on ``hdff_x1`` at ss (0.05 ns slews) came out
+       −0.8 ps against +0.8 ps and its reference clock-to-Q 920 ps against
+       821 ps, with no error.
+     - medium
+     - Every parameter of a step has its own ``alterparam``
+       (``sequential.step_commands``).
+     - ``tests/test_search_steps.py`` (the commands of a two-parameter step,
+       and an ngspice session in which both parameters take effect); the
+       setup, hold and pulse tables of the side-by-side runs of row 49, all
+       unchanged.
