@@ -39,6 +39,12 @@ class Pin:
     use: str = "SIGNAL"
     shapes: list = field(default_factory=list)
     layer: str = "Metal1"
+    # shapes of the same port on further layers, which carry no label
+    other_layers: dict = field(default_factory=dict)
+
+    def layers(self):
+        """(layer, shapes) of every layer of the port, the labelled one first."""
+        return [(self.layer, self.shapes)] + list(self.other_layers.items())
 
 
 @dataclass
@@ -49,16 +55,38 @@ class CellLayout:
     shapes: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
     obstructions: list = field(default_factory=list)
+    polygons: dict = field(default_factory=dict)
 
     def add(self, layer, rect):
         self.shapes.setdefault(layer, []).append(rect)
         return rect
+
+    def add_polygon(self, layer, points):
+        """A polygon of integer nanometre points, for shapes that are not
+        rectangles (45-degree corners)."""
+        points = [(int(x), int(y)) for x, y in points]
+        if len(points) < 3:
+            raise ScarpadError(f"{self.name}: polygon on {layer} has {len(points)} points")
+        self.polygons.setdefault(layer, []).append(points)
+        return points
 
     def add_pin(self, name, direction, rect, use="SIGNAL", layer="Metal1"):
         pin = self.pins.setdefault(name, Pin(name, direction, use, layer=layer))
         if pin.layer != layer:
             raise ScarpadError(f"{self.name}: pin {name} on {layer} and {pin.layer}")
         pin.shapes.append(rect)
+        self.add(f"{layer}.drawing", rect)
+        return rect
+
+    def add_pin_layer(self, name, rect, layer):
+        """A further layer of a pin that exists, joined to it inside the
+        cell; its label stays on the pin's first layer."""
+        if name not in self.pins:
+            raise ScarpadError(f"{self.name}: pin {name} has no first layer")
+        pin = self.pins[name]
+        if layer == pin.layer:
+            raise ScarpadError(f"{self.name}: pin {name} is on {layer} already")
+        pin.other_layers.setdefault(layer, []).append(rect)
         self.add(f"{layer}.drawing", rect)
         return rect
 
@@ -81,12 +109,17 @@ class CellLayout:
             for rect in rects:
                 x0, y0, x1, y1 = rect.um
                 cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        for layer_name, polygons in sorted(self.polygons.items()):
+            layer, datatype = layers[layer_name]
+            for points in polygons:
+                cell.add(gdstk.Polygon([(x / 1000, y / 1000) for x, y in points], layer=layer, datatype=datatype))
         for pin in self.pins.values():
-            pin_layer, pin_type = layers[f"{pin.layer}.pin"]
+            for pin_layer_name, rects in pin.layers():
+                pin_layer, pin_type = layers[f"{pin_layer_name}.pin"]
+                for rect in rects:
+                    x0, y0, x1, y1 = rect.um
+                    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin_layer, datatype=pin_type))
             text_layer, text_type = layers[f"{pin.layer}.text"]
-            for rect in pin.shapes:
-                x0, y0, x1, y1 = rect.um
-                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin_layer, datatype=pin_type))
             x0, y0, x1, y1 = pin.shapes[0].um
             cell.add(gdstk.Label(pin.name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text_layer, texttype=text_type))
         boundary_layer, boundary_type = layers["prBoundary.boundary"]

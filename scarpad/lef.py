@@ -55,8 +55,10 @@ def pin_lines(pin, abutment=False):
     lines = [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
     if abutment and pin.use in ("POWER", "GROUND"):
         lines.append("    SHAPE ABUTMENT ;")
-    lines += ["    PORT", f"      LAYER {pin.layer} ;"]
-    lines += [rect_line(rect) for rect in pin.shapes]
+    lines.append("    PORT")
+    for layer, rects in pin.layers():
+        lines.append(f"      LAYER {layer} ;")
+        lines += [rect_line(rect) for rect in rects]
     return lines + ["    END", f"  END {pin.name}"]
 
 
@@ -70,6 +72,23 @@ def cell_text(cell):
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def polygon_cover(polygons):
+    """Rectangles that cover polygons with 45-degree edges: the box of each
+    horizontal trapezoid, so that a corner is covered by a little more
+    than its metal."""
+    import klayout.db as db
+
+    region = db.Region()
+    for points in polygons:
+        region.insert(db.Polygon([db.Point(x, y) for x, y in points]))
+    boxes = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            boxes.append(Rect(box.left, box.bottom, box.right, box.top))
+    return boxes
 
 
 def merged_rects(rects, minus=()):
@@ -93,21 +112,23 @@ def merged_rects(rects, minus=()):
     return sorted(boxes, key=lambda r: (r.y0, r.x0))
 
 
-def block_text(cell, obstruction_layers=("Metal1", "Metal2", "Metal3")):
+def block_text(cell, obstruction_layers=("Metal1", "Metal2", "Metal3"), whole_metal1=True):
     """A CLASS BLOCK abstract: pins as drawn, OBS over the rest of the
-    metal of each layer, and all of Metal1."""
+    metal of each layer, and all of Metal1 unless whole_metal1 is off."""
     lines = macro_head(cell, "BLOCK")
     pin_shapes = {}
     for pin in pins_in_order(cell):
         lines += pin_lines(pin)
-        pin_shapes.setdefault(pin.layer, []).extend(pin.shapes)
+        for layer, rects in pin.layers():
+            pin_shapes.setdefault(layer, []).extend(rects)
     lines.append("  OBS")
     for layer in obstruction_layers:
-        if layer == "Metal1":
+        if layer == "Metal1" and whole_metal1:
             rects = [Rect(0, 0, cell.width, cell.height)]
         else:
             pinned = pin_shapes.get(layer, [])
-            rects = merged_rects(cell.shapes.get(f"{layer}.drawing", []), minus=pinned)
+            drawn = cell.shapes.get(f"{layer}.drawing", []) + polygon_cover(cell.polygons.get(f"{layer}.drawing", []))
+            rects = merged_rects(drawn, minus=pinned)
         if rects:
             lines.append(f"      LAYER {layer} ;")
             lines += [rect_line(rect) for rect in rects]
@@ -115,9 +136,9 @@ def block_text(cell, obstruction_layers=("Metal1", "Metal2", "Metal3")):
     return "\n".join(lines)
 
 
-def write_block_lef(cell, path, obstruction_layers=("Metal1", "Metal2", "Metal3")):
+def write_block_lef(cell, path, obstruction_layers=("Metal1", "Metal2", "Metal3"), whole_metal1=True):
     with open(path, "w") as handle:
-        handle.write(block_text(cell, obstruction_layers))
+        handle.write(block_text(cell, obstruction_layers, whole_metal1))
 
 
 def write_site_lef(rules, path):
