@@ -6,8 +6,10 @@ import os
 import tempfile
 from pathlib import Path
 
+from scarpad.blocks.bondpad import LEF_METALS, draw_bondpad
 from scarpad.blocks.odrv import VARIANTS, draw_variants
 from scarpad.blocks.rclamp import DEFAULTS as RCLAMP, draw_rclamp
+from scarpad.blocks.sealring import DEFAULTS as SEALRING, draw_sealring
 from scarpad.layers import Layers
 from scarpad.lef import write_block_lef, write_cell_lef, write_site_lef
 from scarpad.rows import ROW_CELLS
@@ -49,6 +51,13 @@ def write_rclamp_views(cell, rules, parameters, layers, gds, lef, spice):
     replace_atomically(spice, lambda path: write_rclamp_netlist(path, rules, cell.name, **parameters))
 
 
+def write_pad_views(cell, layers, gds, lef):
+    """GDS and LEF of the bond pad or the seal ring.  Metal1 is obstructed
+    only where it is drawn, because the seal ring spans the whole die."""
+    replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    replace_atomically(lef, lambda path: write_block_lef(cell, path, LEF_METALS, whole_metal1=False))
+
+
 def build(out="build", rule_table=None, kit=None):
     rules = load_rules(rule_table or RULE_TABLE, kit=kit)
     layers = Layers(kit or DEFAULT_KIT)
@@ -66,4 +75,7 @@ def build(out="build", rule_table=None, kit=None):
     rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
     write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
                        out / "schematics" / "rclamp.spice")
-    return {**cells, **blocks, "rclamp": rclamp}
+    pads = {"bondpad": draw_bondpad(rules), "sealring": draw_sealring(rules, "sealring", **SEALRING)}
+    for name, cell in pads.items():
+        write_pad_views(cell, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef")
+    return {**cells, **blocks, "rclamp": rclamp, **pads}

@@ -22,6 +22,15 @@ def deck_commands(gds, topcell, run_dir, kit=DEFAULT_KIT):
     }
 
 
+def table_command(gds, topcell, run_dir, tables, kit=DEFAULT_KIT):
+    """The main deck with only some of its tables, the others switched off."""
+    drc = klayout_tech(kit) / "drc"
+    switches = [f"no_{part}=true" for part in ("feol", "beol", "offgrid", "angle", "pin", "forbidden")]
+    switches += [f"input={gds}", f"topcell={topcell}", "threads=1", "log=/dev/null", "run_mode=flat",
+                 f"tables={' '.join(tables)}", f"report={run_dir / 'tables.lyrdb'}"]
+    return ["klayout", "-b", "-r", str(drc / "ihp-sg13g2.drc")] + [word for switch in switches for word in ("-rd", switch)]
+
+
 def read_report(path):
     """Violation counts by rule name from a KLayout report database."""
     path = Path(path)
@@ -43,17 +52,12 @@ def read_report(path):
     return counts
 
 
-def run_kit_drc(gds, topcell, run_dir, kit=DEFAULT_KIT):
-    """Violation counts of the main and maximal decks, merged by rule."""
+def run_commands(gds, run_dir, commands):
+    """Run each deck command in run_dir: violation counts merged by rule."""
     if shutil.which("klayout") is None:
         raise ScarpadError("klayout is not on PATH")
-    gds = Path(gds).resolve()
-    if not gds.is_file():
-        raise ScarpadError(f"layout {gds} not found")
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
     counts = {}
-    for deck, command in deck_commands(gds, topcell, run_dir, kit).items():
+    for deck, command in commands.items():
         log = run_dir / f"{deck}.log"
         with open(log, "w") as handle:
             result = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
@@ -62,3 +66,24 @@ def run_kit_drc(gds, topcell, run_dir, kit=DEFAULT_KIT):
         for rule, count in read_report(run_dir / f"{deck}.lyrdb").items():
             counts[rule] = counts.get(rule, 0) + count
     return counts
+
+
+def prepared(gds, run_dir):
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise ScarpadError(f"layout {gds} not found")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return gds, run_dir
+
+
+def run_kit_drc(gds, topcell, run_dir, kit=DEFAULT_KIT):
+    """Violation counts of the main and maximal decks, merged by rule."""
+    gds, run_dir = prepared(gds, run_dir)
+    return run_commands(gds, run_dir, deck_commands(gds, topcell, run_dir, kit))
+
+
+def run_kit_tables(gds, topcell, run_dir, tables, kit=DEFAULT_KIT):
+    """Violation counts of some tables of the main deck alone."""
+    gds, run_dir = prepared(gds, run_dir)
+    return run_commands(gds, run_dir, {"tables": table_command(gds, topcell, run_dir, tables, kit)})
