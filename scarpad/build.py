@@ -36,10 +36,14 @@ def draw_all(rules):
     return {name: draw(rules) for name, draw in ROW_CELLS.items()}
 
 
+# PAD reaches TopMetal2 through the metals between
+ODRV_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
 def write_odrv_views(cell, fingers, width, layers, gds, lef, spice):
     """GDS, LEF and schematic of one output driver."""
     replace_atomically(gds, lambda path: cell.write_gds(path, layers))
-    replace_atomically(lef, lambda path: write_block_lef(cell, path))
+    replace_atomically(lef, lambda path: write_block_lef(cell, path, ODRV_METALS))
     replace_atomically(spice, lambda path: write_odrv_netlist(path, cell.name, fingers, width))
 
 

@@ -50,6 +50,26 @@ def test_drain_resistance_against_hand(hand, kind, figure):
     assert not agrees(estimate, extracted / 2)
 
 
+def test_stack_over_the_link_lowers_only_the_pmos_path():
+    rules = load_rules()
+    fingers, width, drain_space = VARIANTS["odrv_dmin"]
+    raised = hand_drain_resistance(draw_odrv(rules, "odrv_dmin", fingers, width, drain_space), rules)
+    flat = draw_odrv(rules, "odrv_dmin", fingers, width, drain_space)
+    flat.pins["PAD"].other_layers.clear()
+    metal3_only = hand_drain_resistance(flat, rules)
+    assert raised["NMOS"].parallel == metal3_only["NMOS"].parallel
+    assert raised["PMOS"].link_ohms < 0.6 * metal3_only["PMOS"].link_ohms
+
+
+@pytest.mark.parametrize("layer", ["Metal5.drawing", "TopVia1.drawing"])
+def test_stack_without_a_layer_is_refused(layer):
+    rules = load_rules()
+    cell = draw_odrv(rules, "odrv_dmin", *VARIANTS["odrv_dmin"])
+    del cell.shapes[layer]
+    with pytest.raises(ScarpadError, match="link"):
+        hand_drain_resistance(cell, rules)
+
+
 @pytest.mark.parametrize("extracted, passes", [
     (1.0, True), (1.414, True), (1.415, False), (0.708, True), (0.707, False),
 ])

@@ -71,6 +71,45 @@ def test_variants_are_the_plan_s(rules):
         assert cell.pins["A"].layer == "Metal2" and cell.pins["PAD"].layer == "Metal3"
 
 
+@pytest.mark.parametrize("parameters", list(VARIANTS.values()) + [(2, 2.0, None), (32, 20.0, 5.0)])
+def test_pad_reaches_topmetal2_over_its_link(rules, parameters):
+    cell = draw_odrv(rules, "odrv", *parameters)
+    pad = cell.pins["PAD"]
+    link = pad.shapes[1]
+    assert pad.layer == "Metal3" and pad.other_layers == {"TopMetal2": [link]}
+    assert link.x1 - link.x0 >= 2000, "TM2.a"
+    for metal in ("Metal4", "Metal5", "TopMetal1"):
+        assert cell.shapes[f"{metal}.drawing"] == [link]
+    for via, enclosure in (("Via3", 50), ("Via4", 50), ("TopVia1", 420), ("TopVia2", 500)):
+        vias = cell.shapes[f"{via}.drawing"]
+        assert vias, via
+        for rect in vias:
+            assert (rect.x0 - link.x0 >= enclosure and link.x1 - rect.x1 >= enclosure
+                    and rect.y0 - link.y0 >= enclosure and link.y1 - rect.y1 >= enclosure), (via, rect)
+
+
+def test_a_second_pin_layer_needs_a_first(rules):
+    cell = draw_odrv(rules, "odrv", 2, 2.0)
+    link = cell.pins["PAD"].shapes[1]
+    with pytest.raises(ScarpadError, match="pin NG has no first layer"):
+        cell.add_pin_layer("NG", link, "TopMetal2")
+    with pytest.raises(ScarpadError, match="pin PAD is on Metal3 already"):
+        cell.add_pin_layer("PAD", link, "Metal3")
+
+
+def test_gds_holds_both_pin_layers_and_one_label(rules, tmp_path):
+    import gdstk
+    from scarpad.layers import Layers
+    layers = Layers()
+    cell = draw_odrv(rules, "odrv", 2, 2.0)
+    cell.write_gds(tmp_path / "odrv.gds", layers)
+    drawn = gdstk.read_gds(str(tmp_path / "odrv.gds")).cells[0]
+    pin_layers = {(polygon.layer, polygon.datatype) for polygon in drawn.polygons}
+    assert layers["TopMetal2.pin"] in pin_layers and layers["Metal3.pin"] in pin_layers
+    labels = [(label.text, (label.layer, label.texttype)) for label in drawn.labels if label.text == "PAD"]
+    assert labels == [("PAD", layers["Metal3.text"])]
+
+
 def test_drain_space_widens_only_the_drains(rules):
     narrow = draw_odrv(rules, "narrow", 2, 2.0, None).shapes["Activ.drawing"][0]
     wide = draw_odrv(rules, "wide", 2, 2.0, 1.0).shapes["Activ.drawing"][0]

@@ -129,6 +129,22 @@ def moved_anchors(anchors, dx, dy):
 # block
 # ----------------------------------------------------------------------------
 
+def raise_pad_to_topmetal2(cell, dim, rules, link):
+    """PAD on TopMetal2 over the whole Metal3 link, through Metal4, Metal5
+    and TopMetal1, so that a bond pad can land on it.  The label stays on
+    Metal3."""
+    for metal in ("Metal4", "Metal5", "TopMetal1"):
+        cell.add(f"{metal}.drawing", link)
+    inner = grown(link, -dim.via_endcap)
+    via_field(cell, "Via3.drawing", inner, rules["via3_size"], dim.via_pitch)
+    via_field(cell, "Via4.drawing", inner, rules["via4_size"], dim.via_pitch)
+    via_field(cell, "TopVia1.drawing", grown(link, -rules["topvia1_enclosure"]), rules["topvia1_size"],
+              rules["topvia1_pitch"])
+    via_field(cell, "TopVia2.drawing", grown(link, -rules["topvia2_enclosure"]), rules["topvia2_size"],
+              rules["topvia2_pitch"])
+    cell.add_pin_layer("PAD", link, "TopMetal2")
+
+
 def draw_odrv(rules, name, fingers, width, drain_space=None):
     fingers, width, drain = odrv_parameters(rules, fingers, width, drain_space)
     dim = Dimensions(rules)
@@ -200,6 +216,7 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
         cell.add_pin(net, "INPUT", Rect(0, track.y0, track.x1, track.y1), layer="Metal2")
     for rect in (pad_nmos, pad_link, pad_pmos):
         cell.add_pin("PAD", "OUTPUT TRISTATE", rect, layer="Metal3")
+    raise_pad_to_topmetal2(cell, dim, rules, pad_link)
     return finish_block(cell, (bottom_strap, pmos_vdd), (nmos_vss, top_strap), right, top)
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 from scarpad import ScarpadError
+from scarpad.geometry import Rect
 from scarpad.netlist import OUTPUT_LENGTH_UM
 from scarpad.studies.hand_energy import Device, spice_number
 
@@ -255,7 +256,7 @@ class HandStage:
     vias2: int                  # totals over the strips
     vias1: int
     contacts: int
-    link_squares: float         # Metal3 from the PAD label to the bus centre
+    link_ohms: float            # from the PAD label to the bus centre
     parallel: float             # ohms, every strip, with the link
     worst_strip: float          # ohms, the worst strip alone, with the link
 
@@ -276,10 +277,10 @@ def bus_squares(positions, feed, height):
     return (left ** 3 + right ** 3) / (3 * (left + right) ** 2) / height
 
 
-def hand_stage(cell, rules, kind, bus, feed, link_squares):
+def hand_stage(cell, rules, kind, bus, feed, link_ohms):
     """Cuts of each drain strip under one PAD bus, every cut of a strip in
     parallel, with the Metal3 squares along the bus from its feed point and
-    up the link from the PAD label."""
+    the link from the PAD label."""
     via2_ohms, via1_ohms = rules.electrical("via2_resistance"), rules.electrical("via1_resistance")
     contact_ohms = rules.electrical(CONTACT_RESISTANCE[kind])
     metal3_ohms = rules.electrical("metal3_sheet_resistance")
@@ -301,25 +302,55 @@ def hand_stage(cell, rules, kind, bus, feed, link_squares):
 
     # a strip alone carries all the current along the bus to it
     height = bus.y1 - bus.y0
-    link_ohms = link_squares * metal3_ohms
     worst = max(ohms + abs(x - feed) / height * metal3_ohms for ohms, x in zip(cut_ohms, positions))
     parallel = 1 / sum(1 / ohms for ohms in cut_ohms) + bus_squares(positions, feed, height) * metal3_ohms
-    return HandStage(kind, len(counts), *(sum(column) for column in zip(*counts)), link_squares,
+    return HandStage(kind, len(counts), *(sum(column) for column in zip(*counts)), link_ohms,
                      parallel + link_ohms, worst + link_ohms)
+
+
+# The metals over the link when PAD is raised to TopMetal2, with the via up
+# to each from the one below
+STACK = (("Metal4", "metal4_sheet_resistance", "Via3", "via3_resistance"),
+         ("Metal5", "metal5_sheet_resistance", "Via4", "via4_resistance"),
+         ("TopMetal1", "topmetal1_sheet_resistance", "TopVia1", "topvia1_resistance"),
+         ("TopMetal2", "topmetal2_sheet_resistance", "TopVia2", "topvia2_resistance"))
+
+
+def stack_ohms(cell, rules, link, ends, squares):
+    """The stack over the link as one path beside its Metal3: up through the
+    vias over one bus, along the upper metals side by side, and down over
+    the other.  Every layer of the stack is taken to carry the run, which
+    the via fields up to TopMetal1 feed."""
+    layers = [sheet for metal, sheet, _, _ in STACK if link in cell.shapes.get(f"{metal}.drawing", [])]
+    if len(layers) != len(STACK):
+        raise ScarpadError(f"{cell.name}: the link is not covered by every metal from Metal4 to TopMetal2")
+    path = squares / sum(1 / rules.electrical(sheet) for sheet in layers)
+    for end in ends:
+        area = Rect(max(link.x0, end.x0), max(link.y0, end.y0), min(link.x1, end.x1), min(link.y1, end.y1))
+        for _, _, via, ohms in STACK[:3]:
+            count = sum(centre_inside(cut, area) for cut in cell.shapes.get(f"{via}.drawing", []))
+            if not count:
+                raise ScarpadError(f"{cell.name}: no {via} over the link where it meets a PAD bus")
+            path += rules.electrical(ohms) / count
+    return path
 
 
 def hand_drain_resistance(cell, rules):
     """Hand estimate for a drawn odrv.  draw_odrv adds the PAD pin shapes as
     NMOS bus, link and PMOS bus, and the label goes on the first, so the
-    NMOS bus is fed at the label and the PMOS bus at the link's centre."""
+    NMOS bus is fed at the label and the PMOS bus at the link's centre.  A
+    link raised to TopMetal2 has its stack beside its Metal3."""
     pad = cell.pins.get(PORT)
     if pad is None or len(pad.shapes) != 3:
         raise ScarpadError(f"{cell.name}: PAD is not drawn as two buses and a link")
     nmos_bus, link, pmos_bus = pad.shapes
     label_x, label_y = (nmos_bus.x0 + nmos_bus.x1) / 2, (nmos_bus.y0 + nmos_bus.y1) / 2
     link_squares = abs((pmos_bus.y0 + pmos_bus.y1) / 2 - label_y) / (link.x1 - link.x0)
+    link_ohms = link_squares * rules.electrical("metal3_sheet_resistance")
+    if pad.other_layers.get("TopMetal2") == [link]:
+        link_ohms = 1 / (1 / link_ohms + 1 / stack_ohms(cell, rules, link, (nmos_bus, pmos_bus), link_squares))
     return {"NMOS": hand_stage(cell, rules, "NMOS", nmos_bus, label_x, 0.0),
-            "PMOS": hand_stage(cell, rules, "PMOS", pmos_bus, (link.x0 + link.x1) / 2, link_squares)}
+            "PMOS": hand_stage(cell, rules, "PMOS", pmos_bus, (link.x0 + link.x1) / 2, link_ohms)}
 
 
 def agrees(hand, extracted):
