@@ -9,6 +9,8 @@ from pathlib import Path
 from scarpad import ScarpadError
 
 RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp"]
+LIBRARY_CELLS = ["hinv_x2", "hbuf_x4", "hdff_x1", "htie", "htap", "hend", "hfill_1", "hfill_2", "hfill_4",
+                 "odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp", "bondpad", "sealring"]
 
 
 def command_build(arguments):
@@ -88,6 +90,34 @@ def command_check_rings(arguments):
         print("\n".join(report.lines()))
         failed = failed or not report.passed
     return 1 if failed else 0
+
+
+def command_check_io_xor(arguments):
+    from scarpad.checks.io_xor import LAYERS, closest, compare_all, kit_io_gds, read_cells, write_pairs
+    from scarpad.kit import DEFAULT_KIT
+    from scarpad.layers import Layers
+    layers = Layers(arguments.kit or DEFAULT_KIT)
+    numbers = [layers[name] for name in LAYERS]
+
+    cells = {}
+    for name in arguments.cells:
+        cells.update(read_cells(Path(arguments.gds_dir) / f"{name}.gds", numbers, names=[name]))
+    kit_gds = arguments.kit_gds or kit_io_gds(arguments.kit or DEFAULT_KIT)
+    kit_cells = read_cells(kit_gds, numbers)
+    pairs = compare_all(cells, kit_cells)
+    if arguments.out:
+        write_pairs(pairs, arguments.out)
+
+    # the closest kit cell of each library cell, then every equal pair
+    print(f"{'cell':12s} {'closest kit cell':26s} {'XOR fraction':>12s}  turn")
+    for pair in closest(pairs).values():
+        print(f"{pair.cell:12s} {pair.kit_cell:26s} {pair.fraction:12.4f}  {pair.turn}")
+    equal = [pair for pair in pairs if pair.equal]
+    for pair in equal:
+        print(f"io-xor: {pair.cell} equals {pair.kit_cell} turned {pair.turn}", file=sys.stderr)
+    print(f"io-xor: {len(cells)} library cells against {len(kit_cells)} cells of {Path(kit_gds).name}, "
+          f"{len(equal)} equal pairs")
+    return 1 if equal else 0
 
 
 def command_drain_resistance(arguments):
@@ -178,6 +208,12 @@ def main(argv=None):
     rings.add_argument("--gds-dir", default="build/gds")
     rings.add_argument("cells", nargs="*", metavar="CELL", default=RING_CELLS)
     rings.set_defaults(run=command_check_rings)
+    io_xor = checks.add_parser("io-xor", help="no cell equals a cell of the kit's sg13g2_io in Activ, GatPoly and Metal1")
+    io_xor.add_argument("--gds-dir", default="build/gds")
+    io_xor.add_argument("--kit-gds", default=None, help="GDS of the kit's I/O cells (default: sg13g2_io under PDK_ROOT)")
+    io_xor.add_argument("--out", default=None, help="CSV of every pair")
+    io_xor.add_argument("cells", nargs="*", metavar="CELL", default=LIBRARY_CELLS)
+    io_xor.set_defaults(run=command_check_io_xor)
     overlay = commands.add_parser("overlay", help="ORFS platform of the row cells over the kit's ihp-sg13g2")
     overlay.add_argument("--out", default="build/platform")
     overlay.add_argument("--flow-home", default=None, help="OpenROAD-flow-scripts flow folder (default: $FLOW_HOME)")
