@@ -120,6 +120,24 @@ def command_check_io_xor(arguments):
     return 1 if equal else 0
 
 
+def command_check_device_free(arguments):
+    from scarpad.checks.device_free import check_cell
+
+    # a missing or garbled file fails the run but the other cells are still checked
+    failed = False
+    for cell in arguments.cells:
+        try:
+            finding = check_cell(cell, Path(arguments.schematics) / f"{cell}.spice",
+                                 Path(arguments.extracted) / f"{cell}.spice", Path(arguments.lef) / f"{cell}.lef")
+        except ScarpadError as error:
+            print(f"scarpad: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print("\n".join(finding.lines()))
+        failed = failed or not finding.passed
+    return 1 if failed else 0
+
+
 def command_drain_resistance(arguments):
     from scarpad.studies.drain_resistance import drain_resistance
 
@@ -208,6 +226,12 @@ def main(argv=None):
     rings.add_argument("--gds-dir", default="build/gds")
     rings.add_argument("cells", nargs="*", metavar="CELL", default=RING_CELLS)
     rings.set_defaults(run=command_check_rings)
+    device_free = checks.add_parser("device-free", help="cells with no device: ports, pins and loose metal")
+    device_free.add_argument("--extracted", default="build/extracted", help="netlists of signoff extract")
+    device_free.add_argument("--schematics", default="schematics")
+    device_free.add_argument("--lef", default="lef")
+    device_free.add_argument("cells", nargs="*", metavar="CELL", default=["bondpad", "sealring"])
+    device_free.set_defaults(run=command_check_device_free)
     io_xor = checks.add_parser("io-xor", help="no cell equals a cell of the kit's sg13g2_io in Activ, GatPoly and Metal1")
     io_xor.add_argument("--gds-dir", default="build/gds")
     io_xor.add_argument("--kit-gds", default=None, help="GDS of the kit's I/O cells (default: sg13g2_io under PDK_ROOT)")

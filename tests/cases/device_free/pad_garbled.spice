@@ -1,0 +1,4 @@
+* pad, extracted by Magic, cut short in a capacitor line
+.subckt pad PAD
+Cw0 PAD
+.ends pad
