@@ -16,7 +16,7 @@ STAGE     := tools/stage
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build lib verilog views overlay chain test pytest row-cut rings signoff pending study clean
+.PHONY: all build lib verilog views overlay chain test pytest row-cut rings io-xor pad-cells signoff pending study clean
 
 # the overlay builder draws nothing, so it is left out of the drawing's sources
 SOURCES   := $(shell find scarpad -name '*.py' -not -path 'scarpad/flow/*') rules/sg13g2.yaml
@@ -109,13 +109,17 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# Tests and sign-off; the hand pairs that read signoff's figures run after it
+# Tests and sign-off; the hand pairs that read signoff's figures run after it,
+# and the die's configuration after the library's
 test: all chain
 	$(STAGE) pytest fixed $(PYTEST) -m "not signoff_figures"
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
 	$(SCARPAD) bench-times rclamp_edge rclamp_ramp
+	$(STAGE) io-xor fixed $(SCARPAD) check io-xor --out build/io_xor.csv
+	$(STAGE) signoff-die pooled $(SIGNOFF) run signoff/die.toml
+	$(STAGE) pad-cells fixed $(MAKE) --no-print-directory pad-cells
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(VENV_DONE)
@@ -129,8 +133,18 @@ row-cut: $(VENV_DONE)
 rings: build
 	$(RINGS)
 
+# No library cell equals a cell of the kit's sg13g2_io
+io-xor: build
+	$(SCARPAD) check io-xor --out build/io_xor.csv
+
+# Stand-in for signoff's lvs and pin count, which refuse cells with no device
+pad-cells: build
+	$(SIGNOFF) extract signoff/die.toml bondpad sealring
+	$(SCARPAD) check device-free bondpad sealring
+
 signoff: all chain
 	$(SIGNOFF) run signoff/scarpad.toml
+	$(SIGNOFF) run signoff/die.toml
 	@$(MAKE) --no-print-directory pending
 
 # Kit comparisons of odrv and rclamp, outside CI: reports and plots under doc/
