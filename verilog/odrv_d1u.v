@@ -13,8 +13,8 @@ module odrv_d1u (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.081, 1.052);
-    (OE => PAD) = (1.045, 1.177, 0.591, 1.045, 0.358, 1.177);
+    (A => PAD) = (1.082, 1.052);
+    (OE => PAD) = (1.045, 1.178, 0.592, 1.045, 0.358, 1.178);
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module odrv_dmin (A, OE, PAD);
 
   specify
     (A => PAD) = (1.066, 1.038);
-    (OE => PAD) = (1.030, 1.164, 0.586, 1.030, 0.356, 1.164);
+    (OE => PAD) = (1.030, 1.165, 0.587, 1.030, 0.356, 1.165);
   endspecify
 endmodule
 `endcelldefine
