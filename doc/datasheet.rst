@@ -15,9 +15,10 @@ resistor and ``cap_cmim`` capacitors, and every dimension comes from the rule ta
 ``rules/sg13g2.yaml``, in which each entry cites the rule of SG13G2 Layout Rules
 that it satisfies. The row cells share one site, ``scarpad_hv``, and one row
 template, and are placed by OpenROAD like any standard cell. Block cells are
-delivered as LEF blocks with their wells tied inside. The output driver ``odrv``
-and the rail clamp ``rclamp`` are drawn. The input clamp, bond pad and seal ring
-belong to this release as well and are not drawn yet (``signoff/pending``).
+delivered as LEF blocks with their wells tied inside. The output driver ``odrv``,
+the rail clamp ``rclamp``, the bond pad ``bondpad`` and the seal ring
+``sealring`` are drawn. The input clamp belongs to this release as well and is
+not drawn yet (``signoff/pending``).
 
 The library is judged by ``signoff``, which runs the kit's KLayout DRC decks (main
 and maximal), Magic extraction with Netgen LVS, and the LEF, abutment and
@@ -284,7 +285,8 @@ pin    direction               layer          note
 ====== ======================= ============== ==========================================
 A      input                   Metal2         track from the left edge into the pre-driver
 OE     input                   Metal2         track from the left edge into the pre-driver
-PAD    output, three-state     Metal3         both drain buses and the link between them
+PAD    output, three-state     Metal3,        both drain buses and the link between them;
+                               TopMetal2      TopMetal2 over the link, for a bond pad
 VDD    supply                  Metal3         strap along the bottom edge, PMOS source bus
 VSS    supply                  Metal3         NMOS source bus, strap along the top edge
 ====== ======================= ============== ==========================================
@@ -299,6 +301,12 @@ bus the half next to it, and a Metal3 link of at most 20 µm width joins the two
 PAD buses over the pre-driver, so that no metal is wider than 30 µm (Slt.c) and
 no slit is needed. Two vertical Metal2 straps on the right join the supply buses,
 the edge straps and the pre-driver's rails. The whole block is ThickGateOx.
+
+Over the whole Metal3 link, Metal4, Metal5, TopMetal1 and TopMetal2 are
+stacked through full fields of Via3, Via4, TopVia1 and TopVia2, so that PAD is
+also a TopMetal2 pin on which the wiring from a bond pad lands. The PAD label
+stays on the Metal3 bus of the NMOS. Metal4, Metal5 and TopMetal1 over the link
+are obstructions in the LEF.
 
 Each output device sits in two guard rings. The NMOS has an inner ptap1 ring to
 VSS and an outer ntap1 ring in an NWell annulus to VDD. The PMOS has an inner
@@ -346,13 +354,13 @@ of the two cells' bounding boxes in the kit's GDS.
 ====== =========== ========== ========= =========== ============= =============== ==========
 corner driver      area (µm²) sink (mA) source (mA) sink (µA/µm²) source (µA/µm²) PAD (pF)
 ====== =========== ========== ========= =========== ============= =============== ==========
-tt     odrv_dmin   1,686.5    36.22     31.74       21.5          18.8            0.142
-tt     odrv_d1u    2,293.8    36.21     31.54       15.8          13.8            0.313
-tt     odrv_d5u    5,843.3    36.10     30.34       6.2           5.2             1.130
+tt     odrv_dmin   1,686.5    36.22     31.74       21.5          18.8            0.152
+tt     odrv_d1u    2,293.8    36.21     31.54       15.8          13.8            0.325
+tt     odrv_d5u    5,843.3    36.10     30.34       6.2           5.2             1.142
 tt     kit stage   2,481.7    30.02     28.87       12.1          11.6
-ss     odrv_dmin   1,686.5    25.54     23.74       15.1          14.1            0.147
-ss     odrv_d1u    2,293.8    25.54     23.63       11.1          10.3            0.342
-ss     odrv_d5u    5,843.3    25.48     22.98       4.4           3.9             1.265
+ss     odrv_dmin   1,686.5    25.54     23.74       15.1          14.1            0.157
+ss     odrv_d1u    2,293.8    25.54     23.63       11.1          10.3            0.353
+ss     odrv_d5u    5,843.3    25.48     22.98       4.4           3.9             1.277
 ss     kit stage   2,481.7    21.02     20.88       8.5           8.4
 ====== =========== ========== ========= =========== ============= =============== ==========
 
@@ -361,9 +369,11 @@ and tt (0.459 mA/µm NMOS, 0.149 mA/µm PMOS, at Vgs = Vds = 3.3 V), 80 µm of
 NMOS and 248 µm of PMOS give 36.7 mA sink and 37.0 mA source before wiring.
 ``odrv_dmin`` reaches 98.6 % of the first and 85.9 % of the second
 (``tests/test_hand_models.py``, which holds each within a factor of 1.25). The
-source loses more because the PMOS current crosses the Metal3 link from the
-NMOS bus, where the PAD pin lies, and the longer source buses of the 248 µm
-device. The sink and source current of ``odrv_dmin`` against PAD voltage at tt
+source loses more in the longer source buses of the 248 µm device. The drain
+side matters little at Vds = 3.3 V, where the devices are saturated: with PAD
+on TopMetal2 the PMOS drain resistance fell by a third, and every current of the
+table stayed the same to 0.01 mA in ``signoff run --only spec`` of 2026-12-20.
+The sink and source current of ``odrv_dmin`` against PAD voltage at tt
 is plotted beside the kit stage in ``doc/study_odrv_kit_iv.png``, from the run
 of ``make study`` on 2026-12-20 (``doc/study_odrv_kit_iv.csv``).
 
@@ -373,48 +383,52 @@ drain-resistance``). It is given in the following table for all drains of one
 device tied together and for the worst single finger. Magic extracts one
 netlist for both corners with the kit's typical sheet and cut resistances, so
 the figures are typical. Run on the netlists of ``signoff extract`` on
-2026-12-20.
+2026-12-20, with PAD on TopMetal2.
 
 =========== ============== ================= ============== =================
 variant     NMOS, tied (Ω) NMOS, finger (Ω)  PMOS, tied (Ω) PMOS, finger (Ω)
 =========== ============== ================= ============== =================
-odrv_dmin   0.563          2.240             0.490          1.802
-odrv_d1u    0.561          2.238             0.361          1.800
-odrv_d5u    0.616          2.566             0.501          2.484
+odrv_dmin   0.564          2.240             0.336          1.648
+odrv_d1u    0.562          2.238             0.283          1.722
+odrv_d5u    0.616          2.566             0.444          2.427
 =========== ============== ================= ============== =================
 
 Almost all of it lies in the contact and via cuts, at 17 Ω per contact and 9 Ω
-per via, which Magic gives each cut. For ``odrv_dmin`` the sum of sheet
-resistance times squares and the cut resistances of the rule table's electrical
-section gives 0.518 Ω (NMOS) and 0.486 Ω (PMOS) tied, within 9 % of the
-extracted figures (``tests/test_hand_models.py``, band of a factor of √2).
+per via, which Magic gives each cut. The TopMetal2 stack over the link runs
+beside its Metal3 and took the PMOS figures down from 0.490, 0.361 and 0.501 Ω
+tied when PAD was on Metal3 alone (design review row 54). For ``odrv_dmin`` the
+sum of sheet resistance times squares and the cut resistances of the rule
+table's electrical section, with the stack as a second path along the link,
+gives 0.518 Ω (NMOS) and 0.327 Ω (PMOS) tied, within 9 % of the extracted
+figures (``tests/test_hand_models.py``, band of a factor of √2).
 
 6.5 Timing and Power
 --------------------
 
 The timing of each variant at an input slew of 0.1 ns is given in the following
 table, read from the committed Liberty files written by ``scarpad characterise``
-on 2026-12-20. The ``arcs`` check of ``signoff run signoff/scarpad.toml`` on the
-same day simulated the A-to-PAD and enable tables again and agreed within its
-bounds of 5 % or 2 ps. Delay is from A at 50 % to PAD at 50 % with OE high, and
+on 2026-12-20 with PAD on TopMetal2. The ``arcs`` check of ``signoff run
+signoff/scarpad.toml --only liberty,arcs`` on the same day simulated the A-to-PAD
+and enable tables again and agreed within its bounds of 5 % or 2 ps (154 of 154
+items). Delay is from A at 50 % to PAD at 50 % with OE high, and
 transition is PAD's 20 to 80 % edge over the derate of 0.6.
 
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 corner variant     load    rise    fall    rise         fall         enable       disable
                    (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
 ====== =========== ======= ======= ======= ============ ============ ============ ============
-tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.238
-tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.240
-tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.240
-tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.242
-tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.260
-tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.262
-ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.340
-ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.343
-ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.342
-ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.345
-ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.366
-ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.369
+tt     odrv_dmin   6       0.563   0.558   0.832        0.700        0.557        0.238
+tt     odrv_dmin   30      1.866   1.687   3.901        3.211        1.861        0.240
+tt     odrv_d1u    6       0.576   0.572   0.856        0.721        0.570        0.240
+tt     odrv_d1u    30      1.888   1.702   3.944        3.231        1.882        0.242
+tt     odrv_d5u    6       0.660   0.651   0.992        0.829        0.649        0.260
+tt     odrv_d5u    30      2.024   1.789   4.212        3.340        2.013        0.263
+ss     odrv_dmin   6       0.821   0.843   1.211        1.087        0.816        0.340
+ss     odrv_dmin   30      2.730   2.575   5.692        4.993        2.725        0.343
+ss     odrv_d1u    6       0.841   0.865   1.249        1.121        0.835        0.342
+ss     odrv_d1u    30      2.757   2.597   5.750        5.028        2.753        0.345
+ss     odrv_d5u    6       0.958   0.983   1.450        1.295        0.948        0.366
+ss     odrv_d5u    30      2.928   2.720   6.083        5.205        2.918        0.369
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 
 The enable column is OE to PAD rising with A high, and the disable column OE to
@@ -517,8 +531,8 @@ NMOS finger fewer and is caught by lvs.
 
 The ``logic`` check passes every driven state of PAD and misses every floating
 one, against both the Liberty and the Verilog model, because its pull moves about
-0.1 pF while PAD holds 0.14 pF (``odrv_dmin``) to 1.27 pF (``odrv_d5u`` at ss) of
-drain junction, by the PAD capacitance of the Liberty. Its items stand open in
+0.1 pF while PAD holds 0.15 pF (``odrv_dmin``) to 1.28 pF (``odrv_d5u`` at ss) of
+drain junction and wiring, by the PAD capacitance of the Liberty. Its items stand open in
 ``signoff/pending`` with a reason that starts with 'tool:'. The bench
 ``odrv_float`` stands in. It holds OE low, pulls PAD through 10 kΩ to each rail
 for 200 ns with A at both levels, and requires PAD within 10 % of the rail, which
@@ -545,7 +559,10 @@ outside that range is refused with one line that names it, and nothing is
 written. The corners of the range (2 and 32 fingers at W = 2 and 20 µm, with d
 at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) passed
 ``signoff``'s drc, lvs and lef on 2026-12-19 in a configuration written for that
-run, and are not run in CI.
+run, and are not run in CI. With PAD on TopMetal2, seven of them (2 fingers at
+2 µm with d at 0.11 and 5 µm, 32 fingers at 20 µm with both, 2 fingers at 20 µm
+with 0.11, 32 fingers at 2 µm with 5, and the odd case) passed drc, lvs and lef
+again on 2026-12-20 in the same way.
 
 
 7. Rail Clamp rclamp
@@ -785,3 +802,157 @@ DRC (kit deck), LVS            no violation; 406 devices match
 routing time                   33.4 s wall, 41.4 s CPU
 ============================== ===========================================
 
+
+11. Bond Pad bondpad
+====================
+
+``bondpad`` is a square TopMetal2 pad of 80 × 80 µm for wire bonding, with its
+own TopMetal1 exit. The Passiv opening is 75.4 × 75.4 µm, and the ``dfpad``
+marker covers the whole TopMetal2 square. Under the pad edge a ring of Metal1
+to TopMetal1, 3.70 µm wide, is stacked through full fields of Via1 to Via4 and
+TopVia1, and one row of TopVia2 joins it to the pad 1.40 µm inside the edge.
+The middle of the pad holds no metal below TopMetal2, no device and no TopVia2.
+The TopMetal1 exit is 7.00 µm wide and leaves the middle of the bottom edge for
+7.00 µm, so the cell is 80.00 × 87.00 µm with the pad above the exit.
+
+The pin is given in the following table. Metal1 to Metal5 of the ring are
+obstructions in the LEF.
+
+====== ========= ================================ ==================================
+pin    direction layer                            shapes
+====== ========= ================================ ==================================
+PAD    inout     TopMetal2 (labelled), TopMetal1  the pad; the TopMetal1 ring and
+                                                  the exit
+====== ========= ================================ ==================================
+
+The dimensions are given in the following table with the rule of SG13G2 Layout
+Rules, section 6.9 and the via sections of chapter 5, that each meets.
+``signoff`` runs the kit's decks with the recommended rules, and only Pad.eR is
+checked by no deck of the kit.
+
+============================== ========== ================ ========================================
+dimension                      value (µm) rule             note
+============================== ========== ================ ========================================
+TopMetal2 pad                  80.00      Pad.aR, Pad.a1   opening above 30 and below 150
+Passiv enclosure by TopMetal2  2.30       Pas.c            above 2.10, see below
+TopVia2 row inside the edge    1.40       Pad.gR           also from the ring's inner edge
+stack ring width               3.70       Pad.gR           1.40 + 0.90 + 1.40
+exit width                     7.00       Pad.eR           not checked by a deck
+exit length                    7.00       Pad.fR_TM1
+TopVia1 size, pitch            0.42, 0.84 TV1.a, TV1.b     TopMetal1 enclosure 0.42 (TV1.d)
+TopVia2 size, pitch            0.90, 1.96 TV2.a, TV2.b     enclosure 0.50 (TV2.c, TV2.d)
+============================== ========== ================ ========================================
+
+Pad.gR asks for 1.40 µm of metal within ``dfpad`` around each TopVia2, so the
+row sits from 1.40 to 2.30 µm inside the pad edge. At the Pas.c minimum of
+2.10 µm the opening would reach 0.20 µm over the row, which the deck accepts,
+because Pad.kR marks only a TopVia2 wholly under the opening. The enclosure is
+therefore 2.30 µm, and no TopVia2 lies under the opening at all (design review
+row 52).
+
+In ``signoff run signoff/die.toml`` on 2026-12-20, ``bondpad`` passed pex, with
+189.2 fF of wiring capacitance from PAD to the substrate, and lef, and the
+kit's decks marked no rule on it but Seal.l. That rule is marked because
+``signoff`` lays every cell of the configuration into one layout, where the seal
+ring's EdgeSeal boundary leaves the pad outside it. The kit's seal ring table
+on the pad alone is clean (``tests/test_bondpad.py``). The lvs check of the
+analog kind refuses a schematic with no device, and ``scarpad check
+device-free`` (``make pad-cells``) stands in. It finds the same single port PAD
+in the schematic, in the netlist of ``signoff extract`` and in the LEF, no
+device in either netlist, and no piece of metal outside the net PAD. These
+items stand in ``signoff/pending`` with reasons that start with 'tool:'.
+
+12. Seal Ring sealring
+======================
+
+``sealring`` is the EdgeSeal ring of the die. Its outline is the die's, and an
+``EdgeSeal.boundary`` shape covers it, so that the kit's Seal.l rule finds
+anything placed outside the die. A ring 4.20 µm wide runs 30.0 µm inside the
+die edge in every layer that the Seal.a rules name (Activ, pSD, Metal1 to
+Metal5, TopMetal1 and TopMetal2) and in EdgeSeal. On its centre line a contact
+ring and a ring of every via up to TopVia2 join all the layers. A Passiv ring
+4.20 µm wide lies 1.00 µm outside it. Every corner is cut at 45°, and the
+ring's inner corner edge is 21.21 µm long. The via rings follow the corners in
+Manhattan steps of 0.20 µm, so that each keeps exactly its Seal.c width and
+1.30 µm of Activ on both sides (Seal.d).
+
+The dimensions are given in the following table with the rule of SG13G2 Layout
+Rules, section 6.10, that each meets.
+
+============================== ========== ================ ========================================
+dimension                      value (µm) rule             note
+============================== ========== ================ ========================================
+die edge to ring               30.0       Seal.l           the distance of Figure 6.12
+ring width                     4.20       Seal.a           above 3.50, for the stepped via rings
+Passiv ring width              4.20       Seal.e
+Passiv ring to ring            1.00       Seal.f
+inner corner leg               15.0       Seal.k           inner 45° edge 21.21
+contact ring                   0.16       Seal.c
+Via1 to Via4 rings             0.19       Seal.c1
+TopVia1 ring                   0.42       Seal.c2
+TopVia2 ring                   0.90       Seal.c3
+via ring step on the corners   0.20       Seal.d           1.30 of Activ on both sides
+============================== ========== ================ ========================================
+
+The generator takes the die's width and height from 200 to 10,000 µm on the
+5 nm grid and refuses any other value with one line that names it. The
+delivered cell is 1000 × 1000 µm, the size planned for the test die. Inside it,
+a pad opening kept 25 µm from the ring (Pad.dR) puts the pad edge 56.9 µm
+inside the die edge. With 80 µm pads at a 90 µm pitch and the corners left
+free, each side takes eight pads, 32 in all. The three ``odrv`` variants with
+their PAD, A and OE, the input clamp with PAD and CORE, the inputs and outputs
+of ``chain`` and ``ring`` and the supplies VDD, VSS and VDD_RING come to about
+20, so 1 × 1 mm holds the plan's parts. The die's pad list is written with the
+die.
+
+In ``signoff run signoff/die.toml`` on 2026-12-20, ``sealring`` passed drc with
+no violation and pex, and lef passed for its size and its cover. Magic takes
+the seal ring's contacts and vias as no connection, so its layers extract as
+separate pieces with no port, as the schematic has none. The lvs check refuses
+the empty schematic and the lef check wants a pin, and ``scarpad check
+device-free`` stands in for both, as for the bond pad.
+
+13. Cells Beside the Kit's sg13g2_io
+====================================
+
+No cell of the library equals a cell of the kit's I/O library. The ``original``
+check of ``signoff`` compares the row cells and blocks with 168 kit cells that
+leave sg13g2_io out, so ``scarpad check io-xor`` (``make io-xor``) compares every
+library cell, the row cells, the blocks, ``bondpad`` and ``sealring``, with all
+46 cells of sg13g2_io, which it reads from the kit under ``$PDK_ROOT``. Each
+pair is compared in Activ, GatPoly and Metal1 under each of the eight moves and
+turns of the square grid, with the lower left corners of the two cells' boxes
+in those layers aligned. The XOR fraction is the area of the XOR over the area
+of the union, summed over the three layers, so 0 is an equal cell and 1 a cell
+with nothing in common. The check fails where any pair is equal, and writes
+every pair with its least fraction to ``build/io_xor.csv``.
+
+The closest kit cell of each library cell is given in the following table, from
+``scarpad check io-xor`` on the cells drawn on 2026-12-20. No pair is equal,
+and the closest pair, ``rclamp`` against the kit's rail-clamp transistor cell,
+differs in two thirds of its area.
+
+=========== ============================== ============ ======
+cell        closest kit cell               XOR fraction turn
+=========== ============================== ============ ======
+bondpad     sg13g2_Filler1000              0.862        R0
+hbuf_x4     sg13g2_SecondaryProtection     0.861        R90
+hdff_x1     sg13g2_SecondaryProtection     0.860        M45
+hend        sg13g2_io_tie                  0.849        R0
+hfill_1     sg13g2_io_tie                  0.951        R0
+hfill_2     sg13g2_io_tie                  0.893        R0
+hfill_4     sg13g2_io_tie                  0.797        R0
+hinv_x2     sg13g2_io_nor2_x1              0.815        R180
+htap        sg13g2_io_tie                  0.876        R0
+htie        sg13g2_io_nor2_x1              0.821        M90
+odrv_d1u    sg13g2_RCClampInverter         0.738        M45
+odrv_d5u    sg13g2_Clamp_N43N43D4R         0.732        M0
+odrv_dmin   sg13g2_Clamp_P20N0D            0.735        M45
+rclamp      sg13g2_Clamp_N43N43D4R         0.674        M90
+sealring    sg13g2_Filler10000             0.968        R0
+=========== ============================== ============ ======
+
+The check's tests read ``sg13g2_io_inv_x1`` from the kit at test time and find
+it equal to a copy of its three layers. They find equal pairs turned by 90° and
+mirrored, find a pair with one shape moved by 5 nm unequal, and fail with one
+line on a missing or unreadable GDS (``tests/test_io_xor.py``).

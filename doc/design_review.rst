@@ -17,7 +17,9 @@ plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
 20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
 compared with the kit's clamp, and rows 25 and 26 while the row cells were
-completed and ``chain`` was routed. The
+completed and ``chain`` was routed. Rows 51 to 54 were found while the bond
+pad, the seal ring and PAD on TopMetal2 were drawn and judged, and row 55 is
+the die-configuration case of the third review of the plan. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -358,4 +360,75 @@ A row whose part is not built yet names the part and its row in
        structural netlists to do the same.
      - ``make chain`` and the routed check of 2026-12-20, in which the clock
        buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
-
+   * - 51
+     - ``signoff``'s drc lays every cell of a configuration into one layout,
+       60 µm apart, and runs the kit's decks once over it. The seal ring's
+       EdgeSeal boundary then leaves the bond pad beside it outside the
+       boundary, and the kit's Seal.l marks all 6291 shapes of the pad. A die
+       that holds its own seal ring, listed beside ``sealring``, would also
+       put two seal rings into one layout (Seal.m) and the other cells outside
+       the die's boundary.
+     - medium
+     - None in the design: a seal ring cell carries its boundary, as the
+       kit's own seal ring does, so that Seal.l judges the die that places
+       it. The item stands open with a reason that starts with 'tool:', and
+       the kit's seal ring table runs on the pad alone. The die configuration
+       cannot list the assembled die beside ``sealring``, which the die
+       issue has to settle.
+     - ``signoff run signoff/die.toml`` of 2026-12-20 (Seal.l on the pad
+       only, no other rule on either cell); ``tests/test_bondpad.py``, where
+       the table passes the pad alone and marks Seal.l on the pad beside a
+       200 µm seal ring.
+   * - 52
+     - Pad.gR puts the TopVia2 row 1.40 µm inside the pad edge, so it runs
+       from 1.40 to 2.30 µm. With the Passiv opening at the Pas.c minimum of
+       2.10 µm, the opening covers 0.20 µm of every TopVia2, which Pad.kR is
+       meant to forbid, while its deck marks only a TopVia2 wholly under the
+       opening.
+     - low
+     - The Passiv enclosure is 2.30 µm, a rule-table entry that cites Pas.c
+       with its reason.
+     - ``tests/test_bondpad.py`` (every TopVia2 outside the opening, 1.40 µm
+       from both ring edges); signoff ``drc`` of ``bondpad``.
+   * - 53
+     - In the analog kind ``signoff``'s lvs refuses a schematic with no device,
+       its lef wants at least one pin, and its spec wants at least one row, so
+       neither the bond pad nor the seal ring can pass lvs, and the seal ring
+       not lef. Magic takes the seal ring's contacts and vias as no
+       connection, so the ring extracts as separate pieces in each layer.
+     - medium
+     - None in the design, which holds no device by rule (Pad.jR). ``scarpad
+       check device-free`` stands in: the ports of the schematic, of the
+       extraction and of the LEF agree, neither netlist holds a device, and a
+       cell with ports has no piece of metal outside them. The lvs and pin
+       items stand open as 'tool:' rows, and ``die:spec`` until the die
+       brings its rows.
+     - ``make pad-cells`` in every ``make test``; ``tests/test_device_free.py``
+       (a device, a lost label, loose metal, a pin on the ring, ports swapped,
+       garbled and missing files).
+   * - 54
+     - PAD on TopMetal2 over the Metal3 link adds 10.5 fF to PAD of
+       ``odrv_dmin`` (69.8 to 80.3 fF of extracted wiring), which moves the
+       Liberty's PAD capacitance by more than the 1 % of ``rebuilt``. The stack
+       also runs beside the link and lowers the PMOS drain resistance from
+       0.490 to 0.336 Ω, which the hand model of the Metal3 link alone missed
+       by a factor of 1.45, outside its band of √2.
+     - medium
+     - The drivers are characterised again on the new extraction, and the
+       hand model takes the stack as a path beside the Metal3 link: the via
+       fields up to TopMetal1 over each bus and the four upper metals side by
+       side along the link, from the sheet and via resistances of the SG13G2
+       Process Specification (sections 2.13 and 2.14).
+     - ``rebuilt`` of the Liberty files; ``tests/test_hand_models.py`` (PMOS
+       0.327 Ω by hand against 0.336 Ω extracted, and the stack lowering only
+       the PMOS path).
+   * - 55
+     - A die configuration of kind analog that includes the library's locked
+       limits stops with "kind is already set, to another value, by an
+       included file", and one with the tt and ss corners alone stops because
+       the analog kind needs a typical corner and two different extremes.
+     - medium
+     - The lock holds ``signoff/die.limits.toml`` (kind analog, corners tt, ss
+       and ff), which ``signoff/die.toml`` includes.
+     - ``signoff run signoff/die.toml`` in every ``make test``, whose lock
+       check passes (2 of 2 items on 2026-12-20).
