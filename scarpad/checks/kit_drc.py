@@ -54,8 +54,6 @@ def read_report(path):
 
 def run_commands(gds, run_dir, commands):
     """Run each deck command in run_dir: violation counts merged by rule."""
-    if shutil.which("klayout") is None:
-        raise ScarpadError("klayout is not on PATH")
     counts = {}
     for deck, command in commands.items():
         log = run_dir / f"{deck}.log"
@@ -69,6 +67,8 @@ def run_commands(gds, run_dir, commands):
 
 
 def prepared(gds, run_dir):
+    if shutil.which("klayout") is None:
+        raise ScarpadError("klayout is not on PATH")
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ScarpadError(f"layout {gds} not found")
