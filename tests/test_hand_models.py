@@ -2,16 +2,21 @@
 # test_hand_models.py    extracted figures against hand calculations
 # ----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from scarpad import ScarpadError
+from scarpad.characterise.corners import load_corners
 from scarpad.blocks.odrv import VARIANTS, draw_odrv
 from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
+from scarpad.studies.disable_current import (EDGES, POINTS, WAVE_FILE, DisableTable, bench_delays, disable_agrees,
+                                             disable_delay, disable_tables, grid_points, read_vectors)
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
+from scarpad.studies.noise_hand import body_runs, clamp_models, junction_current
 from scarpad.studies.trigger_tau import agrees as tau_agrees
 from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
 
@@ -275,3 +280,235 @@ def test_trigger_case_against_ngspice(tmp_path):
 def test_trigger_bad_netlist_fails(case, message):
     with pytest.raises(ScarpadError, match=message):
         trigger_of(TRIGGER_CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# disable delay of odrv_dmin, against the drain current
+# ----------------------------------------------------------------------------
+
+SIGNOFF_CONFIG = ROOT / "signoff" / "scarpad.toml"
+DISABLE_BENCH = "odrv_disable"
+DISABLE_SPEC = ROOT / "build" / "signoff" / f"scarpad.sim.{DISABLE_BENCH}" / "spec"
+OTHER_EDGE = {"from_low": "from_high", "from_high": "from_low"}
+
+
+def corner_liberty(corner):
+    corners = tomllib.loads(SIGNOFF_CONFIG.read_text())["corner"]
+    found = [entry["lib"] for entry in corners if entry["name"] == corner]
+    assert len(found) == 1 and len(found[0]) == 1, f"{SIGNOFF_CONFIG}: corner {corner} needs one Liberty file"
+    return ROOT / found[0][0]
+
+
+@pytest.mark.signoff_figures
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("point", POINTS)
+@pytest.mark.parametrize("edge", EDGES)
+def test_odrv_disable_against_drain_current(corner, point, edge):
+    # figures of the odrv_disable bench and its post script, run by signoff sim after signoff run
+    tables = disable_tables(corner_liberty(corner), "odrv_dmin")
+    row, column = grid_points(tables[edge])[point]
+    slew, load = tables[edge].slews[row], tables[edge].loads[column]
+    bench_slew = bench_figure(DISABLE_SPEC, DISABLE_BENCH, corner, f"{point}_slew_ns")
+    assert bench_slew == pytest.approx(slew, rel=1e-6), f"the bench ran {bench_slew:g} ns, the table's slew is {slew:g} ns"
+    simulated = bench_figure(DISABLE_SPEC, DISABLE_BENCH, corner, f"{point}_{edge}_ns", log_name="post.log")
+    liberty = tables[edge].values[row][column]
+    swapped = tables[OTHER_EDGE[edge]].values[row][column]
+    print(f"\nodrv_dmin disable {edge} at {corner}, {slew:g} ns, {load:g} pF: signoff {simulated:.4f} ns, "
+          f"Liberty {liberty:.4f} ns, ratio {simulated / liberty:.3f}; other edge's table {swapped:.4f} ns")
+    assert disable_agrees(liberty, simulated)
+    assert not disable_agrees(liberty, 2 * simulated)
+    assert not disable_agrees(liberty, simulated / 2)
+    assert not disable_agrees(swapped, simulated)
+
+
+@pytest.mark.parametrize("simulated, passes", [
+    (1.0, True), (1.05, True), (1.051, False), (1 / 1.05 + 1e-6, True), (1 / 1.05 - 1e-3, False),
+])
+def test_disable_band_edges(simulated, passes):
+    assert disable_agrees(1.0, simulated) is passes
+
+
+def test_disable_band_needs_a_positive_liberty_value():
+    with pytest.raises(ScarpadError, match="not positive"):
+        disable_agrees(0.0, 1.0)
+
+
+# reading the bench's waveforms
+
+def disable_case(enable_at=1.0, off_at=1.3, before=3e-3, floor=0.0):
+    """OE falls through 50 % of 3.3 V at enable_at; the current falls from
+    `before` through 10 % of it at off_at (ns) to floor times `before`."""
+    rows = []
+    for step in range(401):
+        time = step * 1e-11
+        oe = 3.3 * min(1.0, max(0.0, 0.5 - (time - enable_at * 1e-9) / 0.2e-9))
+        share = min(1.0, max(floor, 0.1 - (time - off_at * 1e-9) / 0.1e-9 * 0.9))
+        rows.append((time, oe, before * share, -before * share))
+    names = ["time", "v(oe_mid)", "i(vmid_from_low)", "i(vmid_from_high)"]
+    return "\n".join([" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]) + "\n"
+
+
+def case_vectors(tmp_path, text):
+    path = tmp_path / WAVE_FILE
+    path.write_text(text)
+    return read_vectors(path)
+
+
+@pytest.mark.parametrize("off_at", [1.3, 2.1])
+@pytest.mark.parametrize("current", ["i(vmid_from_low)", "i(vmid_from_high)"])
+def test_disable_delay_is_oe_to_ten_percent(tmp_path, off_at, current):
+    vectors = case_vectors(tmp_path, disable_case(off_at=off_at))
+    delay = disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors[current], 3.3, "case")
+    assert delay == pytest.approx((off_at - 1.0) * 1e-9, abs=1e-13)
+
+
+def test_current_that_never_falls_to_ten_percent_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(floor=0.2))
+    with pytest.raises(ScarpadError, match="never falls to 10%"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_current_that_falls_before_oe_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(enable_at=2.0, off_at=1.0))
+    with pytest.raises(ScarpadError, match="before OE reaches 50%"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_oe_that_never_falls_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(enable_at=5.0))
+    with pytest.raises(ScarpadError, match="OE does not fall"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_no_current_before_the_edge_is_refused(tmp_path):
+    vectors = case_vectors(tmp_path, disable_case(before=0.0))
+    with pytest.raises(ScarpadError, match="no drain current before the edge"):
+        disable_delay(vectors["time"], vectors["v(oe_mid)"], vectors["i(vmid_from_low)"], 3.3, "case")
+
+
+def test_missing_vector_is_refused(tmp_path):
+    path = tmp_path / WAVE_FILE
+    path.write_text(disable_case())
+    with pytest.raises(ScarpadError, match=r"no vector v\(oe_heavy\)"):
+        bench_delays(path, 3.3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(oe_mid)\n0 3.3\n1e-9 x\n", "'x' is not a number"),
+    ("time v(oe_mid)\n0 3.3\n1e-9\n", "1 values under 2 names"),
+    ("time v(oe_mid)\n0 3.3\n", "2 lines"),
+    ("time v(oe_mid)\n1e-9 3.3\n0 0\n", "time runs backwards"),
+    ("t v(oe_mid)\n0 3.3\n1e-9 0\n", "no time column"),
+    ("time v(oe_mid)\n0 3.3\n1e-9 nan\n", "not finite"),
+])
+def test_garbled_waveform_is_refused(tmp_path, text, message):
+    path = tmp_path / WAVE_FILE
+    path.write_text(text)
+    with pytest.raises(ScarpadError, match=message):
+        read_vectors(path)
+
+
+def test_missing_waveform_is_refused(tmp_path):
+    with pytest.raises(ScarpadError, match="was not written"):
+        bench_delays(tmp_path / WAVE_FILE, 3.3)
+
+
+# the Liberty's disable tables
+
+def disable_liberty(tmp_path, rise, fall, variable_1="input_net_transition", arcs=1):
+    arc = f'''
+      timing () {{
+        related_pin : "OE";
+        timing_type : three_state_disable;
+        cell_rise (delay_2x2) {{ index_1 ("0.1, 0.64"); index_2 ("14, 30"); values ("1, {rise}", "3, 4"); }}
+        cell_fall (delay_2x2) {{ index_1 ("0.1, 0.64"); index_2 ("14, 30"); values ("5, {fall}", "7, 8"); }}
+      }}'''
+    text = f'''library (case) {{
+  lu_table_template (delay_2x2) {{
+    variable_1 : {variable_1};
+    variable_2 : total_output_net_capacitance;
+  }}
+  cell (odrv_case) {{
+    pin (PAD) {{
+      direction : output;{arc * arcs}
+    }}
+  }}
+}}
+'''
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 0.5), (0.5, 0.3)])
+def test_disable_tables_read_each_edge_from_its_own_table(tmp_path, rise, fall):
+    tables = disable_tables(disable_liberty(tmp_path, rise, fall), "odrv_case")
+    assert tables["from_low"].values[0][1] == pytest.approx(rise)
+    assert tables["from_high"].values[0][1] == pytest.approx(fall)
+    assert tables["from_high"].values[1][0] == pytest.approx(7)
+    assert (tables["from_low"].slews, tables["from_low"].loads) == ([0.1, 0.64], [14, 30])
+
+
+def test_grid_points_are_the_middle_and_the_fastest_slew_into_the_largest_load():
+    table = DisableTable([0.1, 0.64, 2.5], [2, 6, 14, 30], [[0] * 4] * 3)
+    assert grid_points(table) == {"mid": (1, 2), "heavy": (0, 3)}
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"variable_1": "input_transition_time"}, "not indexed by input slew and load"),
+    ({"arcs": 0}, "0 three_state_disable arcs"),
+    ({"arcs": 2}, "2 three_state_disable arcs"),
+])
+def test_disable_tables_of_an_unexpected_library_are_refused(tmp_path, arguments, message):
+    with pytest.raises(ScarpadError, match=message):
+        disable_tables(disable_liberty(tmp_path, 0.3, 0.5, **arguments), "odrv_case")
+
+
+def test_disable_tables_of_a_missing_cell_or_file_are_refused(tmp_path):
+    with pytest.raises(ScarpadError, match="no such cell"):
+        disable_tables(disable_liberty(tmp_path, 0.3, 0.5), "odrv_none")
+    with pytest.raises(ScarpadError, match="not found"):
+        disable_tables(tmp_path / "none.lib", "odrv_case")
+
+
+def test_disable_tables_without_a_fall_table_are_refused(tmp_path):
+    path = disable_liberty(tmp_path, 0.3, 0.5)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "cell_fall" not in line))
+    with pytest.raises(ScarpadError, match="no cell_fall"):
+        disable_tables(path, "odrv_case")
+
+
+# ----------------------------------------------------------------------------
+# pad clamp junction path, odrv_dmin
+# ----------------------------------------------------------------------------
+
+# One height where the junctions sit on their exponential, where a factor of
+# 2 in saturation current is a factor of 2 in current, and one where the
+# card's bulk resistances carry the current.
+JUNCTION_HEIGHTS_V = (0.8, 3.0)
+SOURCE_OHM = 50.0
+
+
+@pytest.fixture(scope="module", params=[corner.name for corner in load_corners()])
+def pad_clamp(request, tmp_path_factory):
+    corner = next(corner for corner in load_corners() if corner.name == request.param)
+    folder = tmp_path_factory.mktemp(f"pad_clamp_{corner.name}")
+    # fails with a one-line message when signoff extract has not been run
+    clamps = clamp_models(EXTRACTED / "odrv_dmin.spice", corner, folder, SOURCE_OHM)
+    runs = {height: body_runs(EXTRACTED / "odrv_dmin.spice", corner, folder / f"{height:g}", height, SOURCE_OHM)
+            for height in JUNCTION_HEIGHTS_V}
+    return corner, clamps, runs
+
+
+@pytest.mark.parametrize("height", JUNCTION_HEIGHTS_V)
+@pytest.mark.parametrize("polarity", ["over", "under"])
+def test_junction_path_against_body_current(pad_clamp, polarity, height):
+    # the output device of the polarity alone, its body on a node of its own
+    corner, clamps, runs = pad_clamp
+    run = runs[height][polarity]
+    hand = junction_current(clamps[polarity], run.drain_v)
+    print(f"\nodrv_dmin {polarity} {height:g} V at {corner.name}: PAD {run.drain_v:.4f} V beyond the rail, "
+          f"body {1000 * run.body_a:.5g} mA, hand {1000 * hand:.5g} mA, ratio {run.body_a / hand:.4f}")
+    assert current_agrees(hand, run.body_a)
+    assert not current_agrees(hand, 2 * run.body_a)
+    assert not current_agrees(hand, run.body_a / 2)

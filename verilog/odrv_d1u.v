@@ -14,7 +14,7 @@ module odrv_d1u (A, OE, PAD);
 
   specify
     (A => PAD) = (1.082, 1.052);
-    (OE => PAD) = (1.045, 1.178, 0.592, 1.045, 0.358, 1.178);
+    (OE => PAD) = (1.045, 1.178, 0.678, 1.045, 0.533, 1.178);
   endspecify
 endmodule
 `endcelldefine

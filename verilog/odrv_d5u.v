@@ -14,7 +14,7 @@ module odrv_d5u (A, OE, PAD);
 
   specify
     (A => PAD) = (1.185, 1.133);
-    (OE => PAD) = (1.144, 1.245, 0.607, 1.144, 0.376, 1.245);
+    (OE => PAD) = (1.144, 1.245, 0.699, 1.144, 0.585, 1.245);
   endspecify
 endmodule
 `endcelldefine
