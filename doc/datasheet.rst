@@ -468,22 +468,23 @@ edges at both corners. The bench has no spec row, so ``make test`` runs it by
 ``tests/test_hand_models.py`` then holds each figure within a factor of 1.05 of
 the Liberty entry of its edge. Twice and half the figure, and the other edge's
 entry at the same point, must fall outside that band, and the two edges'
-entries differ by 18 to 27 % at these points. The figures of that run are
-given in the following table, beside the gate-timed entries of the Liberty
-files as committed before the change.
+entries differ by 18 to 27 % at these points. The figures of that bench in
+``make test`` of 2026-12-20, with PAD on TopMetal2, are given in the following
+table, beside the gate-timed entries of the Liberty files as committed before
+the change.
 
 ====== ========= ====== ====== ============ ============ ============ =========
 corner disable   slew   load   gate at 50 % Liberty      odrv_disable ratio
        from      (ns)   (pF)   (ns)         (ns)         (ns)
 ====== ========= ====== ====== ============ ============ ============ =========
-tt     low       0.64   14     0.515        0.579        0.578        0.998
-tt     low       0.1    30     0.401        0.464        0.464        1.000
+tt     low       0.64   14     0.515        0.579        0.579        0.999
+tt     low       0.1    30     0.401        0.465        0.465        1.000
 tt     high      0.64   14     0.356        0.492        0.492        0.999
-tt     high      0.1    30     0.240        0.374        0.374        1.000
-ss     low       0.64   14     0.694        0.778        0.777        0.999
-ss     low       0.1    30     0.588        0.671        0.671        1.000
-ss     high      0.64   14     0.451        0.640        0.640        1.000
-ss     high      0.1    30     0.343        0.529        0.529        1.000
+tt     high      0.1    30     0.240        0.373        0.374        1.000
+ss     low       0.64   14     0.694        0.779        0.778        0.999
+ss     low       0.1    30     0.588        0.672        0.672        1.000
+ss     high      0.64   14     0.451        0.640        0.639        1.000
+ss     high      0.1    30     0.343        0.528        0.529        1.000
 ====== ========= ====== ====== ============ ============ ============ =========
 
 The ratio is the bench figure over the Liberty entry. PAD is held rather than
@@ -966,8 +967,9 @@ of the reference, for a 0.6 µm process, are context only. Self-heating over the
 corners in the study's run, one bench at a time, and 2.0 core-minutes in the
 whole ``signoff run signoff/scarpad.toml`` of 2026-12-20, beside the other
 benches on a machine loaded with other work (``scarpad bench-times``). Both spec
-rows held there with the figures above. Its post script takes under 2 s at each
-corner.
+rows held there with the figures above, and again in ``make test`` of 2026-12-20
+with PAD on TopMetal2 (section 6.2), whose worst errors, 2.12 % and 0.052 V, are
+those of the table. Its post script takes under 2 s at each corner.
 
 11. Bond Pad bondpad
 ====================
