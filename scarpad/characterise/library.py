@@ -283,8 +283,7 @@ def driver_tasks(cell, corner, netlist, dc_netlist, work, init):
                           common + (slew_ns, load_pf, init, work / f"data_{row}_{column}")))
             tasks.append((key + ("enable", row, column), tri.enable_point,
                           common + (slew_ns, load_pf, init, work / f"enable_{row}_{column}")))
-            tasks.append((key + ("disable", row, column), tri.disable_point,
-                          common + (slew_ns, load_pf, init, work / f"disable_{row}_{column}")))
+        tasks.append((key + ("disable", row), tri.disable_point, common + (slew_ns, init, work / f"disable_{row}")))
     tasks.append((key + ("pad_charge",), tri.pad_charge_point, common + (init, work / "pad_charge")))
     dc_netlist = Path(dc_netlist).resolve()
     if subcircuit_ports(dc_netlist, cell.name) != common[1]:
@@ -295,6 +294,15 @@ def driver_tasks(cell, corner, netlist, dc_netlist, work, init):
                           (cell, common[1], str(dc_netlist), corner, data, enable, init,
                            work / f"leakage_{data}{enable}")))
     return tasks
+
+
+def served_keys(key):
+    """Table entries that the result of a run serves.  A disable run holds
+    PAD with a source, so the load has no part in it, and its one run at a
+    slew serves every load of the table."""
+    if key[2] == "disable" and len(key) == 4:
+        return [key + (column,) for column in range(len(DRIVER_LOADS))]
+    return [key]
 
 
 def driver_cell(cell, corner, results, area):
@@ -389,7 +397,7 @@ def characterise(names, out, work, extracted, lef_dir, jobs=None):
             else:
                 keyed += one_input_tasks(recipe, corner, netlist, work, init)
     results = run_pool([(function, arguments) for _, function, arguments in keyed], jobs or os.cpu_count())
-    by_key = {key: result for (key, _, _), result in zip(keyed, results)}
+    by_key = {served: result for (key, _, _), result in zip(keyed, results) for served in served_keys(key)}
     records = cpu_records(work, {Path(arguments[-1]) for _, _, arguments in keyed})
 
     written = []

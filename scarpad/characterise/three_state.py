@@ -161,16 +161,16 @@ def enable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
     }
 
 
-def disable_point(cell, ports, netlist, corner, slew_ns, load_pf, init, folder):
+def disable_point(cell, ports, netlist, corner, slew_ns, init, folder):
     """OE falls on two copies, one with A low and one with A high, each
     with PAD held by a source at 10 % of the supply from A's rail, which
     reads the output device's current.  PAD does not move, so the load has
     no part and no junction current adds to the reading.  The run is short,
     with a step fine enough for the gates' own edges."""
-    text = f"{cell.name} {cell.enable}->{cell.output} disable at {corner.name}, slew {slew_ns:g} ns, load {load_pf:g} pF"
+    text = f"{cell.name} {cell.enable}->{cell.output} disable at {corner.name}, slew {slew_ns:g} ns"
     ramp = ramp_ns(slew_ns)
     stop = DISABLE_START_NS + ramp + DISABLE_WINDOW_NS
-    lines = deck_head(f"{cell.name} at {corner.name}, disable, OE slew {slew_ns:g} ns, load {load_pf:g} pF",
+    lines = deck_head(f"{cell.name} at {corner.name}, disable, OE slew {slew_ns:g} ns",
                       corner, f".include {netlist}", OPTIONS)
     lines += [f"VOE oe 0 {pwl([(0, HIGH), (DISABLE_START_NS, HIGH), (DISABLE_START_NS + ramp, LOW)])}",
               f"VA0 a0 0 {LOW}",
