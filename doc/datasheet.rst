@@ -161,10 +161,10 @@ In ``htie`` the NMOS, gate on HI, pulls LO down, and the PMOS, gate on LO,
 pulls HI up, so no gate connects straight to a rail. Its Liberty holds HI and
 LO with the functions 1 and 0 and no timing arcs. The fill cells carry no
 device, and their Liberty holds only their area. Characterising the five cells
-at both corners took 1.05 core-minutes, and ``hinv_x2`` 0.47 core-minutes, in
-the run of ``scarpad characterise --jobs 2`` on 2026-12-20 that wrote the
-committed Liberty files, at a load average of 3 to 11 on 8 cores from other
-work.
+at both corners took 1.13 core-minutes, and ``hinv_x2`` 0.47 core-minutes, in
+the run of ``scarpad characterise --jobs 2`` on 2026-12-20 beside that of
+d02ebe5 (design review row 49), at a load average of 1 to 20 on 8 cores from
+other work. Its Liberty groups equal those of the committed files.
 
 The pins of ``hinv_x2`` are A on the Metal2 column at x = 0.48 µm and Y at
 x = 1.44 µm. The sources of both fingers sit at the side edges and are strapped
@@ -246,9 +246,9 @@ into 8 fF. Each is found by bisection in 12 halvings of an interval that grows
 with the two slews, after one run at each end of it. The Liberty header states
 the same. The pin capacitance is 3.04 fF on CLK and 10.6 fF on D (tt), the D
 figure taken with CLK low, while the master follows D. Characterising
-``hdff_x1`` at both corners took 7.9 core-minutes, 6.2 of them in the setup,
+``hdff_x1`` at both corners took 8.2 core-minutes, 6.3 of them in the setup,
 hold and pulse searches, in the run of ``scarpad characterise --jobs 2`` on
-2026-12-20 that wrote the committed Liberty files (design review row 49).
+2026-12-20 beside that of d02ebe5 (design review row 49).
 
 The kit's 1.2 V ``sg13g2_dfrbp_1`` is given here as context, from its typical
 Liberty interpolated at the same points. Its area is 52.62 µm², its clock-to-Q
@@ -452,9 +452,10 @@ extraction, because at a few picoamperes it moved by up to 11 % with the node
 order of the resistance extraction (design review row 22). The Verilog models carry the delays of
 the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
 Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
-share. Characterising the three variants at both corners took 9.1 core-minutes,
-3.0 to 3.1 for each, in the run of ``scarpad characterise --jobs 2`` on
-2026-12-20 that wrote the committed Liberty files (design review row 49).
+share. Characterising the three variants at both corners took 7.0 core-minutes,
+2.3 to 2.4 for each, in the run of ``scarpad characterise --jobs 2`` on
+2026-12-20 beside that of d02ebe5, whose Liberty groups equal those of the
+committed files (design review row 49).
 
 The disable was first timed from OE at 50 % to the gate of the output device at
 50 %. With the threshold of the thick-oxide devices near 0.7 V, a device whose

@@ -491,33 +491,37 @@ A row whose part is not built yet names the part and its row in
      - high
      - Decks load only the sections of the device families in the cells.
        ``odrv`` runs use KLU, with the same time points, and PAD settles for
-       1.5 ns and 0.5 ns/pF below 12.5 pF. Row grid runs settle for 1 ns and 25
-       ns/pF, clock-to-Q runs for 2 ns and 120 ns/pF with the old step rule; in
-       the runs of d02ebe5 the outputs of the row cells came within 0.1 % of
-       their rails in at most 0.77 of these, and PAD within 1 % in at most 0.80
-       of its new line. A search step after its reference ends twice the
-       reference's settling time and 0.5 ns after its last input ramp, and its
-       edges move earlier by whole 20 ps steps to start within one step of 1
-       ns. Both leave the step's waveform as it was, to rounding, up to the new
-       end (a shorter run keeps its time points, a move by whole steps keeps
-       them in phase with the edges), and a replay of all 84 searches of
-       d02ebe5 with the shorter windows changed no decision. Side by side on
-       one machine (``scarpad characterise --jobs 2`` of d02ebe5 and of this
-       change on the same netlists, each stage started together, load average 3
-       to 19 on 8 cores from other work), the two corners took 28.6 and 17.2
-       core-minutes, a factor of 1.67; an earlier pair, whose driver stages did
-       not start together, gave 29.4 and 19.0 (1.55) under load averages of 5
-       to 39. 163 of about 2,200 Liberty values moved, by at most 0.20 %
-       (``hinv_x2`` rise energy at ss), and every setup, hold and pulse entry
-       is unchanged. The high-pulse searches gain little, because Q dips by 2 %
-       when the long reference pulse ends, which sets their settling time to
-       the pulse's end.
-     - ``signoff run --only liberty,arcs,rebuilt`` on 2026-12-20 with the
-       Liberty of this change against that of d02ebe5 (32, 102 and 154 items
-       passed); ``tests/test_run_lengths.py``, ``tests/test_search_steps.py``
-       and ``tests/test_model_families.py`` (each rule at its limit and both
-       orders of its least or greatest); ``tools/stage_report``, which marks a
-       stage over its share, with ``tests/test_stage_budget.py``.
+       1.5 ns and 0.5 ns/pF below 12.5 pF. A disable run holds PAD with a
+       source and has no load in it (row 31), so one run at each slew serves
+       all four loads. Row grid runs settle for 1 ns and 25 ns/pF, clock-to-Q
+       runs for 2 ns and 120 ns/pF with the old step rule; in the runs of
+       d02ebe5 the outputs of the row cells came within 0.1 % of their rails in
+       at most 0.77 of these, and PAD within 1 % in at most 0.80 of its new
+       line. A search step after its reference ends twice the reference's
+       settling time and 0.5 ns after its last input ramp, and its edges move
+       earlier by whole 20 ps steps to start within one step of 1 ns. Both
+       leave the step's waveform as it was, to rounding, up to the new end (a
+       shorter run keeps its time points, a move by whole steps keeps them in
+       phase with the edges), and a replay of all 84 searches of d02ebe5 with
+       the shorter windows changed no decision. Side by side on one machine
+       (``scarpad characterise --jobs 2`` of d02ebe5 and of this change on the
+       same netlists, each stage started together, load average 1 to 20 on 8
+       cores from other work), the two corners took 32.1 and 16.8 core-minutes,
+       a factor of 1.91; a pair before the shared disable runs gave 28.6 and
+       17.2. With the disable arcs of d02ebe5, 163 of about 2,200 Liberty
+       values moved, by at most 0.20 % (``hinv_x2`` rise energy at ss), and
+       every setup, hold and pulse entry is unchanged; against the files of
+       main, with the disable of rows 30 and 31, 393 moved by at most 0.20 %.
+       The high-pulse searches gain little, because Q dips by 2 % when the long
+       reference pulse ends, which sets their settling time to the pulse's end.
+     - ``signoff run --only liberty,arcs,rebuilt`` on 2026-12-20 against the
+       Liberty of d02ebe5 and again against that of main (rebuilt 32 and 34
+       items, liberty 102, arcs 154, all passed);
+       ``tests/test_run_lengths.py``, ``tests/test_search_steps.py``,
+       ``tests/test_shared_runs.py`` and ``tests/test_model_families.py`` (each
+       rule at its limit and both orders of its least or greatest);
+       ``tools/stage_report``, which marks a stage over its share, with
+       ``tests/test_stage_budget.py``.
    * - 50
      - ngspice's ``alterparam`` takes one assignment and drops the rest of
        the line without a warning. A search step that set the clock and data
