@@ -106,6 +106,20 @@ def command_drain_resistance(arguments):
     return 1 if failed else 0
 
 
+def command_pin_resistance(arguments):
+    from scarpad.studies.drain_resistance import pin_resistance
+
+    # a pin that fails is reported and the others are still solved
+    failed = False
+    for pin in arguments.pins:
+        try:
+            print(pin_resistance(arguments.netlist, pin, arguments.width, arguments.length).line())
+        except ScarpadError as error:
+            print(f"scarpad: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
 def command_bench_times(arguments):
     from scarpad.characterise.corners import load_corners
     from scarpad.studies.bench_log import bench_seconds
@@ -168,6 +182,13 @@ def main(argv=None):
                                 help="PAD to output drain resistance of extracted odrv netlists")
     drain.add_argument("netlists", nargs="+", metavar="NETLIST", help="netlists of signoff extract")
     drain.set_defaults(run=command_drain_resistance)
+    pin = commands.add_parser("pin-resistance",
+                              help="resistance from a pin to the source or drain of every device of one size")
+    pin.add_argument("netlist", metavar="NETLIST", help="netlist of signoff extract")
+    pin.add_argument("pins", nargs="+", metavar="PIN")
+    pin.add_argument("--width", type=float, required=True, help="device width in um")
+    pin.add_argument("--length", type=float, required=True, help="device length in um")
+    pin.set_defaults(run=command_pin_resistance)
     times = commands.add_parser("bench-times", help="core time of signoff's bench runs at every corner")
     times.add_argument("benches", nargs="+", metavar="BENCH")
     times.add_argument("--spec", default="build/signoff/scarpad/spec", help="signoff's bench run folders")

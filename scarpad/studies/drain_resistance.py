@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# drain_resistance.py    PAD to output drain resistance, extracted odrv
+# drain_resistance.py    pin to device resistance of extracted netlists
 # ----------------------------------------------------------------------------
 
 import math
@@ -15,6 +15,9 @@ from scarpad.studies.hand_energy import Device, spice_number
 
 PORT = "PAD"
 KINDS = {"sg13_hv_nmos": "NMOS", "sg13_hv_pmos": "PMOS"}
+
+# kit devices that are no wiring, by their count of terminals
+OTHER_DEVICES = {"rppd": 3, "cap_cmim": 2, "dantenna": 2, "dpantenna": 2}
 
 # Magic writes L to the nanometre, so anything further off is another device
 LENGTH_TOLERANCE_UM = 0.001
@@ -95,6 +98,9 @@ def read_element(path, number, line, resistors, devices):
         resistors.append(Resistor(fields[0], fields[1], fields[2], ohms))
     elif letter == "C" and len(fields) == 4:
         pass
+    elif letter == "X" and any(len(fields) > count + 1 and fields[count + 1] == model
+                               for model, count in OTHER_DEVICES.items()):
+        pass
     elif letter == "X" and len(fields) >= 6 and fields[5] in KINDS:
         device = Device(fields[0], tuple(fields[1:5]), fields[5], " ".join(fields[6:]))
         if device.value("ng", 1.0) != 1 or device.value("m", 1.0) != 1:
@@ -138,8 +144,12 @@ def read_network(path):
 # output devices
 # ----------------------------------------------------------------------------
 
+def on_net(node, net):
+    return node == net or node.startswith(net + "__")
+
+
 def on_pad(node):
-    return node == PORT or node.startswith(PORT + "__")
+    return on_net(node, PORT)
 
 
 def output_drains(network):
@@ -208,21 +218,26 @@ def grounded_inverse(resistors, ground, tied=()):
         raise ScarpadError(f"resistor network from {ground} cannot be solved") from None
 
 
-def output_stage(network, kind, drains):
-    reached = connected(network.resistors, PORT)
-    for name, drain in drains.items():
-        if drain not in reached:
-            raise ScarpadError(f"{network.cell}: no resistive path from {PORT} to the drain of {name} ({drain})")
-
-    # each finger alone, then all drains tied
-    inverse, index = grounded_inverse(network.resistors, PORT)
-    fingers = {name: 0.0 if drain == PORT else float(inverse[index[drain], index[drain]])
-               for name, drain in drains.items()}
-    if PORT in drains.values():
-        return OutputStage(kind, 0.0, fingers)
-    inverse, index = grounded_inverse(network.resistors, PORT, tied=set(drains.values()))
+def alone_and_tied(network, port, terminals, what):
+    """Ohms from the port to each terminal alone, by device, and to every
+    terminal tied together."""
+    reached = connected(network.resistors, port)
+    for name, node in terminals.items():
+        if node not in reached:
+            raise ScarpadError(f"{network.cell}: no resistive path from {port} to the {what} of {name} ({node})")
+    inverse, index = grounded_inverse(network.resistors, port)
+    alone = {name: 0.0 if node == port else float(inverse[index[node], index[node]])
+             for name, node in terminals.items()}
+    if port in terminals.values():
+        return alone, 0.0
+    inverse, index = grounded_inverse(network.resistors, port, tied=set(terminals.values()))
     merged = index["tied drains"]
-    return OutputStage(kind, float(inverse[merged, merged]), fingers)
+    return alone, float(inverse[merged, merged])
+
+
+def output_stage(network, kind, drains):
+    fingers, parallel = alone_and_tied(network, PORT, drains, "drain")
+    return OutputStage(kind, parallel, fingers)
 
 
 def drain_resistance(path):
@@ -231,6 +246,59 @@ def drain_resistance(path):
         raise ScarpadError(f"{network.cell}: .subckt has no port {PORT}")
     drains = output_drains(network)
     return DrainResistance(network.cell, {kind: output_stage(network, kind, found) for kind, found in drains.items()})
+
+
+# ----------------------------------------------------------------------------
+# any pin to the devices of one size
+# ----------------------------------------------------------------------------
+
+@dataclass
+class PinResistance:
+    cell: str
+    pin: str
+    width_um: float
+    length_um: float
+    tied: float                 # ohms, every terminal on the pin tied together
+    devices: dict               # device name: ohms to its terminal alone
+
+    @property
+    def worst(self):
+        return max(self.devices.items(), key=lambda item: item[1])
+
+    def line(self):
+        name, ohms = self.worst
+        return (f"{self.cell:12s} {self.pin:5s} {self.tied:8.3f} ohm to {len(self.devices):3d} devices "
+                f"of {self.width_um:g}/{self.length_um:g} um   worst {name:8s} {ohms:8.3f} ohm")
+
+
+def pin_terminals(network, pin, width_um, length_um):
+    """The source or drain on a pin's pieces of each MOS device of one W
+    and L."""
+    terminals = {}
+    for device in network.devices:
+        if (abs(device.value("w") * 1e6 - width_um) > LENGTH_TOLERANCE_UM
+                or abs(device.value("l") * 1e6 - length_um) > LENGTH_TOLERANCE_UM):
+            continue
+        first, _, second, _ = device.terminals
+        if on_net(first, pin) and on_net(second, pin):
+            raise ScarpadError(f"{network.cell}: {device.name} has both source and drain on {pin}")
+        if on_net(first, pin) or on_net(second, pin):
+            terminals[device.name] = first if on_net(first, pin) else second
+    if not terminals:
+        raise ScarpadError(f"{network.cell}: no device of W = {width_um:g} um and L = {length_um:g} um "
+                           f"has its source or drain on {pin}")
+    return terminals
+
+
+def pin_resistance(path, pin, width_um, length_um):
+    """Resistance from a pin's port to the source or drain terminals on
+    that pin of every MOS device of one W and L, with the devices removed."""
+    network = read_network(path)
+    if pin not in network.ports:
+        raise ScarpadError(f"{network.cell}: .subckt has no port {pin}")
+    terminals = pin_terminals(network, pin, width_um, length_um)
+    devices, tied = alone_and_tied(network, pin, terminals, "terminal")
+    return PinResistance(network.cell, pin, width_um, length_um, tied, devices)
 
 
 # ----------------------------------------------------------------------------
@@ -263,6 +331,10 @@ class HandStage:
 def centre_inside(shape, outer):
     x, y = (shape.x0 + shape.x1) / 2, (shape.y0 + shape.y1) / 2
     return outer.x0 <= x <= outer.x1 and outer.y0 <= y <= outer.y1
+
+
+def overlaps(first, second):
+    return first.x0 < second.x1 and second.x0 < first.x1 and first.y0 < second.y1 and second.y0 < first.y1
 
 
 def bus_squares(positions, feed, height):
@@ -320,6 +392,79 @@ def hand_drain_resistance(cell, rules):
     link_squares = abs((pmos_bus.y0 + pmos_bus.y1) / 2 - label_y) / (link.x1 - link.x0)
     return {"NMOS": hand_stage(cell, rules, "NMOS", nmos_bus, label_x, 0.0),
             "PMOS": hand_stage(cell, rules, "PMOS", pmos_bus, (link.x0 + link.x1) / 2, link_squares)}
+
+
+@dataclass
+class HandPin:
+    pin: str
+    strips: int                 # clamp diffusion strips under the bus
+    vias2: int                  # totals over the strips
+    vias1: int
+    contacts: int
+    bus_squares: float          # Metal3 and Metal4 from the label along the bus
+    ohms: float
+
+
+def strip_ohms(rules, strip, bus):
+    """Metal1 and Metal2 of one diffusion strip beyond its bus, which carry
+    their share of the strip's current, spread along them, to the bus edge."""
+    sheet = 1 / (1 / rules.electrical("metal1_sheet_resistance") + 1 / rules.electrical("metal2_sheet_resistance"))
+    length = strip.y1 - strip.y0
+    beyond = length - max(0, min(strip.y1, bus.y1) - max(strip.y0, bus.y0))
+    return (beyond / length) ** 2 * sheet * beyond / (strip.x1 - strip.x0) / 3
+
+
+def hand_pin_resistance(cell, rules, pin):
+    """Hand estimate from a rail clamp's supply pin to its clamp devices.
+    The label sits at the centre of the pin's first shape, which is the bus
+    over the clamp's strips of that net, in Metal3 under Metal4.  Each
+    strip under it that holds diffusion contacts joins it through its Via2,
+    Via1 and contacts in parallel, and through its metal beyond the bus."""
+    shapes = cell.shapes
+    if pin not in cell.pins:
+        raise ScarpadError(f"{cell.name}: no pin {pin}")
+    bus = cell.pins[pin].shapes[0]
+    if not any(centre_inside(metal4, bus) and centre_inside(bus, metal4) for metal4 in shapes["Metal4.drawing"]):
+        raise ScarpadError(f"{cell.name}: the first shape of {pin} has no Metal4 over it")
+    ohms = {name: rules.electrical(name) for name in ("via2_resistance", "via1_resistance", "contact_resistance")}
+
+    # device Activ is the Activ that gates cross, which leaves out the rings
+    devices = [activ for activ in shapes["Activ.drawing"]
+               if any(overlaps(gate, activ) for gate in shapes["GatPoly.drawing"])]
+    counts, positions, strip_totals = [], [], []
+    for metal2 in shapes["Metal2.drawing"]:
+        if not any(centre_inside(metal2, activ) for activ in devices):
+            continue
+        vias2 = sum(centre_inside(via, metal2) and centre_inside(via, bus) for via in shapes["Via2.drawing"])
+        contacts = sum(centre_inside(contact, metal2) for contact in shapes["Cont.drawing"])
+        if not vias2 or not contacts:
+            continue
+        vias1 = sum(centre_inside(via, metal2) for via in shapes["Via1.drawing"])
+        if not vias1:
+            raise ScarpadError(f"{cell.name}: {pin} strip at x = {metal2.x0 / 1000} um has no Via1")
+        counts.append((vias2, vias1, contacts))
+        positions.append((metal2.x0 + metal2.x1) / 2)
+        strip_totals.append(ohms["via2_resistance"] / vias2 + ohms["via1_resistance"] / vias1
+                            + ohms["contact_resistance"] / contacts + strip_ohms(rules, metal2, bus))
+    if not counts:
+        raise ScarpadError(f"{cell.name}: no diffusion strip under the first shape of {pin}")
+
+    # bus from the label, Metal3 and Metal4 side by side
+    sheet = 1 / (1 / rules.electrical("metal3_sheet_resistance") + 1 / rules.electrical("metal4_sheet_resistance"))
+    squares = bus_squares(positions, (bus.x0 + bus.x1) / 2, bus.y1 - bus.y0)
+    total = 1 / sum(1 / value for value in strip_totals) + squares * sheet
+    return HandPin(pin, len(counts), *(sum(column) for column in zip(*counts)), squares, total)
+
+
+# A rail clamp's wiring from either supply pin to its clamp devices must
+# stay below this, so that the drop at its rated currents stays small.
+SUPPLY_OHMS_MAX = 0.5
+
+
+def supply_resistance_met(ohms):
+    if not math.isfinite(ohms) or ohms < 0:
+        raise ScarpadError(f"supply resistance {ohms} ohm is not a resistance")
+    return ohms < SUPPLY_OHMS_MAX
 
 
 def agrees(hand, extracted):
