@@ -2,16 +2,20 @@
 # test_hand_models.py    extracted figures against hand calculations
 # ----------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import VARIANTS, draw_odrv
-from scarpad.netlist import pmos_width_um
+from scarpad.blocks.rclamp import DEFAULTS as RCLAMP
+from scarpad.blocks.rclamp import draw_rclamp
+from scarpad.netlist import RCLAMP_LENGTH_UM, pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
-from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
+from scarpad.studies.drain_resistance import (agrees, bus_squares, drain_resistance, hand_drain_resistance,
+                                              hand_pin_resistance, pin_resistance, supply_resistance_met)
 from scarpad.studies.trigger_tau import agrees as tau_agrees
 from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
 
@@ -71,6 +75,63 @@ def test_band_needs_a_positive_hand_value():
 ])
 def test_bus_squares(positions, feed, squares):
     assert bus_squares(positions, feed, 2.0) == pytest.approx(squares)
+
+
+# ----------------------------------------------------------------------------
+# supply resistance, rclamp
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def rclamp_cell():
+    rules = load_rules()
+    return rules, draw_rclamp(rules, "rclamp", **RCLAMP)
+
+
+@pytest.fixture(scope="module")
+def supply_hand(rclamp_cell):
+    rules, cell = rclamp_cell
+    return {pin: hand_pin_resistance(cell, rules, pin) for pin in ("VDD", "VSS")}
+
+
+def test_hand_counts_the_clamp_strips(supply_hand):
+    # 50 fingers share 25 drain strips and 26 source strips
+    assert supply_hand["VDD"].strips == RCLAMP["fingers"] // 2
+    assert supply_hand["VSS"].strips == RCLAMP["fingers"] // 2 + 1
+
+
+@pytest.mark.parametrize("pin", ["VDD", "VSS"])
+def test_rclamp_supply_resistance_against_hand(supply_hand, pin):
+    # fails with a one-line message when signoff extract has not been run
+    extracted = pin_resistance(EXTRACTED / "rclamp.spice", pin, RCLAMP["width"], RCLAMP_LENGTH_UM).tied
+    estimate = supply_hand[pin].ohms
+    print(f"\nrclamp {pin}: extracted {extracted:.4f} ohm, hand {estimate:.4f} ohm, ratio {extracted / estimate:.3f}")
+    assert agrees(estimate, extracted)
+    assert not agrees(estimate, 2 * extracted)
+    assert not agrees(estimate, extracted / 2)
+    assert supply_resistance_met(extracted)
+
+
+@pytest.mark.parametrize("ohms, met", [(0.0, True), (0.499, True), (0.5, False), (0.501, False)])
+def test_supply_resistance_limit(ohms, met):
+    assert supply_resistance_met(ohms) is met
+
+
+@pytest.mark.parametrize("ohms", [-0.1, float("nan"), float("inf")])
+def test_supply_resistance_refuses_what_is_no_resistance(ohms):
+    with pytest.raises(ScarpadError, match="not a resistance"):
+        supply_resistance_met(ohms)
+
+
+def test_supply_hand_refuses_a_missing_pin_or_metal4(rclamp_cell):
+    rules, cell = rclamp_cell
+    with pytest.raises(ScarpadError, match="no pin VIO"):
+        hand_pin_resistance(cell, rules, "VIO")
+    bare = replace(cell, shapes={**cell.shapes, "Metal4.drawing": []})
+    with pytest.raises(ScarpadError, match="first shape of VDD has no Metal4 over it"):
+        hand_pin_resistance(bare, rules, "VDD")
+    stripless = replace(cell, shapes={**cell.shapes, "Via2.drawing": []})
+    with pytest.raises(ScarpadError, match="no diffusion strip under the first shape of VSS"):
+        hand_pin_resistance(stripless, rules, "VSS")
 
 
 # ----------------------------------------------------------------------------

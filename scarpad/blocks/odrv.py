@@ -64,8 +64,10 @@ def pmos_finger_width(width_nm):
 # output devices
 # ----------------------------------------------------------------------------
 
-def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PAD"):
-    """An output device in its two rings, drawn about its own origin."""
+def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PAD", drain_half=None):
+    """An output device in its two rings, drawn about its own origin.  The
+    drain bus takes the half of the fingers at the gate bus unless
+    drain_half names the other ("low" or "high")."""
     part = CellLayout(kind, 0, 0)
     source = "VSS" if kind == "nmos" else "VDD"
     nets = [source if k % 2 == 0 else drain_net for k in range(fingers + 1)]
@@ -87,12 +89,15 @@ def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PA
         part.add("pSD.drawing", grown(device.core, rules["psd_gate_enclosure"]))
         extent = grown(outer, dim.psd_tap)
 
-    # source bus on the half away from the gate bus, drain bus on the other
+    # drain bus on the half at the gate bus, source bus on the other
     activ = device.activ
     middle = snap_down((activ.y0 + activ.y1) // 2)
     low = (activ.y0, middle - dim.wide_space // 2)
     high = (middle + dim.wide_space - dim.wide_space // 2, activ.y1)
-    buses = {source: low, drain_net: high} if kind == "nmos" else {drain_net: low, source: high}
+    drain_half = drain_half or ("high" if bus_side == "top" else "low")
+    if drain_half not in ("low", "high"):
+        raise ScarpadError(f"output device: drain half {drain_half!r} is neither low nor high")
+    buses = {source: low, drain_net: high} if drain_half == "high" else {drain_net: low, source: high}
 
     # diffusion strips up to Metal2, and to Metal3 under their bus
     for strip, net in device.strips:

@@ -286,8 +286,8 @@ def draw_mim(cell, rules, x0, y0, unit_length):
                     cell.add("Vmim.drawing", centred(vx, vy, via, via))
             plates[column, row], mims[column, row] = plate, mim
 
-    # plates joined across the gaps: Metal5 in the middle of each row and
-    # at the outer ends of the row gap, TopMetal1 in the middle of each row
+    # plates joined across the column gap in the middle of each row, Metal5
+    # and TopMetal1; the row gap is filled once the trigger island is placed
     link = rules["plate_link_width"]
     top_link = rules["topmetal1_link_width"]
     for row in range(MIM_ROWS):
@@ -297,16 +297,14 @@ def draw_mim(cell, rules, x0, y0, unit_length):
             cell.add("Metal5.drawing", Rect(left.x1, middle - link // 2, right.x0, middle + link // 2))
             left, right = mims[column, row], mims[column + 1, row]
             cell.add("TopMetal1.drawing", Rect(left.x1, middle - top_link // 2, right.x0, middle + top_link // 2))
-    lower, upper = plates[0, 0], plates[0, 1]
-    cell.add("Metal5.drawing", Rect(lower.x0, lower.y1, lower.x0 + link, upper.y0))
-    lower, upper = plates[MIM_COLUMNS - 1, 0], plates[MIM_COLUMNS - 1, 1]
-    cell.add("Metal5.drawing", Rect(lower.x1 - link, lower.y1, lower.x1, upper.y0))
     return Capacitor(plates, mims, (plates[0, 0].y1, plates[0, 1].y0), bounding(list(plates.values())))
 
 
 def draw_trigger_island(cell, dim, rules, capacitor, x):
     """Metal5 island in the row gap, under a TopMetal1 link between the
-    rows of the column that holds x; returns the island's centre."""
+    rows of the column that holds x, and the rest of the row gap filled
+    with Metal5 that joins the VSS plates of the two rows; returns the
+    island's centre."""
     space = rules["mim_island_space"]
     link = rules["plate_link_width"]
     top_link = rules["topmetal1_link_width"]
@@ -329,6 +327,17 @@ def draw_trigger_island(cell, dim, rules, capacitor, x):
     via_field(cell, "Via4.drawing", grown(island, -dim.via_endcap), rules["via4_size"], dim.via_pitch)
     lower, upper = capacitor.mims[column, 0], capacitor.mims[column, 1]
     cell.add("TopMetal1.drawing", Rect(x - top_link // 2, lower.y1, x + top_link // 2, upper.y0))
+
+    # row gap filled beside the island, so that the VSS plates of the two
+    # rows carry the supply between the top strap and the source bus
+    for fill_column in range(MIM_COLUMNS):
+        plate = capacitor.plates[fill_column, 0]
+        pieces = [(plate.x0, plate.x1)]
+        if fill_column == column:
+            pieces = [(plate.x0, island.x0 - space), (island.x1 + space, plate.x1)]
+        for x0, x1 in pieces:
+            if x1 - x0 >= link:
+                cell.add("Metal5.drawing", Rect(x0, gap_y0, x1, gap_y1))
     return x, y
 
 
@@ -336,22 +345,38 @@ def draw_trigger_island(cell, dim, rules, capacitor, x):
 # block
 # ----------------------------------------------------------------------------
 
-def plate_tie(cell, dim, rules, plate, bus, side):
-    """Via arrays from a VSS Metal3 bus through a Metal4 pad to the Metal5
-    plate over it, at the left or right end of their overlap; False where
-    the overlap has no room for them."""
-    size = rules["plate_tie_size"]
-    x0, x1 = max(plate.x0, bus.x0) + dim.via_endcap, min(plate.x1, bus.x1) - dim.via_endcap
-    y0, y1 = max(plate.y0, bus.y0) + dim.via_endcap, min(plate.y1, bus.y1) - dim.via_endcap
-    if x1 - x0 < size or y1 - y0 < size:
-        return False
-    x = x0 if side == "left" else x1 - size
-    y = snap_down((y0 + y1 - size) // 2)
-    pad = cell.add("Metal4.drawing", Rect(x, y, x + size, y + size))
-    inner = grown(pad, -dim.via_endcap)
-    via_field(cell, "Via3.drawing", inner, rules["via3_size"], dim.via_pitch)
-    via_field(cell, "Via4.drawing", inner, rules["via4_size"], dim.via_pitch)
-    return True
+def plate_ties(cell, dim, rules, plates, bus):
+    """Via4 fields from a VSS Metal4 bus up to every Metal5 plate over it;
+    the number of plates tied."""
+    tied = 0
+    for plate in plates:
+        x0, x1 = max(plate.x0, bus.x0), min(plate.x1, bus.x1)
+        y0, y1 = max(plate.y0, bus.y0), min(plate.y1, bus.y1)
+        inner = Rect(x0, y0, x1, y1) if x0 < x1 and y0 < y1 else None
+        if inner is None or min(x1 - x0, y1 - y0) < rules["via4_size"] + 2 * dim.via_endcap:
+            continue
+        via_field(cell, "Via4.drawing", grown(inner, -dim.via_endcap), rules["via4_size"], rules["supply_via_pitch"])
+        tied += 1
+    return tied
+
+
+def slices(lo, hi, widest, gap):
+    """Equal pieces of the span lo to hi, none wider than widest, with gaps
+    between them; none where the span is too short for a via with its end
+    caps."""
+    if hi - lo <= 0:
+        return []
+    count = -(-(hi - lo + gap) // (widest + gap))
+    width = snap_down((hi - lo - (count - 1) * gap) // count)
+    pieces = [(lo + k * (width + gap), lo + k * (width + gap) + width) for k in range(count)]
+    pieces[-1] = (pieces[-1][0], hi)
+    return pieces
+
+
+def metal4_over(cell, dim, rules, bus):
+    """Metal4 over a Metal3 bus, joined to it by a Via3 field."""
+    cell.add("Metal4.drawing", bus)
+    via_field(cell, "Via3.drawing", grown(bus, -dim.via_endcap), rules["via3_size"], rules["supply_via_pitch"])
 
 
 def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fingers=50, width=20.0):
@@ -365,9 +390,9 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
     wire = rules["trigger_wire_width"]
     cell = CellLayout(name, 0, 0)
 
-    # clamp NMOS at the bottom, its outer ring over the VDD strap
+    # clamp NMOS at the bottom, its drain half next to the bottom edge
     part, clamp = output_device(dim, rules, "nmos", fingers, width_nm, dim.contact_gate,
-                                rules["gate_length_hv_nmos"], drain_net="VDD")
+                                rules["gate_length_hv_nmos"], drain_net="VDD", drain_half="low")
     dx, dy = edge - clamp["extent"].x0, edge - clamp["outer"].y0
     cell.merge(part, dx, dy)
     clamp = moved_anchors(clamp, dx, dy)
@@ -399,37 +424,46 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
     devices_top = inverter.outline.y1 + gap + dim.ring_width + edge
     top = max(devices_top, capacitor.outline.y1 + edge)
 
-    # supply buses and straps
-    bottom_strap = Rect(0, 0, right, clamp["outer"].y0 + dim.ring_width)
-    top_strap = Rect(0, top - dim.ring_width - edge, right, top)
-    drain, source = clamp["buses"]["VDD"], clamp["buses"]["VSS"]
-    vdd_bus = Rect(clamp["activ"].x0, drain[0], vdd_x + strap, drain[1])
-    vss_bus = Rect(clamp["inner"].x0, source[0], vss_x + strap, source[1])
-    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, bottom_strap.y0 + dim.via_endcap, vdd_x + strap,
-                                                inverter.vdd_rail.y1))
-    vss_strap = cell.add("Metal2.drawing", Rect(vss_x, vss_bus.y0, vss_x + strap, top_strap.y1 - dim.via_endcap))
-
-    # buses and the inverter rails joined to the straps
-    join_straps(cell, dim, ((vdd_strap, bottom_strap), (vdd_strap, vdd_bus), (vss_strap, vss_bus),
-                            (vss_strap, top_strap)),
-                ((inverter.vss_rail, vss_strap), (inverter.vdd_rail, vdd_strap)))
-
-    # lower plates tied down to the VSS bus where they cover it; the Metal5
-    # links join the rest
-    ties = [plate_tie(cell, dim, rules, capacitor.plates[0, 0], vss_bus, "left"),
-            plate_tie(cell, dim, rules, capacitor.plates[MIM_COLUMNS - 1, 0], vss_bus, "right")]
-    if not any(ties):
-        raise ScarpadError("rclamp: no Metal5 plate covers enough of the VSS bus for its tie")
-
     # TRIG in Metal4: inverter to rppd head, and to the island between the rows
     ax, ay = inverter.trigger
     bx, by = rppd.trigger
     island_x, island_y = draw_trigger_island(cell, dim, rules, capacitor, bx)
     half = wire // 2
-    cell.add("Metal4.drawing", Rect(ax - half, ay - half, bx + half, ay + half))
-    cell.add("Metal4.drawing", Rect(bx - half, min(by, island_y) - half, bx + half, max(ay, island_y) + half))
+    trigger_wires = [Rect(ax - half, ay - half, bx + half, ay + half),
+                     Rect(bx - half, min(by, island_y) - half, bx + half, max(ay, island_y) + half)]
     if island_x != bx:
-        cell.add("Metal4.drawing", Rect(min(bx, island_x) - half, island_y - half,
-                                        max(bx, island_x) + half, island_y + half))
+        trigger_wires.append(Rect(min(bx, island_x) - half, island_y - half, max(bx, island_x) + half,
+                                  island_y + half))
+    for trigger_wire in trigger_wires:
+        cell.add("Metal4.drawing", trigger_wire)
 
-    return finish_block(cell, (bottom_strap, vdd_bus), (vss_bus, top_strap), right, top)
+    # Supply buses in Metal3 under Metal4, none of them narrow: VDD over the
+    # drain half down to the bottom edge, and VSS over the source half, up
+    # the block in columns clear of the trigger wiring, and along the top
+    # edge.  Every piece of either pin can feed the clamp.
+    drain, source = clamp["buses"]["VDD"], clamp["buses"]["VSS"]
+    widest = rules["metal_slit_free_width"]
+    keep_out = grown(bounding(trigger_wires), dim.wide_space)
+    vdd_bus = Rect(0, 0, right, drain[1])
+    vss_bus = Rect(0, source[0], right, source[1])
+    top_bus = Rect(0, max(keep_out.y1, top - widest), right, top)
+    columns = [Rect(x0, vss_bus.y1, x1, top_bus.y0)
+               for lo, hi in ((0, keep_out.x0), (keep_out.x1, right))
+               for x0, x1 in slices(lo, hi, widest, dim.wide_space) if top_bus.y0 > vss_bus.y1]
+    vss_buses = [vss_bus, *columns, top_bus]
+    for bus in [vdd_bus, *vss_buses]:
+        metal4_over(cell, dim, rules, bus)
+
+    # VSS plates tied to the VSS Metal4 wherever it lies under them
+    plates = list(capacitor.plates.values())
+    if not sum(plate_ties(cell, dim, rules, plates, bus) for bus in vss_buses):
+        raise ScarpadError("rclamp: no Metal5 plate covers a VSS bus for its tie")
+
+    # Metal2 straps at the right, for the inverter rails
+    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, vdd_bus.y0 + dim.via_endcap, vdd_x + strap,
+                                                inverter.vdd_rail.y1))
+    vss_strap = cell.add("Metal2.drawing", Rect(vss_x, vss_bus.y0, vss_x + strap, top_bus.y1 - dim.via_endcap))
+    join_straps(cell, dim, ((vdd_strap, vdd_bus), (vss_strap, vss_bus), (vss_strap, top_bus)),
+                ((inverter.vss_rail, vss_strap), (inverter.vdd_rail, vdd_strap)))
+
+    return finish_block(cell, (vdd_bus,), vss_buses, right, top)
