@@ -10,7 +10,7 @@ import pytest
 from scarpad import ScarpadError
 from scarpad.characterise.measure import Waveforms
 from scarpad.kit import kit_root
-from scarpad.studies.kit_rclamp import (EDGE_DECK, GMIN_SHARE, RAIL_CLAMP_CELLS, WAVE_COLUMNS, Clamp, deck_option,
+from scarpad.studies.kit_rclamp import (EDGE_DECK, GMIN_SHARE, HOLD_DECK, RAIL_CLAMP_CELLS, WAVE_COLUMNS, Clamp, deck_option,
                                         edge_csv, gmin_share, placed_box)
 from scarpad.studies.plot_edge import read_edge
 
@@ -23,8 +23,9 @@ ROOT = TESTS.parent
 # deck option and the gmin bound
 # ----------------------------------------------------------------------------
 
-def test_kit_edge_deck_raises_gmin():
-    assert deck_option(ROOT / EDGE_DECK, "gmin") == pytest.approx(1e-5)
+@pytest.mark.parametrize("deck", [EDGE_DECK, HOLD_DECK])
+def test_kit_decks_raise_gmin(deck):
+    assert deck_option(ROOT / deck, "gmin") == pytest.approx(1e-5)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -154,8 +155,8 @@ def test_edge_csv_bad_file_fails(name, message):
 
 
 def test_current_density():
-    assert Clamp("case", 2000.0, 100.0, 0.02, 0.2, 0.04).density == pytest.approx(50.0)
+    assert Clamp("case", "rc", 2000.0, 100.0, 0.02, 0.2, 0.04, {}).density == pytest.approx(50.0)
 
 
 def test_supply_held_at_the_cell():
-    assert Clamp("case", 2000.0, 120.0, 0.02, 0.2, 0.04).held_v(3.3, 10.0) == pytest.approx(2.1)
+    assert Clamp("case", "rc", 2000.0, 120.0, 0.02, 0.2, 0.04, {}).held_v(3.3, 10.0) == pytest.approx(2.1)

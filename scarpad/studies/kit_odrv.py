@@ -19,6 +19,7 @@ from scarpad.characterise.measure import Waveforms
 from scarpad.characterise.runner import printed_value
 from scarpad.kit import kit_root
 from scarpad.liberty_read import read_liberty, table_index, table_values
+from scarpad.studies.drain_resistance import on_net, pin_resistance, read_network
 from scarpad.studies.fo4 import interpolate
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -56,6 +57,12 @@ LIBERTY_SLEW_KEYS = ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_
 # The sweep's end points repeat the odrv_iv and kit_iv conditions, so they
 # must agree with those benches to this fraction.
 END_POINT_TOLERANCE = 0.005
+
+# the kit PMOS cell: its fingers, and the nets whose wiring carries its current
+WIRING_CORNER      = "tt"
+KIT_PMOS_FINGER_UM = 6.66
+KIT_LENGTH_UM      = 0.6
+KIT_PMOS_NETS      = ("iovdd", "pad")
 
 
 def kit_io_folder():
@@ -192,10 +199,12 @@ def signoff(arguments):
     return result.returncode, (result.stdout + result.stderr).strip()
 
 
-def simulate(config, bench, corner):
-    """Log text and folder of one bench run at one corner."""
-    label = f"signoff sim {config} {bench} --corner {corner}"
-    status, output = signoff(["sim", config, bench, "--corner", corner])
+def simulate(config, bench, corner, defines=None):
+    """Log text and folder of one bench run at one corner, with the
+    configuration's [vars] set as defines gives them."""
+    settings = [argument for name, value in (defines or {}).items() for argument in ("-D", f"{name}={value}")]
+    label = " ".join(["signoff sim", config, bench, "--corner", corner, *settings])
+    status, output = signoff(["sim", config, bench, "--corner", corner, *settings])
     if status != 0:
         last = output.splitlines()[-1] if output else "no output"
         raise ScarpadError(f"{label} failed: {last}")
@@ -273,6 +282,18 @@ def run_study():
         names = [f"{driver}_{load}p_{edge}_ns" for driver in DRIVERS for load in LOADS_PF for edge in EDGES]
         found["tran"][corner] = figures(text, names, f"kit_tran {corner}")
 
+    # the kit PMOS stage's wiring: its source current with capacitance only,
+    # and the resistance of its supply and PAD wiring by the nodal solver
+    text, _ = simulate(KIT_CONFIG, "kit_iv", WIRING_CORNER, {"kit_pmos_parasitics": "c"})
+    found["pmos_c_source_ma"] = figures(text, ["kit_source_ma"], f"kit_iv {WIRING_CORNER} capacitance only")[
+        "kit_source_ma"]
+    netlist = ROOT / "build" / "extracted" / f"{STAGE_CELLS[1]}.spice"
+    network = read_network(netlist)
+    found["pmos_wiring"] = {
+        net: (sum(on_net(r.first, net) and on_net(r.second, net) for r in network.resistors),
+              pin_resistance(netlist, net, KIT_PMOS_FINGER_UM, KIT_LENGTH_UM).tied)
+        for net in KIT_PMOS_NETS}
+
     # sweep, its end points held to the benches above
     text, folder = simulate(KIT_CONFIG, "kit_sweep", SWEEP_CORNER)
     found["sweep"] = Waveforms(folder / SWEEP_FILE, SWEEP_COLUMNS)
@@ -324,6 +345,8 @@ def sweep_csv(sweep):
 def report_text(found):
     corners = "tt (3.3 V, 25 °C) and ss (3.0 V, 125 °C)"
     kit_boxes = found["kit_boxes"]
+    wiring_rc = found["drivers"][WIRING_CORNER][-1].source_ma
+    iovdd, pad = (found["pmos_wiring"][net] for net in KIT_PMOS_NETS)
     parts = [
         f".. written by {GENERATOR} ({COMMAND}), not by hand",
         ".. ---------------------------------------------------------------------------",
@@ -365,7 +388,17 @@ def report_text(found):
         "``sg13g2_Clamp_N15N15D`` is extracted with wiring capacitance only (``parasitics = \"c\"``), "
         "because Magic's resistance extraction of that cell stops on signal 11. Its NMOS therefore "
         "sees no metal resistance, while odrv and ``sg13g2_Clamp_P15N15D`` are extracted with "
-        "resistance and capacitance.",
+        "resistance and capacitance, so the sink currents of section 3 set odrv with its wiring "
+        "beside the kit NMOS without its own.",
+        "",
+        f"The wiring's share can be seen on the kit's PMOS cell. At {WIRING_CORNER} its source current of "
+        f"section 3 is {wiring_rc:.2f} mA as extracted with resistance and {found['pmos_c_source_ma']:.2f} mA "
+        f"with capacitance only (``-D kit_pmos_parasitics=c``). The extracted netlist holds {iovdd[0]} "
+        f"resistors on iovdd, {iovdd[1]:.3f} Ω from the iovdd port to the sources of its "
+        f"{KIT_PMOS_FINGER_UM:g} µm fingers tied together, and {pad[0]} on pad, {pad[1]:.3f} Ω from the pad "
+        "port to their drains, by the project's nodal solver (``scarpad pin-resistance``). At that "
+        f"current iovdd drops {iovdd[1] * wiring_rc:.0f} mV and pad {pad[1] * wiring_rc:.1f} mV, so "
+        "most of the difference lies in the iovdd wiring, whose drop lowers the gate drive as well.",
         "",
         heading("3. Output Current and Area"),
         "",

@@ -30,7 +30,18 @@ CORNERS     = ("tt", "ss")
 WAVE_CORNER = "tt"
 KIT_PAD     = "sg13g2_IOPadIOVdd"
 EDGE_DECK   = "benches/kit/kit_rclamp_edge.sp"
+HOLD_DECK   = "benches/kit/kit_rclamp_hold.sp"
 EDGE_DECKS  = ("benches/rclamp_edge.sp", EDGE_DECK)
+HOLD_MA     = (50, 100, 200, 400)
+
+# rclamp runs with its wiring as signoff/scarpad.toml extracts it, and with
+# capacitance only through the kit configuration, like the kit's clamp cell
+EXTRACTIONS = {
+    "rc": "resistance and capacitance",
+    "c": "capacitance only",
+    "kit": "clamp capacitance only, trigger cells resistance and capacitance",
+}
+CAPACITANCE_ONLY = {"rclamp_parasitics": "c"}
 WAVE_FILE   = "rclamp_edge_wave.txt"
 WAVE_COLUMNS = ("clamp_ma", "trigger_v", "vdd_v")
 CSV_COLUMNS  = ("time_ns",) + WAVE_COLUMNS
@@ -110,11 +121,13 @@ def placed_box(gds, pad_name, cell_names):
 @dataclass
 class Clamp:
     name: str
+    extraction: str         # key of EXTRACTIONS
     area_um2: float
     edge_ma: float          # at 10 ns into the edge
     peak_ua: float          # over the 1 ms ramp
     edge_leak_na: float     # 10 us after the edge
     ramp_leak_na: float     # 0.1 ms after the ramp
+    hold_v: dict            # forced mA: VDD at 100 ns
 
     @property
     def density(self):
@@ -158,27 +171,40 @@ def run_study():
     found["rsource"] = sources[EDGE_DECKS[0]]
     found["supply"] = {corner.name: corner.vdd for corner in load_corners()}
     found["clamps"], found["gate"], found["shares"] = {}, {}, {}
+    found["hold_gmin"] = deck_option(ROOT / HOLD_DECK, "gmin")
+    holds = [f"hold_{current}ma_v" for current in HOLD_MA]
     for corner in CORNERS:
-        edge = figures(simulate(PROJECT_CONFIG, "rclamp_edge", corner)[0], ["clamp_ma", "leak_na"],
-                       f"rclamp_edge {corner}")
-        ramp = figures(simulate(PROJECT_CONFIG, "rclamp_ramp", corner)[0], ["peak_ua", "leak_na"],
-                       f"rclamp_ramp {corner}")
-        project = Clamp("rclamp", rclamp_area, edge["clamp_ma"], ramp["peak_ua"], edge["leak_na"], ramp["leak_na"])
+        clamps = []
+        for extraction, config, defines in (("rc", PROJECT_CONFIG, None), ("c", KIT_CONFIG, CAPACITANCE_ONLY)):
+            label = f"{corner}, rclamp with {EXTRACTIONS[extraction]}"
+            edge = figures(simulate(config, "rclamp_edge", corner, defines)[0], ["clamp_ma", "leak_na"],
+                           f"rclamp_edge {label}")
+            ramp = figures(simulate(config, "rclamp_ramp", corner, defines)[0], ["peak_ua", "leak_na"],
+                           f"rclamp_ramp {label}")
+            hold = figures(simulate(config, "rclamp_hold", corner, defines)[0], holds, f"rclamp_hold {label}")
+            clamps.append(Clamp("rclamp", extraction, rclamp_area, edge["clamp_ma"], ramp["peak_ua"], edge["leak_na"],
+                                ramp["leak_na"], {current: hold[f"hold_{current}ma_v"] for current in HOLD_MA}))
 
         kit_edge = figures(simulate(KIT_CONFIG, "kit_rclamp_edge", corner)[0],
                            ["kit_clamp_ma", "kit_leak_na", "kit_gate_edge_v", "kit_gate_settle_v"],
                            f"kit_rclamp_edge {corner}")
         kit_ramp = figures(simulate(KIT_CONFIG, "kit_rclamp_ramp", corner)[0], ["kit_peak_ua", "kit_leak_na"],
                            f"kit_rclamp_ramp {corner}")
-        kit = Clamp("kit clamp", kit_area, kit_edge["kit_clamp_ma"], kit_ramp["kit_peak_ua"],
-                    kit_edge["kit_leak_na"], kit_ramp["kit_leak_na"])
-        found["clamps"][corner] = (project, kit)
+        kit_hold = figures(simulate(KIT_CONFIG, "kit_rclamp_hold", corner)[0],
+                           [f"kit_{name}" for name in holds] + [f"kit_gate_{current}ma_v" for current in HOLD_MA],
+                           f"kit_rclamp_hold {corner}")
+        kit = Clamp("kit clamp", "kit", kit_area, kit_edge["kit_clamp_ma"], kit_ramp["kit_peak_ua"],
+                    kit_edge["kit_leak_na"], kit_ramp["kit_leak_na"],
+                    {current: kit_hold[f"kit_hold_{current}ma_v"] for current in HOLD_MA})
+        found["clamps"][corner] = (*clamps, kit)
 
         found["gate"][corner] = (kit_edge["kit_gate_edge_v"], kit_edge["kit_gate_settle_v"])
         found["shares"][corner] = (
             gmin_share(found["gmin"], kit_edge["kit_gate_edge_v"], 1e-3 * kit.edge_ma, f"kit_rclamp_edge {corner} edge"),
             gmin_share(found["gmin"], kit_edge["kit_gate_settle_v"], 1e-9 * kit.edge_leak_na,
-                       f"kit_rclamp_edge {corner} leakage"))
+                       f"kit_rclamp_edge {corner} leakage"),
+            max(gmin_share(found["hold_gmin"], kit_hold[f"kit_gate_{current}ma_v"], 1e-3 * current,
+                           f"kit_rclamp_hold {corner} at {current} mA") for current in HOLD_MA))
 
     # waveforms of rclamp on the edge, held to rclamp_edge at 10 ns
     text, folder = simulate(KIT_CONFIG, "rclamp_edge_wave", WAVE_CORNER)
@@ -215,7 +241,8 @@ def report_text(found):
     squares = sum(device.squares for device in trigger.resistors)
     mim_area = sum(device.area_um2 for device in trigger.capacitors)
     inverter = {kind: count * width for kind, count, width in TRIGGER_INVERTER}
-    kit_area = found["clamps"][CORNERS[0]][1].area_um2
+    kit_area = found["clamps"][CORNERS[0]][-1].area_um2
+    short = {"rc": "rc", "c": "c", "kit": "c and rc"}
     parts = [
         f".. written by {GENERATOR} ({COMMAND}), not by hand",
         ".. ---------------------------------------------------------------------------",
@@ -256,10 +283,13 @@ def report_text(found):
         "",
         "The kit's three cells are wired as in the pad: the resistor from the supply to the trigger "
         "node, the inverter from the trigger node to the clamp gate, and the clamp from the supply to "
-        "ground. rclamp is taken from the netlist that ``signoff extract`` writes with "
-        f"``{PROJECT_CONFIG}`` and the kit cells from those that it writes with ``{KIT_CONFIG}``. "
-        "Every bench runs through ``signoff sim``, so that the models and corner sections are those of "
-        f"``signoff``. The corners are {corners}.",
+        "ground. The kit cells are taken from the netlists that ``signoff extract`` writes with "
+        f"``{KIT_CONFIG}``. rclamp is run twice: with resistance and capacitance, as ``signoff extract`` "
+        f"writes it with ``{PROJECT_CONFIG}`` and as the library is signed off, and with capacitance only, "
+        f"through ``{KIT_CONFIG}`` with ``-D rclamp_parasitics=c``. The kit's clamp cell carries "
+        "capacitance only (section 2), so rclamp with capacitance only beside the kit clamp is the "
+        "like-for-like pair of every table. Every bench runs through ``signoff sim``, so that the models "
+        f"and corner sections are those of ``signoff``. The corners are {corners}.",
         "",
         heading("2. Extraction"),
         "",
@@ -282,6 +312,10 @@ def report_text(found):
         "clamp is extracted with wiring capacitance only, because Magic's resistance extraction of it "
         "stops on signal 11.",
         "",
+        "In the tables below the column extraction gives rc for a netlist with resistance and "
+        "capacitance, c for capacitance only, and c and rc for the kit clamp, whose clamp cell has "
+        "capacitance only and whose resistor and inverter cells have both.",
+        "",
         heading("3. Edge, Ramp and Leakage"),
         "",
         "The edge bench drives the supply from 0 V to the corner's supply in 10 ns through 10 Ω, and "
@@ -291,9 +325,9 @@ def report_text(found):
         "leakage is read 10 µs after the edge and 0.1 ms after the ramp. The figures are given in the "
         "following table.",
         "",
-        rst_table(["corner", "clamp", "edge (mA)", "VDD at 10 ns (V)", "ramp peak (µA)", "leakage after edge (nA)",
-                   "leakage after ramp (nA)"],
-                  [[corner, clamp.name, f"{clamp.edge_ma:.2f}",
+        rst_table(["corner", "clamp", "extraction", "edge (mA)", "VDD at 10 ns (V)", "ramp peak (µA)",
+                   "leakage after edge (nA)", "leakage after ramp (nA)"],
+                  [[corner, clamp.name, short[clamp.extraction], f"{clamp.edge_ma:.2f}",
                     f"{clamp.held_v(found['supply'][corner], found['rsource']):.3f}", f"{clamp.peak_ua:.4f}",
                     f"{clamp.edge_leak_na:.4g}", f"{clamp.ramp_leak_na:.4g}"]
                    for corner in CORNERS for clamp in found["clamps"][corner]]),
@@ -307,7 +341,23 @@ def report_text(found):
         "after the edge lies above it, because its trigger node settles more slowly than that of "
         "rclamp, and the clamp still conducts slightly at that time.",
         "",
-        heading("4. Area and Current Density"),
+        heading("4. Held Voltage at a Forced Current"),
+        "",
+        "The hold bench forces a current into the supply pin, ramped from 0 to its value in 10 ns and "
+        "held, with ground at 0 V, and reads the supply at the cell at 100 ns. Each clamp then carries "
+        "the whole current, so the figure ranks the clamps by the voltage that they hold at a given "
+        "current. The voltages are given in the following table.",
+        "",
+        rst_table(["corner", "clamp", "extraction", *(f"{current} mA (V)" for current in HOLD_MA)],
+                  [[corner, clamp.name, short[clamp.extraction],
+                    *(f"{clamp.hold_v[current]:.3f}" for current in HOLD_MA)]
+                   for corner in CORNERS for clamp in found["clamps"][corner]]),
+        "",
+        "The difference between the two rows of rclamp at one current is the drop across its supply "
+        "wiring, which the kit clamp's rows leave out. The row ``rclamp_hold_v`` of "
+        f"``{PROJECT_CONFIG}`` binds the rc figure at 200 mA to at most 2.6 V at every corner.",
+        "",
+        heading("5. Area and Current Density"),
         "",
         f"The area of rclamp is its LEF size, guard rings included. The kit clamp's area is the sum of the "
         f"bounding boxes of its three cells in the kit's GDS ({box_text}). In the pad the three cells "
@@ -315,15 +365,16 @@ def report_text(found):
         "between them included, and the pad's supply buses run over them. The figures are given in the "
         "following table.",
         "",
-        rst_table(["corner", "clamp", "area (µm²)", "edge (mA)", "edge (µA/µm²)"],
-                  [[corner, clamp.name, f"{clamp.area_um2:.1f}", f"{clamp.edge_ma:.2f}", f"{clamp.density:.2f}"]
+        rst_table(["corner", "clamp", "extraction", "area (µm²)", "edge (mA)", "edge (µA/µm²)"],
+                  [[corner, clamp.name, short[clamp.extraction], f"{clamp.area_um2:.1f}", f"{clamp.edge_ma:.2f}",
+                    f"{clamp.density:.2f}"]
                    for corner in CORNERS for clamp in found["clamps"][corner]]),
         "",
         f"rclamp takes {project_area / kit_area:.2f} times the area of the kit clamp.",
         "",
-        heading("5. rclamp on the Edge"),
+        heading("6. rclamp on the Edge"),
         "",
-        f"rclamp is run under the edge bench's conditions at {WAVE_CORNER} from 0 to 20 ns on a 0.1 ns "
+        f"rclamp (rc) is run under the edge bench's conditions at {WAVE_CORNER} from 0 to 20 ns on a 0.1 ns "
         "grid. The clamp current, the trigger node and the supply at the cell are in "
         "``doc/study_rclamp_edge.csv`` and are plotted below. The current at 10 ns agrees with the edge "
         f"bench within {100 * END_POINT_TOLERANCE:g} %.",
@@ -331,7 +382,7 @@ def report_text(found):
         ".. image:: study_rclamp_edge.png",
         "   :alt: rclamp clamp current, trigger node and supply against time on the 10 ns edge",
         "",
-        heading("6. Limits of the Comparison"),
+        heading("7. Limits of the Comparison"),
         "",
         f"In the kit edge bench gmin is raised from 1 pS to {found['gmin'] * 1e6:g} µS. The kit's antenna "
         "diode on the clamp gate changes its current abruptly at −3 n Vt, where ngspice passes from the "
@@ -340,13 +391,16 @@ def report_text(found):
         "stop in the same way. ngspice adds gmin across each diode junction. The kit's MOS model uses "
         "a fixed one of its own and its rppd model has no junction, so only the antenna diode takes "
         "it, and the added current is at most gmin times the gate voltage. That bound is given in the "
-        "following table as a share of the figure that it touches. The ramp bench runs with the "
-        "default gmin.",
+        "following table as a share of the figure that it touches. The kit's hold bench raises gmin "
+        f"to {found['hold_gmin'] * 1e6:g} µS as well, because with the default its transient stalls on "
+        "the same diode, and the share of its forced current is the largest over the four currents. "
+        "The ramp bench runs with the default gmin.",
         "",
         rst_table(["corner", "gate at 10 ns (V)", "share of edge current", "gate at 10 µs (V)",
-                   "share of leakage after edge"],
+                   "share of leakage after edge", "share of forced current"],
                   [[corner, f"{found['gate'][corner][0]:.3f}", f"{found['shares'][corner][0]:.2e}",
-                    f"{found['gate'][corner][1]:.3g}", f"{found['shares'][corner][1]:.2e}"]
+                    f"{found['gate'][corner][1]:.3g}", f"{found['shares'][corner][1]:.2e}",
+                    f"{found['shares'][corner][2]:.2e}"]
                    for corner in CORNERS]),
         "",
         "The substrate under ``sg13g2_RCClampResistor`` has no tap in that cell, so its extracted "
