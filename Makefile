@@ -115,7 +115,7 @@ test: all chain
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
-	$(SCARPAD) bench-times rclamp_edge rclamp_ramp
+	$(SCARPAD) bench-times rclamp_edge rclamp_ramp rclamp_hold
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(VENV_DONE)
@@ -133,13 +133,15 @@ signoff: all chain
 	$(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 
-# Kit comparisons of odrv and rclamp, outside CI: reports and plots under doc/
+# Kit comparisons of odrv and rclamp and rclamp's feed points, outside CI:
+# reports and plots under doc/
 study: $(EXTRACTED)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.5"
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_odrv --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_iv doc/study_odrv_kit_iv.csv doc/study_odrv_kit_iv.png
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_rclamp --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_edge doc/study_rclamp_edge.csv doc/study_rclamp_edge.png
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.rclamp_feeds --out doc
 
 pending:
 	@echo "---- signoff/pending ----"
