@@ -7,7 +7,7 @@
 odrv beside the Kit's 30 mA Output Stage
 ========================================
 
-The figures below were made by ``make study`` on 2026-12-20, which took 2.2 minutes of
+The figures below were made by ``make study`` on 2026-12-20, which took 5.9 minutes of
 wall time.
 
 1. Comparison
@@ -47,7 +47,16 @@ cell                        use           result
 ``sg13g2_Clamp_N15N15D`` is extracted with wiring capacitance only (``parasitics =
 "c"``), because Magic's resistance extraction of that cell stops on signal 11. Its NMOS
 therefore sees no metal resistance, while odrv and ``sg13g2_Clamp_P15N15D`` are
-extracted with resistance and capacitance.
+extracted with resistance and capacitance, so the sink currents of section 3 set odrv
+with its wiring beside the kit NMOS without its own.
+
+The wiring's share can be seen on the kit's PMOS cell. At tt its source current of
+section 3 is 28.87 mA as extracted with resistance and 29.97 mA with capacitance only
+(``-D kit_pmos_parasitics=c``). The extracted netlist holds 92 resistors on iovdd, 1.587
+Ω from the iovdd port to the sources of its 6.66 µm fingers tied together, and 24 on
+pad, 0.116 Ω from the pad port to their drains, by the project's nodal solver (``scarpad
+pin-resistance``). At that current iovdd drops 46 mV and pad 3.3 mV, so most of the
+difference lies in the iovdd wiring, whose drop lowers the gate drive as well.
 
 3. Output Current and Area
 ==========================

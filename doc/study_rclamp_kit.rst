@@ -7,7 +7,7 @@
 rclamp beside the Kit's 3.3 V Supply Pad Clamp
 ==============================================
 
-The figures below were made by ``make study`` on 2026-12-20, which took 1.7 minutes of
+The figures below were made by ``make study`` on 2026-12-20, which took 7.9 minutes of
 wall time for this study.
 
 1. Comparison
@@ -36,11 +36,14 @@ the kit's models at tt. ``tests/test_hand_models.py`` holds each pair within a f
 
 The kit's three cells are wired as in the pad: the resistor from the supply to the
 trigger node, the inverter from the trigger node to the clamp gate, and the clamp from
-the supply to ground. rclamp is taken from the netlist that ``signoff extract`` writes
-with ``signoff/scarpad.toml`` and the kit cells from those that it writes with
-``signoff/kit_io.toml``. Every bench runs through ``signoff sim``, so that the models
-and corner sections are those of ``signoff``. The corners are tt (3.3 V, 25 °C) and ss
-(3.0 V, 125 °C).
+the supply to ground. The kit cells are taken from the netlists that ``signoff extract``
+writes with ``signoff/kit_io.toml``. rclamp is run twice: with resistance and
+capacitance, as ``signoff extract`` writes it with ``signoff/scarpad.toml`` and as the
+library is signed off, and with capacitance only, through ``signoff/kit_io.toml`` with
+``-D rclamp_parasitics=c``. The kit's clamp cell carries capacitance only (section 2),
+so rclamp with capacitance only beside the kit clamp is the like-for-like pair of every
+table. Every bench runs through ``signoff sim``, so that the models and corner sections
+are those of ``signoff``. The corners are tt (3.3 V, 25 °C) and ss (3.0 V, 125 °C).
 
 2. Extraction
 =============
@@ -63,6 +66,10 @@ which the match does not take for the rppd that the layout extracts, and it list
 them, where the layout draws 26. The clamp is extracted with wiring capacitance only,
 because Magic's resistance extraction of it stops on signal 11.
 
+In the tables below the column extraction gives rc for a netlist with resistance and
+capacitance, c for capacitance only, and c and rc for the kit clamp, whose clamp cell
+has capacitance only and whose resistor and inverter cells have both.
+
 3. Edge, Ramp and Leakage
 =========================
 
@@ -73,14 +80,16 @@ largest supply current over the ramp, the charging current of the trigger capaci
 included. The leakage is read 10 µs after the edge and 0.1 ms after the ramp. The
 figures are given in the following table.
 
-======  =========  =========  ================  ==============  =======================  =======================
-corner  clamp      edge (mA)  VDD at 10 ns (V)  ramp peak (µA)  leakage after edge (nA)  leakage after ramp (nA)
-======  =========  =========  ================  ==============  =======================  =======================
-tt      rclamp     121.63     2.084             0.0203          0.06875                  0.07352
-tt      kit clamp  128.71     2.013             0.0211          0.2072                   0.04188
-ss      rclamp     94.62      2.054             0.0260          7.079                    7.076
-ss      kit clamp  92.42      2.076             0.0263          7.864                    7.603
-======  =========  =========  ================  ==============  =======================  =======================
+======  =========  ==========  =========  ================  ==============  =======================  =======================
+corner  clamp      extraction  edge (mA)  VDD at 10 ns (V)  ramp peak (µA)  leakage after edge (nA)  leakage after ramp (nA)
+======  =========  ==========  =========  ================  ==============  =======================  =======================
+tt      rclamp     rc          154.33     1.757             0.0204          0.05513                  0.07516
+tt      rclamp     c           155.57     1.744             0.0204          0.07032                  0.07347
+tt      kit clamp  c and rc    128.71     2.013             0.0211          0.2078                   0.04188
+ss      rclamp     rc          117.66     1.823             0.0261          7.063                    7.077
+ss      rclamp     c           118.41     1.816             0.0261          7.081                    7.076
+ss      kit clamp  c and rc    92.42      2.076             0.0263          7.864                    7.603
+======  =========  ==========  =========  ================  ==============  =======================  =======================
 
 Both edge currents are set mostly by the 10 Ω source. VDD at the cell, the supply less
 10 Ω times the current, is where each clamp holds the rail at that current, so the edge
@@ -91,7 +100,30 @@ The leakage 0.1 ms after the ramp is the DC leakage at the supply. The kit clamp
 leakage 10 µs after the edge lies above it, because its trigger node settles more slowly
 than that of rclamp, and the clamp still conducts slightly at that time.
 
-4. Area and Current Density
+4. Held Voltage at a Forced Current
+===================================
+
+The hold bench forces a current into the supply pin, ramped from 0 to its value in 10 ns
+and held, with ground at 0 V, and reads the supply at the cell at 100 ns. Each clamp
+then carries the whole current, so the figure ranks the clamps by the voltage that they
+hold at a given current. The voltages are given in the following table.
+
+======  =========  ==========  =========  ==========  ==========  ==========
+corner  clamp      extraction  50 mA (V)  100 mA (V)  200 mA (V)  400 mA (V)
+======  =========  ==========  =========  ==========  ==========  ==========
+tt      rclamp     rc          1.217      1.483       1.926       2.733
+tt      rclamp     c           1.212      1.475       1.910       2.700
+tt      kit clamp  c and rc    1.439      1.815       2.457       3.679
+ss      rclamp     rc          1.356      1.689       2.234       3.209
+ss      rclamp     c           1.352      1.681       2.218       3.176
+ss      kit clamp  c and rc    1.643      2.139       2.990       4.637
+======  =========  ==========  =========  ==========  ==========  ==========
+
+The difference between the two rows of rclamp at one current is the drop across its
+supply wiring, which the kit clamp's rows leave out. The row ``rclamp_hold_v`` of
+``signoff/scarpad.toml`` binds the rc figure at 200 mA to at most 2.6 V at every corner.
+
+5. Area and Current Density
 ===========================
 
 The area of rclamp is its LEF size, guard rings included. The kit clamp's area is the
@@ -101,29 +133,31 @@ sum of the bounding boxes of its three cells in the kit's GDS
 81.24 × 95.69 µm (7774 µm²), the gaps between them included, and the pad's supply buses
 run over them. The figures are given in the following table.
 
-======  =========  ==========  =========  =============
-corner  clamp      area (µm²)  edge (mA)  edge (µA/µm²)
-======  =========  ==========  =========  =============
-tt      rclamp     4048.3      121.63     30.04
-tt      kit clamp  5902.7      128.71     21.80
-ss      rclamp     4048.3      94.62      23.37
-ss      kit clamp  5902.7      92.42      15.66
-======  =========  ==========  =========  =============
+======  =========  ==========  ==========  =========  =============
+corner  clamp      extraction  area (µm²)  edge (mA)  edge (µA/µm²)
+======  =========  ==========  ==========  =========  =============
+tt      rclamp     rc          4048.3      154.33     38.12
+tt      rclamp     c           4048.3      155.57     38.43
+tt      kit clamp  c and rc    5902.7      128.71     21.80
+ss      rclamp     rc          4048.3      117.66     29.06
+ss      rclamp     c           4048.3      118.41     29.25
+ss      kit clamp  c and rc    5902.7      92.42      15.66
+======  =========  ==========  ==========  =========  =============
 
 rclamp takes 0.69 times the area of the kit clamp.
 
-5. rclamp on the Edge
+6. rclamp on the Edge
 =====================
 
-rclamp is run under the edge bench's conditions at tt from 0 to 20 ns on a 0.1 ns grid.
-The clamp current, the trigger node and the supply at the cell are in
+rclamp (rc) is run under the edge bench's conditions at tt from 0 to 20 ns on a 0.1 ns
+grid. The clamp current, the trigger node and the supply at the cell are in
 ``doc/study_rclamp_edge.csv`` and are plotted below. The current at 10 ns agrees with
 the edge bench within 0.5 %.
 
 .. image:: study_rclamp_edge.png
    :alt: rclamp clamp current, trigger node and supply against time on the 10 ns edge
 
-6. Limits of the Comparison
+7. Limits of the Comparison
 ===========================
 
 In the kit edge bench gmin is raised from 1 pS to 10 µS. The kit's antenna diode on the
@@ -134,14 +168,16 @@ gmin stop in the same way. ngspice adds gmin across each diode junction. The kit
 model uses a fixed one of its own and its rppd model has no junction, so only the
 antenna diode takes it, and the added current is at most gmin times the gate voltage.
 That bound is given in the following table as a share of the figure that it touches. The
-ramp bench runs with the default gmin.
+kit's hold bench raises gmin to 10 µS as well, because with the default its transient
+made no progress in 5 minutes at tt, and the share of its forced current is the largest
+over the four currents. The ramp bench runs with the default gmin.
 
-======  =================  =====================  =================  ===========================
-corner  gate at 10 ns (V)  share of edge current  gate at 10 µs (V)  share of leakage after edge
-======  =================  =====================  =================  ===========================
-tt      1.999              1.55e-04               2.19e-09           1.06e-04
-ss      2.060              2.23e-04               1.34e-07           1.70e-04
-======  =================  =====================  =================  ===========================
+======  =================  =====================  =================  ===========================  =======================
+corner  gate at 10 ns (V)  share of edge current  gate at 10 µs (V)  share of leakage after edge  share of forced current
+======  =================  =====================  =================  ===========================  =======================
+tt      1.999              1.55e-04               2.28e-09           1.10e-04                     2.87e-04
+ss      2.060              2.23e-04               1.34e-07           1.70e-04                     3.28e-04
+======  =================  =====================  =================  ===========================  =======================
 
 The substrate under ``sg13g2_RCClampResistor`` has no tap in that cell, so its extracted
 netlist gives the rppd bodies and the wiring capacitance to the substrate a node of

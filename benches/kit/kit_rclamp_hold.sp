@@ -6,9 +6,10 @@
 * 100 ns.  Four copies take 50, 100, 200 and 400 mA in one run.
 *
 * gmin is raised from 1 pS to 10 uS, as in kit_rclamp_edge: with the
-* default the transient stalls on the clamp gate's antenna diode and makes
-* no progress in 5 minutes at tt.  The extra current is at most gmin times
-* the gate voltage, which is printed for each copy.
+* default the transient made no progress in 5 minutes at tt, and with 10 uS
+* it ends in seconds.  Only the antenna diode on the clamp gate takes gmin,
+* so the extra current is at most gmin times the gate voltage, which is
+* printed for each copy.
 
 .param ramp = 10n
 .param hold = 100n

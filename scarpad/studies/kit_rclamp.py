@@ -392,9 +392,9 @@ def report_text(found):
         "a fixed one of its own and its rppd model has no junction, so only the antenna diode takes "
         "it, and the added current is at most gmin times the gate voltage. That bound is given in the "
         "following table as a share of the figure that it touches. The kit's hold bench raises gmin "
-        f"to {found['hold_gmin'] * 1e6:g} µS as well, because with the default its transient stalls on "
-        "the same diode, and the share of its forced current is the largest over the four currents. "
-        "The ramp bench runs with the default gmin.",
+        f"to {found['hold_gmin'] * 1e6:g} µS as well, because with the default its transient made no "
+        "progress in 5 minutes at tt, and the share of its forced current is the largest over the four "
+        "currents. The ramp bench runs with the default gmin.",
         "",
         rst_table(["corner", "gate at 10 ns (V)", "share of edge current", "gate at 10 µs (V)",
                    "share of leakage after edge", "share of forced current"],
