@@ -561,15 +561,21 @@ for the die is 1 ms, and supplies must not rise faster than that in normal use.
 7.1 Pins
 --------
 
-The pins are listed in the following table. All other metal, from Metal1 to
-TopMetal1, lies under LEF obstructions.
+The pins are listed in the following table, with the extent of each pin
+shape in µm from the block's lower left corner. Every pin shape has Metal4 over
+it, joined by Via3 fields, and all other metal, from Metal1 to TopMetal1, lies
+under LEF obstructions. A pin may be fed anywhere on any of its shapes
+(section 7.7).
 
-====== ========= ====== =============================================
-pin    direction layer  note
-====== ========= ====== =============================================
-VDD    supply    Metal3 strap along the bottom edge, clamp drain bus
-VSS    supply    Metal3 clamp source bus, strap along the top edge
-====== ========= ====== =============================================
+====== ========= ====== ============================================================
+pin    direction layer  shapes
+====== ========= ====== ============================================================
+VDD    supply    Metal3 bus over the clamp drains, 0 to 62.60 by 0 to 13.62
+VSS    supply    Metal3 bus over the clamp sources, 0 to 62.60 by 14.22 to 23.92;
+                        columns up the block, 0 to 7.07, 14.81 to 38.41 and 39.01 to
+                        62.60 by 23.92 to 41.53; bus along the top edge, 0 to 62.60
+                        by 41.53 to 64.67
+====== ========= ====== ============================================================
 
 7.2 Devices
 -----------
@@ -596,16 +602,22 @@ the PMOS. On the schematic with the 10 ns edge through 10 Ω, the gate reaches
 7.3 Floor Plan
 --------------
 
-From the bottom edge up, the block holds the VDD strap, the clamp NMOS in its
-rings with the source bus over the lower half and the drain bus over the upper
-half, the inverter over the clamp's left end with the rppd beside it, and the
-VSS strap. The four MIM units lie over all of it. Their Metal5 plates are VSS
-and are tied to the source bus. Their TopMetal1 plates are TRIG, which comes
-down through a TopVia1 between the rows and runs in Metal4 to the rppd and the
-inverter. No metal is wider than 30 µm (Slt.c). The block is 62.60 × 64.67 µm,
-4,048.3 µm² (``rclamp.area_um2`` of ``signoff run signoff/scarpad.toml``,
-2026-12-20). Routes in TopMetal2 over the block couple into TRIG, so the block
-should be kept clear of signal routes above it.
+From the bottom edge up, the block holds the clamp NMOS in its rings, with the
+drain half of its fingers next to the bottom edge and the source half above it,
+and then the inverter over the clamp's left end with the rppd beside it. The
+VDD bus covers the bottom edge and the drain half across the whole width. The
+VSS bus covers the source half, runs up the block in three columns beside the
+trigger wiring, and covers the top of the block. Each bus is Metal3 under
+Metal4. The four MIM units lie over all of it. Their Metal5 plates are VSS,
+joined across the gap between the two rows beside the trigger island, and tied
+by Via4 fields to the VSS Metal4 under them. Their TopMetal1 plates are TRIG,
+which comes down through a TopVia1 between the rows and runs in Metal4 to the
+rppd and the inverter. No metal is wider than 30 µm (Slt.c). The Via3 and Via4
+fields of the buses are drawn at 0.96 µm, twice the via pitch, because a full
+field doubled Magic's extraction time for 3 to 6 % less supply resistance. The
+block is 62.60 × 64.67 µm, 4,048.3 µm² (``rclamp.area_um2`` of ``signoff run
+signoff/scarpad.toml``, 2026-12-20). Routes in TopMetal2 over the block couple
+into TRIG, so the block should be kept clear of signal routes above it.
 
 The rppd stripes lie under one SalBlock, with pSD and EXTBlock 0.18 µm beyond
 the poly and the contacts 0.20 µm from the SalBlock (Rppd.b, Rppd.c, Rppd.d).
@@ -618,9 +630,9 @@ may read about 2 % high against silicon. Extracted, the rppd simulates as
 7.4 Benches
 -----------
 
-Two benches bind ``rclamp`` at both corners on the extracted netlist. The edge
-bench drives VDD from 0 V to the corner's supply in 10 ns through 10 Ω with VSS
-at ground, and the current into VDD at 10 ns must be at least 50 mA
+Three benches bind ``rclamp`` at both corners on the extracted netlist. The
+edge bench drives VDD from 0 V to the corner's supply in 10 ns through 10 Ω with
+VSS at ground, and the current into VDD at 10 ns must be at least 50 mA
 (``rclamp_edge_ma``). The ramp bench drives VDD from 0 V to the corner's supply
 in 1 ms through the same 10 Ω, and the current into VDD must stay at most 1 µA
 over the ramp (``rclamp_ramp_ua``). The ramp's figure includes the MIM's own
@@ -631,17 +643,37 @@ signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
 ====== ================== ================ ================
 corner edge, at 10 ns     ramp, peak       DC leakage
 ====== ================== ================ ================
-tt     121.6 mA           0.020 µA         0.07 nA
-ss     94.6 mA            0.026 µA         7.1 nA
+tt     154.3 mA           0.020 µA         0.08 nA
+ss     117.7 mA           0.026 µA         7.1 nA
 ====== ================== ================ ================
+
+The hold bench forces a current into VDD, ramped from 0 in 10 ns and held, with
+VSS at ground, and reads VDD at the cell at 100 ns. A rail clamp is judged by
+the voltage that it holds at its current, so this is the cell's main figure. At
+200 mA VDD must stay at most 2.6 V (``rclamp_hold_v``), and stretch rows hold
+the other currents to the same voltage without gating. The models hold no
+snapback, so only the channel regime of the clamp NMOS is seen. The figures of
+the same run, in V, are given in the following table.
+
+====== ======== ======== ======== ========
+corner 50 mA    100 mA   200 mA   400 mA
+====== ======== ======== ======== ========
+tt     1.217    1.483    1.926    2.733
+ss     1.356    1.689    2.234    3.209
+====== ======== ======== ======== ========
+
+The 400 mA stretch row is missed at both corners, and is listed in
+``signoff/pending``. With capacitance only the same layout holds 2.700 and
+3.176 V there (section 7.5), so the clamp NMOS and not its wiring sets that
+figure.
 
 The clamp current, the trigger node and VDD at the cell over the 10 ns edge at
 tt are plotted in ``doc/study_rclamp_edge.png`` from ``doc/study_rclamp_edge.csv``,
 written by ``make study`` on 2026-12-20. The clamp turns on at about 3.5 ns, when
 VDD passes the inverter's and the clamp's thresholds while TRIG is still near
 0 V. From there VDD at the cell rises only slowly, because the current through the
-10 Ω source grows with it, and at 10 ns the clamp holds VDD at 2.08 V (tt) and
-2.05 V (ss). The edge figure is therefore set mostly by the 10 Ω source, and it
+10 Ω source grows with it, and at 10 ns the clamp holds VDD at 1.76 V (tt) and
+1.82 V (ss). The edge figure is therefore set mostly by the 10 Ω source, and it
 ranks clamps by the voltage that they hold at that current more than by the
 current that they could carry.
 
@@ -656,44 +688,103 @@ factor of √2 each.
 
 ``make study`` runs the rail clamp of the kit's 3.3 V supply pad
 ``sg13g2_IOPadIOVdd`` (``sg13g2_Clamp_N43N43D4R``, ``sg13g2_RCClampResistor``
-and ``sg13g2_RCClampInverter``, wired as in the pad) through the same two
-conditions, outside CI, and writes ``doc/study_rclamp_kit.rst``. The kit cells
+and ``sg13g2_RCClampInverter``, wired as in the pad) through the same three
+benches, outside CI, and writes ``doc/study_rclamp_kit.rst``. The kit cells
 come from the netlists that ``signoff extract signoff/kit_io.toml`` writes. Two
 of them need a schematic of the project's own, written from the kit's CDL,
 because the CDL names the clamp's ground port ``tie`` where the layout labels
 ``iovss``, and lists 30 ``res_rppd`` segments where the layout draws 26 rppd.
 The clamp cell is extracted with wiring capacitance only, because Magic's
-resistance extraction of it stops on signal 11. The kit's edge run stalls on the
-model of the clamp gate's antenna diode, so the kit's edge deck alone sets
-``gmin`` to 10 µS, and the study refuses a run in which that conductance carries
-more than 0.1 % of a figure. The figures of ``make study`` on 2026-12-20 are
-given in the following table, with the kit clamp's area as the sum of its three
-cells' bounding boxes in the kit's GDS.
+resistance extraction of it stops on signal 11, while its resistor and
+inverter cells carry resistance. rclamp therefore runs twice, with resistance
+(rc), as it is signed off, and with capacitance only (c), so that rclamp (c)
+beside the kit clamp is the like-for-like pair. The kit's edge and hold runs
+stall with the default ``gmin``, so the kit's edge and hold decks set it to
+10 µS, and the study refuses a run in which that conductance carries more than
+0.1 % of a figure. The figures of ``make study`` on 2026-12-20 are given in the
+following table, with the kit clamp's area as the sum of its three cells'
+bounding boxes in the kit's GDS.
 
-====== ========== ========== ============ ============= ========== ============
-corner clamp      edge (mA)  ramp peak    DC leakage    area (µm²) edge
-                             (µA)         (nA)                     (µA/µm²)
-====== ========== ========== ============ ============= ========== ============
-tt     rclamp     121.63     0.0203       0.074         4,048.3    30.0
-tt     kit clamp  128.71     0.0211       0.042         5,902.7    21.8
-ss     rclamp     94.62      0.0260       7.08          4,048.3    23.4
-ss     kit clamp  92.42      0.0263       7.60          5,902.7    15.7
-====== ========== ========== ============ ============= ========== ============
+====== =========== ========== ============ ============= ========== ============
+corner clamp       edge (mA)  ramp peak    DC leakage    area (µm²) edge
+                              (µA)         (nA)                     (µA/µm²)
+====== =========== ========== ============ ============= ========== ============
+tt     rclamp (rc) 154.33     0.0204       0.075         4,048.3    38.1
+tt     rclamp (c)  155.57     0.0204       0.073         4,048.3    38.4
+tt     kit clamp   128.71     0.0211       0.042         5,902.7    21.8
+ss     rclamp (rc) 117.66     0.0261       7.08          4,048.3    29.1
+ss     rclamp (c)  118.41     0.0261       7.08          4,048.3    29.3
+ss     kit clamp   92.42      0.0263       7.60          5,902.7    15.7
+====== =========== ========== ============ ============= ========== ============
 
-The DC leakage is read 0.1 ms after the ramp. In the pad the kit's three cells
+The DC leakage is read 0.1 ms after the ramp. The voltage that each clamp holds
+at a forced current, in V, is given in the following table from the same run.
+
+====== =========== ======== ======== ======== ========
+corner clamp       50 mA    100 mA   200 mA   400 mA
+====== =========== ======== ======== ======== ========
+tt     rclamp (rc) 1.217    1.483    1.926    2.733
+tt     rclamp (c)  1.212    1.475    1.910    2.700
+tt     kit clamp   1.439    1.815    2.457    3.679
+ss     rclamp (rc) 1.356    1.689    2.234    3.209
+ss     rclamp (c)  1.352    1.681    2.218    3.176
+ss     kit clamp   1.643    2.139    2.990    4.637
+====== =========== ======== ======== ======== ========
+
+rclamp holds VDD below the kit clamp at every current and corner, in 0.69 times
+its area. The two rows of rclamp differ by the drop across its supply wiring,
+at most 33 mV (400 mA, ss and tt). The kit clamp's rows leave its own wiring out. In the pad the kit's three cells
 lie within 81.24 × 95.69 µm, the gaps between them included.
 
 7.6 Checks
 ----------
 
 drc, lvs, pex, lef and original pass in ``signoff run signoff/scarpad.toml`` on
-2026-12-20, and lvs compares all 65 devices. The ring check passes both rings of
-the clamp NMOS. The planted fault ``trigger_shorted`` covers the rppd with
-Metal1 from head to head, so TRIG sits on VDD and the clamp never turns on. In
-the fault run of ``signoff run signoff/scarpad.toml`` on 2026-12-20 the edge
-bench gave 1.98 mA (tt) and 1.96 mA (ss), and the row was reported missed. Both
-benches at both corners took 0.43 core-minutes in that run (``scarpad
-bench-times``, printed by ``make test``).
+2026-12-20 (the run of ``make test`` with the supply wiring of section 7.7), and
+lvs compares all 65 devices. The ring check passes both rings of the clamp
+NMOS. The planted fault ``trigger_shorted`` covers the rppd with Metal1 from
+head to head, so TRIG sits on VDD and the clamp never turns on. In the fault run
+of the same ``signoff run`` the edge bench gave 2.00 mA (tt) and 1.98 mA (ss),
+and the row was reported missed.
+
+The three benches at both corners took 4.28 core-minutes in that run on a
+shared machine (``scarpad bench-times``, printed by ``make test``): the edge
+bench 182.7 s, the ramp bench 47.8 s and the hold bench 26.0 s. The wider supply
+wiring gives the extracted netlist 1,692 resistors against 381 before, and run
+one after the other on the same machine the edge bench at tt took 28.8 s
+against 13.7 s on the netlist before, and the ramp bench 5.3 s against 2.5 s.
+
+7.7 Supply Wiring
+-----------------
+
+The clamp current enters at any point of a pin and reaches the clamp through
+Metal3 and Metal4 buses that are never narrow, then through the Via2, Via1 and
+contacts of each diffusion strip. The resistance from each supply pin to the
+clamp devices is computed from the netlist of ``signoff extract`` by the
+project's nodal solver (``scarpad pin-resistance build/extracted/rclamp.spice
+VDD VSS --width 20 --length 0.45``), with the 50 clamp fingers' sources or
+drains on that pin tied together and the devices removed. Magic puts a pin's
+port at its label, at the centre of the pin's first shape. The hand sum takes
+each strip's cuts in parallel at the rule table's 17 Ω per contact and 9 Ω per
+via, the strip's Metal1 and Metal2 beyond its bus, and the bus from the label
+in Metal3 and Metal4 at 0.088 Ω/sq each. ``tests/test_hand_models.py`` holds each
+extracted figure within a factor of √2 of the hand sum and below 0.5 Ω. The
+figures are given in the following table. The highest from any corner of any
+pin shape is taken from ``doc/study_rclamp_feeds.rst``.
+
+====== ============== =========== ===================== ===================
+pin    from the label hand sum    highest from a corner before the repair,
+       (Ω)            (Ω)         of a pin shape (Ω)    from the label (Ω)
+====== ============== =========== ===================== ===================
+VDD    0.070          0.058       0.186                 4.20
+VSS    0.048          0.062       0.120                 0.075
+====== ============== =========== ===================== ===================
+
+Before the repair the VDD label sat on the 1.5 µm strap along the bottom edge,
+and in the forced-current simulation of 2026-12-20 that found it, 400 mA into
+VDD at tt put the port at 4.30 V while the drains sat at 2.58 to 2.65 V. The same layout with its labels moved gave 0.076 Ω from
+the drain bus, and 7.1 to 9.6 Ω from the VSS strap along the top edge (design
+review rows 27 and 29).
 
 
 

@@ -16,8 +16,9 @@ that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
 20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
-compared with the kit's clamp, and rows 25 and 26 while the row cells were
-completed and ``chain`` was routed. Rows 38 to 42 were found while the pad
+compared with the kit's clamp, rows 25 and 26 while the row cells were
+completed and ``chain`` was routed, and rows 27 to 29 while the supply wiring
+of ``rclamp`` was repaired. Rows 38 to 42 were found while the pad
 noise margin of ``odrv_dmin`` was compared with its hand model. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
@@ -359,6 +360,60 @@ A row whose part is not built yet names the part and its row in
        structural netlists to do the same.
      - ``make chain`` and the routed check of 2026-12-20, in which the clock
        buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
+   * - 27
+     - Magic puts the VDD port of ``rclamp`` at its label, which the layout
+       writer places at the centre of the pin's first shape, the 1.5 µm
+       Metal3 strap along the bottom edge. The clamp current ran about 19 µm
+       along that strap, through a small Via2 field and 14 µm up a 1 µm
+       Metal2 strap before it reached the drain bus. The nodal solver gave
+       4.20 Ω from the VDD port to the 50 clamp drains tied together, against
+       0.075 Ω on VSS, and with 400 mA forced into VDD at tt the port stood at
+       4.30 V while the drains sat at 2.58 to 2.65 V.
+     - high
+     - The drain half of the clamp fingers lies next to the bottom edge, and
+       VDD is one Metal3 bus under Metal4 from the bottom edge over the drain
+       half, across the whole block. VSS is a Metal3 bus under Metal4 over
+       the source half, columns of both metals up the block clear of the
+       trigger wiring, and a bus along the top edge, all tied by Via4 fields
+       to the VSS plates of the MIM. No metal is wider than 30 µm. The
+       trigger, inverter, clamp NMOS, rings and the block's size are
+       unchanged. The solver gives 0.070 Ω (VDD) and 0.048 Ω (VSS) from the
+       labels, and VDD held at 200 mA drops from 2.709 to 1.926 V at tt.
+     - ``tests/test_hand_models.py``, which holds both figures below 0.5 Ω
+       and within √2 of a hand sum of cuts, strips and bus squares; spec row
+       ``rclamp_hold_v`` (at most 2.6 V at 200 mA) in ``signoff run
+       signoff/scarpad.toml``.
+   * - 28
+     - The kit comparison set ``rclamp`` extracted with resistance beside the
+       kit's clamp cell, which Magic extracts with capacitance only, so the
+       edge and area figures compared rclamp with its wiring against the kit
+       clamp without its own. The odrv comparison does the same for sink
+       current, because the kit's NMOS cell has capacitance only.
+     - medium
+     - ``make study`` runs rclamp twice, as signed off and with capacitance
+       only (``-D rclamp_parasitics=c`` of ``signoff/kit_io.toml``), runs the
+       hold bench on both clamps, and names the extraction of every row, so
+       that rclamp with capacitance only beside the kit clamp is the
+       like-for-like pair. The odrv report prices the wiring on the kit's
+       PMOS cell, whose source current it gives both ways with the
+       resistance of its iovdd and pad wiring.
+     - ``doc/study_rclamp_kit.rst`` and ``doc/study_odrv_kit.rst`` of ``make
+       study``.
+   * - 29
+     - The extraction judges a supply pin from its label alone, while a die
+       or a user may connect anywhere on the pin. In the first layout a
+       label moved onto the drain bus gave 0.076 Ω from VDD and hid the
+       strap, and the VSS strap along the top edge lay 7.1 to 9.6 Ω from the
+       clamp sources, which no check saw (probe of 2026-12-20 with the labels
+       moved and the cell extracted again).
+     - medium
+     - The feed study of ``make study`` moves each supply label to every
+       corner of every shape of its pin in turn, extracts the copy with
+       ``signoff/rclamp_feeds.toml`` and solves it, so that each piece of a
+       pin is priced.
+     - ``doc/study_rclamp_feeds.rst`` of ``make study``;
+       ``tests/test_rclamp_feeds.py`` for the feed points and the moved
+       labels.
    * - 38
      - The extracted ``odrv_dmin`` joins VDD at its label on the bottom strap.
        The PMOS source bus, the other VDD pin shape, and the PMOS body taps
