@@ -803,8 +803,9 @@ ss     kit clamp   1.643    2.139    2.990    4.637
 
 rclamp holds VDD below the kit clamp at every current and corner, in 0.69 times
 its area. The two rows of rclamp differ by the drop across its supply wiring,
-at most 33 mV (400 mA, ss and tt). The kit clamp's rows leave its own wiring out. In the pad the kit's three cells
-lie within 81.24 × 95.69 µm, the gaps between them included.
+at most 33 mV (400 mA, ss and tt). The kit clamp's rows leave its own wiring
+out. In the pad the kit's three cells lie within 81.24 × 95.69 µm, the gaps
+between them included.
 
 7.6 Checks
 ----------
@@ -852,9 +853,9 @@ VSS    0.048          0.062       0.120                 0.075
 
 Before the repair the VDD label sat on the 1.5 µm strap along the bottom edge,
 and in the forced-current simulation of 2026-12-20 that found it, 400 mA into
-VDD at tt put the port at 4.30 V while the drains sat at 2.58 to 2.65 V. The same layout with its labels moved gave 0.076 Ω from
-the drain bus, and 7.1 to 9.6 Ω from the VSS strap along the top edge (design
-review rows 27 and 29).
+VDD at tt put the port at 4.30 V while the drains sat at 2.58 to 2.65 V. The
+same layout with its labels moved gave 0.076 Ω from the drain bus, and 7.1 to
+9.6 Ω from the VSS strap along the top edge (design review rows 27 and 29).
 
 
 
