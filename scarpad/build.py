@@ -6,6 +6,7 @@ import os
 import tempfile
 from pathlib import Path
 
+from scarpad.blocks.description import description_path, write_description
 from scarpad.blocks.odrv import VARIANTS, draw_variants
 from scarpad.blocks.rclamp import DEFAULTS as RCLAMP, draw_rclamp
 from scarpad.layers import Layers
@@ -34,17 +35,25 @@ def draw_all(rules):
     return {name: draw(rules) for name, draw in ROW_CELLS.items()}
 
 
-def write_odrv_views(cell, fingers, width, layers, gds, lef, spice):
-    """GDS, LEF and schematic of one output driver."""
+def write_block_layout(cell, rules, layers, gds):
+    """GDS of a block and the description of its guard rings beside it."""
     replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    replace_atomically(description_path(gds),
+                       lambda path: write_description(cell, rules["ring_contact_pitch"], path))
+
+
+def write_odrv_views(cell, rules, fingers, width, layers, gds, lef, spice):
+    """GDS, ring description, LEF and schematic of one output driver."""
+    write_block_layout(cell, rules, layers, gds)
     replace_atomically(lef, lambda path: write_block_lef(cell, path))
     replace_atomically(spice, lambda path: write_odrv_netlist(path, cell.name, fingers, width))
 
 
 def write_rclamp_views(cell, rules, parameters, layers, gds, lef, spice):
-    """GDS, LEF and schematic of a rail clamp; it draws up to TopMetal1."""
+    """GDS, ring description, LEF and schematic of a rail clamp; it draws up
+    to TopMetal1."""
     metals = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-    replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    write_block_layout(cell, rules, layers, gds)
     replace_atomically(lef, lambda path: write_block_lef(cell, path, metals))
     replace_atomically(spice, lambda path: write_rclamp_netlist(path, rules, cell.name, **parameters))
 
@@ -61,7 +70,7 @@ def build(out="build", rule_table=None, kit=None):
     blocks = draw_variants(rules)
     for name, cell in blocks.items():
         fingers, width, _ = VARIANTS[name]
-        write_odrv_views(cell, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
+        write_odrv_views(cell, rules, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
                          out / "schematics" / f"{name}.spice")
     rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
     write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",

@@ -37,7 +37,7 @@ def command_odrv(arguments):
     # everything is drawn before anything is written
     cell = draw_odrv(rules, arguments.name, arguments.fingers, arguments.width, arguments.drain_space)
     out = Path(arguments.out)
-    write_odrv_views(cell, arguments.fingers, arguments.width, layers, out / f"{cell.name}.gds",
+    write_odrv_views(cell, rules, arguments.fingers, arguments.width, layers, out / f"{cell.name}.gds",
                      out / f"{cell.name}.lef", out / f"{cell.name}.spice")
     print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
 
@@ -69,18 +69,17 @@ def command_verilog(arguments):
 
 
 def command_check_rings(arguments):
-    from scarpad.checks.rings import cell_ring_specs, check_rings
+    from scarpad.checks.rings import check_rings, described_ring_specs
     from scarpad.kit import DEFAULT_KIT
     from scarpad.layers import Layers
-    from scarpad.rules import RULE_TABLE, load_rules
-    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
     layers = Layers(arguments.kit or DEFAULT_KIT)
 
     # a missing or unreadable cell fails the run but the rest are still checked
     failed = False
     for cell in arguments.cells:
+        gds = Path(arguments.gds_dir) / f"{cell}.gds"
         try:
-            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, cell_ring_specs(rules, cell), layers)
+            report = check_rings(gds, cell, described_ring_specs(gds, cell, layers), layers)
         except ScarpadError as error:
             print(f"scarpad: {error}", file=sys.stderr)
             failed = True
@@ -146,7 +145,8 @@ def main(argv=None):
     odrv.add_argument("--drain-space", type=float, default=None,
                       help="drain contact to gate in um (default: the rule minimum)")
     odrv.add_argument("--name", default="odrv", help="cell name (default: odrv)")
-    odrv.add_argument("--out", required=True, help="folder for NAME.gds, NAME.lef and NAME.spice")
+    odrv.add_argument("--out", required=True,
+                      help="folder for NAME.gds, NAME.rings.json, NAME.lef and NAME.spice")
     odrv.set_defaults(run=command_odrv)
     characterise = commands.add_parser("characterise", help="Liberty cell groups at every locked corner, from ngspice")
     characterise.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every one with a recipe)")

@@ -41,6 +41,25 @@ class Pin:
     layer: str = "Metal1"
 
 
+@dataclass(frozen=True)
+class GuardRing:
+    position: str           # inner or outer
+    tap: str                # ptap1 or ntap1
+    rail: str
+
+
+@dataclass(frozen=True)
+class GuardedDevice:
+    """A device in guard rings, with the box of its Activ."""
+    name: str
+    kind: str               # nmos or pmos
+    activ: Rect
+    rings: tuple
+
+    def moved(self, dx, dy):
+        return GuardedDevice(self.name, self.kind, self.activ.moved(dx, dy), self.rings)
+
+
 @dataclass
 class CellLayout:
     name: str
@@ -49,6 +68,7 @@ class CellLayout:
     shapes: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
     obstructions: list = field(default_factory=list)
+    guarded: list = field(default_factory=list)
 
     def add(self, layer, rect):
         self.shapes.setdefault(layer, []).append(rect)
@@ -63,10 +83,11 @@ class CellLayout:
         return rect
 
     def merge(self, other, dx, dy):
-        """Every shape of another layout, moved by dx, dy."""
+        """Every shape and guarded device of another layout, moved by dx, dy."""
         for layer, rects in other.shapes.items():
             for rect in rects:
                 self.add(layer, rect.moved(dx, dy))
+        self.guarded.extend(device.moved(dx, dy) for device in other.guarded)
 
     def add_wire(self, rect):
         """Metal1 of a net outside its pin, covered by an obstruction in LEF."""

@@ -93,7 +93,7 @@ def test_command_writes_gds_lef_and_schematic(tmp_path):
                      "--name", "odrv_mine", "--out", str(tmp_path / "mine"))
     assert result.returncode == 0, result.stderr
     written = sorted(path.name for path in (tmp_path / "mine").iterdir())
-    assert written == ["odrv_mine.gds", "odrv_mine.lef", "odrv_mine.spice"]
+    assert written == ["odrv_mine.gds", "odrv_mine.lef", "odrv_mine.rings.json", "odrv_mine.spice"]
     schematic = (tmp_path / "mine" / "odrv_mine.spice").read_text()
     assert ".subckt odrv_mine A OE PAD VDD VSS" in schematic
     assert schematic.count("sg13_hv_nmos w=5u l=0.6u") == 4

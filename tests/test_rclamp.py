@@ -7,7 +7,8 @@ import pytest
 
 from scarpad import ScarpadError
 from scarpad.blocks.rclamp import DEFAULTS, draw_rclamp, rclamp_parameters, rppd_folds, rppd_head
-from scarpad.checks.rings import cell_ring_specs, check_rings
+from scarpad.blocks.description import description_path, write_description
+from scarpad.checks.rings import check_rings, described_ring_specs
 from scarpad.cli import main
 from scarpad.layers import Layers
 from scarpad.lef import block_text
@@ -201,8 +202,17 @@ def test_abstract_obstructs_every_drawn_metal(rclamp):
 # guard rings
 # ----------------------------------------------------------------------------
 
-def test_ring_specs_of_the_rail_clamp(rules):
-    specs = cell_ring_specs(rules, "rclamp")
+def write_views(rules, rclamp, folder):
+    layers = Layers()
+    path = folder / "rclamp.gds"
+    rclamp.write_gds(path, layers)
+    write_description(rclamp, rules["ring_contact_pitch"], description_path(path))
+    return path, layers
+
+
+def test_ring_description_of_the_rail_clamp(rules, rclamp, tmp_path):
+    path, layers = write_views(rules, rclamp, tmp_path)
+    specs = described_ring_specs(path, "rclamp", layers)
     assert [(s.name, s.tap, s.device, s.rail) for s in specs] == [
         ("nmos_inner", "ptap", "nmos", "VSS"),
         ("nmos_outer", "ntap", "nmos", "VDD"),
@@ -210,30 +220,18 @@ def test_ring_specs_of_the_rail_clamp(rules):
     assert all(s.max_step == rules["ring_contact_pitch"] for s in specs)
 
 
-@pytest.mark.parametrize("cell, count", [("rclamp", 2), ("rclamp_wide", 2), ("odrv_dmin", 4), ("odrv", 4)])
-def test_ring_family_by_name(rules, cell, count):
-    assert len(cell_ring_specs(rules, cell)) == count
-
-
-@pytest.mark.parametrize("cell", ["rclampx", "hinv_x2", ""])
-def test_cell_without_ring_family_is_refused(rules, cell):
-    assert "no ring family" in refusal(lambda: cell_ring_specs(rules, cell))
-
-
 def test_drawn_rings_pass_the_ring_check(rules, rclamp, tmp_path):
-    layers = Layers()
-    path = tmp_path / "rclamp.gds"
-    rclamp.write_gds(path, layers)
-    report = check_rings(path, "rclamp", cell_ring_specs(rules, "rclamp"), layers)
+    path, layers = write_views(rules, rclamp, tmp_path)
+    report = check_rings(path, "rclamp", described_ring_specs(path, "rclamp", layers), layers)
     assert report.passed, report.lines()
     assert [result.spec.name for result in report.results] == ["nmos_inner", "nmos_outer"]
 
 
 def test_command_fails_on_a_cell_without_rings(rules, rclamp, tmp_path, capsys):
-    rclamp.write_gds(tmp_path / "rclamp.gds", Layers())
+    write_views(rules, rclamp, tmp_path)
     assert main(["check", "rings", "--gds-dir", str(tmp_path), "rclamp"]) == 0
     capsys.readouterr()
     assert main(["check", "rings", "--gds-dir", str(tmp_path), "rclamp", "hinv_x2"]) == 1
     captured = capsys.readouterr()
-    assert "rclamp       nmos_outer   pass" in captured.out
-    assert captured.err.strip().count("\n") == 0 and "cell hinv_x2: no ring family" in captured.err
+    assert "rclamp       nmos_outer       pass" in captured.out
+    assert captured.err.strip().count("\n") == 0 and "hinv_x2.rings.json not found" in captured.err

@@ -2,18 +2,30 @@
 # test_rings.py    guard-ring check on small drawn layouts
 # ----------------------------------------------------------------------------
 
+import json
+import subprocess
+import sys
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from scarpad import ScarpadError
-from scarpad.checks.rings import check_rings, odrv_ring_specs
+from scarpad.blocks.description import read_description
+from scarpad.checks.rings import RingSpec, check_rings
 from scarpad.cli import main
 from scarpad.layers import Layers
 from scarpad.rules import load_rules
 
+REPO_ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Layers()
-SPECS = {spec.name: spec for spec in odrv_ring_specs(load_rules())}
-PITCH = SPECS["nmos_inner"].max_step
+PITCH = load_rules()["ring_contact_pitch"]
+SPECS = {spec.name: spec for spec in [
+    RingSpec("nmos_inner", "ptap", "nmos", "VSS", PITCH),
+    RingSpec("nmos_outer", "ntap", "nmos", "VDD", PITCH),
+    RingSpec("pmos_inner", "ntap", "pmos", "VDD", PITCH),
+    RingSpec("pmos_outer", "ptap", "pmos", "VSS", PITCH),
+]}
 HALF_WIDTH = 250
 CELL = "ringtest"
 
@@ -258,11 +270,31 @@ def draw_driver(sketch, pmos_outer_via=True):
     draw_ring(sketch, loop=OUTER, tap="ptap", rail="VSS", dx=pmos, strap_side="right", via=pmos_outer_via)
 
 
+def sketch_description(name, pmos=10000):
+    """Description of the sketched driver: both devices, both rings each."""
+    def device(kind, dx, inner, outer):
+        return {"name": kind, "kind": kind, "activ_um": [dx / 1000, 0, (dx + 2000) / 1000, 1],
+                "rings": [{"position": "inner", "tap": inner[0], "layers": inner[1], "rail": inner[2]},
+                          {"position": "outer", "tap": outer[0], "layers": outer[1], "rail": outer[2]}]}
+    ptap = ("ptap1", ["Activ.drawing", "pSD.drawing"])
+    ntap = ("ntap1", ["Activ.drawing", "NWell.drawing"])
+    return {"cell": name, "written_by": "tests", "contact_step_um": PITCH / 1000,
+            "devices": [device("nmos", 0, (*ptap, "VSS"), (*ntap, "VDD")),
+                        device("pmos", pmos, (*ntap, "VDD"), (*ptap, "VSS"))]}
+
+
+def write_description(directory, text, name):
+    path = directory / f"{name}.rings.json"
+    path.write_text(text if isinstance(text, str) else json.dumps(text))
+    return path
+
+
 @pytest.mark.parametrize("passing", [True, False])
 def test_command_status(tmp_path, capsys, passing):
     sketch = Sketch()
     draw_driver(sketch, pmos_outer_via=passing)
     sketch.write(tmp_path, "odrv_test")
+    write_description(tmp_path, sketch_description("odrv_test"), "odrv_test")
     assert main(["check", "rings", "--gds-dir", str(tmp_path), "odrv_test"]) == (0 if passing else 1)
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 5
@@ -272,3 +304,106 @@ def test_command_status(tmp_path, capsys, passing):
 def test_command_fails_on_missing_layout(tmp_path, capsys):
     assert main(["check", "rings", "--gds-dir", str(tmp_path), "odrv_none"]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# ring descriptions
+# ----------------------------------------------------------------------------
+
+def test_description_picks_each_device_by_its_box(tmp_path):
+    sketch = Sketch()
+    draw_driver(sketch)
+    sketch.write(tmp_path, "any_name")
+    path = write_description(tmp_path, sketch_description("any_name"), "any_name")
+    specs = [RingSpec(r.name, r.tap, r.device, r.rail, r.max_step, r.box)
+             for r in read_description(path, "any_name", LAYERS.table)]
+    assert [spec.name for spec in specs] == ["nmos_inner", "nmos_outer", "pmos_inner", "pmos_outer"]
+    report = check_rings(tmp_path / "any_name.gds", "any_name", specs, LAYERS)
+    assert report.passed, report.lines()
+
+
+def test_box_without_a_device_fails(tmp_path):
+    sketch = Sketch()
+    draw_driver(sketch)
+    sketch.write(tmp_path, "moved")
+    text = sketch_description("moved")
+    text["devices"][0]["activ_um"] = [40, 40, 42, 41]
+    path = write_description(tmp_path, text, "moved")
+    specs = [RingSpec(r.name, r.tap, r.device, r.rail, r.max_step, r.box)
+             for r in read_description(path, "moved", LAYERS.table)]
+    report = check_rings(tmp_path / "moved.gds", "moved", specs, LAYERS)
+    assert not report.results[0].passed
+    assert "no nmos Activ under GatPoly in its described box" in report.results[0].message
+    assert report.results[2].passed
+
+
+def damaged(change, name="cell"):
+    text = sketch_description(name)
+    change(text)
+    return text
+
+
+def drop_outer(text):
+    text["devices"][1]["rings"].pop()
+
+
+def misname_layer(text):
+    text["devices"][0]["rings"][0]["layers"] = ["Activ.drawing", "pSD.drawng"]
+
+
+def swap_layer(text):
+    text["devices"][0]["rings"][0]["layers"] = ["Activ.drawing", "NWell.drawing"]
+
+
+@pytest.mark.parametrize("text, named", [
+    (damaged(drop_outer),                                            "device pmos has no outer ring"),
+    (damaged(misname_layer),                                         "layer 'pSD.drawng' is not a layer of the kit"),
+    (damaged(swap_layer),                                            "where a ptap1 ring is Activ.drawing and pSD.drawing"),
+    (damaged(lambda t: t["devices"][0]["rings"][0].update(tap="ptap")), "tap 'ptap' is not one of"),
+    (damaged(lambda t: t["devices"][0]["rings"].append(t["devices"][0]["rings"][0])), "two inner rings"),
+    (damaged(lambda t: t["devices"][0]["rings"][0].update(position="middle")), "ring at 'middle'"),
+    (damaged(lambda t: t["devices"][0]["rings"][0].pop("rail")),     "no rail"),
+    (damaged(lambda t: t["devices"][0].update(kind="npn")),          "kind 'npn' is not one of"),
+    (damaged(lambda t: t["devices"][0].update(activ_um=[0, 0, 1])),  "activ_um has 3 values"),
+    (damaged(lambda t: t["devices"][0].update(activ_um=[2, 0, 1, 1])), "activ_um is an empty box"),
+    (damaged(lambda t: t["devices"][1].update(name="nmos")),         "repeated"),
+    (damaged(lambda t: t.update(devices=[])),                        "no devices"),
+    (damaged(lambda t: t.update(contact_step_um="0.4")),             "is not a number"),
+    (damaged(lambda t: t.update(contact_step_um=0)),                 "is not positive"),
+    (damaged(lambda t: t.update(cell="other")),                      "describes other, not cell"),
+    ("{\"cell\": \"cell\", ",                                        "cannot read"),
+    ("[]",                                                           "no cell"),
+])
+def test_damaged_description_is_refused(tmp_path, text, named):
+    path = write_description(tmp_path, text, "cell")
+    message = refusal(lambda: read_description(path, "cell", LAYERS.table))
+    assert named in message
+
+
+def test_missing_description_is_refused(tmp_path):
+    assert "cell.rings.json not found" in refusal(
+        lambda: read_description(tmp_path / "cell.rings.json", "cell", LAYERS.table))
+
+
+def test_driver_of_any_name_is_checked(tmp_path):
+    """A driver drawn by the command under a name that no family starts with."""
+    out = tmp_path / "drawn"
+    drawn = subprocess.run([sys.executable, "-m", "scarpad.cli", "odrv", "--fingers", "2", "--width", "2",
+                            "--name", "draw_07", "--out", str(out)], cwd=REPO_ROOT, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stderr
+    checked = subprocess.run([sys.executable, "-m", "scarpad.cli", "check", "rings", "--gds-dir", str(out), "draw_07"],
+                             cwd=REPO_ROOT, capture_output=True, text=True)
+    assert checked.returncode == 0, checked.stdout + checked.stderr
+    lines = checked.stdout.splitlines()
+    assert [line.split()[1] for line in lines[:4]] == ["nmos_inner", "nmos_outer", "pmos_inner", "pmos_outer"]
+    assert all(line.split()[2] == "pass" for line in lines[:4])
+
+
+def test_command_refuses_a_damaged_description_in_one_line(tmp_path, capsys):
+    sketch = Sketch()
+    draw_driver(sketch)
+    sketch.write(tmp_path, "odrv_test")
+    write_description(tmp_path, damaged(misname_layer, "odrv_test"), "odrv_test")
+    assert main(["check", "rings", "--gds-dir", str(tmp_path), "odrv_test"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "not a layer of the kit" in error

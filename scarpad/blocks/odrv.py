@@ -9,7 +9,7 @@ from scarpad import ScarpadError
 from scarpad.blocks.predriver import draw_predriver
 from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, finish_block, grown, join_straps,
                                        ring_sides, snap_down, strap_ring_side, via_field)
-from scarpad.geometry import CellLayout, Rect
+from scarpad.geometry import CellLayout, GuardedDevice, GuardRing, Rect
 from scarpad.rules import on_grid
 
 FINGERS = (2, 32)
@@ -64,8 +64,9 @@ def pmos_finger_width(width_nm):
 # output devices
 # ----------------------------------------------------------------------------
 
-def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PAD"):
-    """An output device in its two rings, drawn about its own origin."""
+def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PAD", name=None):
+    """An output device in its two rings, drawn about its own origin, and
+    named for the ring description (by default its kind)."""
     part = CellLayout(kind, 0, 0)
     source = "VSS" if kind == "nmos" else "VDD"
     nets = [source if k % 2 == 0 else drain_net for k in range(fingers + 1)]
@@ -86,6 +87,10 @@ def output_device(dim, rules, kind, fingers, width, drain, length, drain_net="PA
         part.add("NWell.drawing", grown(inner, dim.nwell_ntap))
         part.add("pSD.drawing", grown(device.core, rules["psd_gate_enclosure"]))
         extent = grown(outer, dim.psd_tap)
+    inner_rail, outer_rail = (source, "VDD") if kind == "nmos" else (source, "VSS")
+    part.guarded.append(GuardedDevice(name or kind, kind, device.activ,
+                                      (GuardRing("inner", f"{inner_tap}1", inner_rail),
+                                       GuardRing("outer", f"{outer_tap}1", outer_rail))))
 
     # source bus on the half away from the gate bus, drain bus on the other
     activ = device.activ

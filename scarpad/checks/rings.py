@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from scarpad import ScarpadError
+from scarpad.blocks.description import description_path, read_description
 from scarpad.layers import Layers
 
 TAP_KINDS = ("ptap", "ntap")
@@ -38,6 +39,7 @@ class RingSpec:
     device: str
     rail: str
     max_step: int
+    box: tuple = None       # nm; the device's Activ lies in it, or anywhere when None
 
     def __post_init__(self):
         if self.tap not in TAP_KINDS:
@@ -48,34 +50,11 @@ class RingSpec:
             raise ScarpadError(f"ring {self.name}: contact step {self.max_step!r} is not a positive length in nm")
 
 
-def odrv_ring_specs(rules):
-    pitch = rules["ring_contact_pitch"]
-    return [
-        RingSpec("nmos_inner", "ptap", "nmos", "VSS", pitch),
-        RingSpec("nmos_outer", "ntap", "nmos", "VDD", pitch),
-        RingSpec("pmos_inner", "ntap", "pmos", "VDD", pitch),
-        RingSpec("pmos_outer", "ptap", "pmos", "VSS", pitch),
-    ]
-
-
-def rclamp_ring_specs(rules):
-    """The clamp NMOS rings; the trigger inverter has tie bars, not rings."""
-    pitch = rules["ring_contact_pitch"]
-    return [
-        RingSpec("nmos_inner", "ptap", "nmos", "VSS", pitch),
-        RingSpec("nmos_outer", "ntap", "nmos", "VDD", pitch),
-    ]
-
-
-RING_FAMILIES = {"odrv": odrv_ring_specs, "rclamp": rclamp_ring_specs}
-
-
-def cell_ring_specs(rules, cell):
-    """The rings of a cell, by the family that its name starts with."""
-    for family, specs in RING_FAMILIES.items():
-        if cell == family or cell.startswith(f"{family}_"):
-            return specs(rules)
-    raise ScarpadError(f"cell {cell}: no ring family ({', '.join(RING_FAMILIES)}) matches its name")
+def described_ring_specs(gds, cell, layers):
+    """The rings of a cell, from the description that its generator wrote
+    beside its GDS, so that a block of any name is checked."""
+    rings = read_description(description_path(Path(gds)), cell, layers.table)
+    return [RingSpec(ring.name, ring.tap, ring.device, ring.rail, ring.max_step, ring.box) for ring in rings]
 
 
 def um(nm):
@@ -129,7 +108,7 @@ class RingReport:
         return max(stepped, key=lambda result: result.worst_step, default=None)
 
     def lines(self):
-        lines = [f"{self.cell:12s} {result.spec.name:12s} {'pass' if result.passed else 'FAIL'}  {result.message}"
+        lines = [f"{self.cell:12s} {result.spec.name:16s} {'pass' if result.passed else 'FAIL'}  {result.message}"
                  for result in self.results]
         worst = self.worst
         if worst is None:
@@ -261,6 +240,8 @@ def find_ring(cell_shapes, spec, result):
     """The one tap polygon whose hole holds a device, or None after failing."""
     taps = tap_activ(cell_shapes, spec.tap)
     devices = device_activ(cell_shapes, spec.device)
+    if spec.box is not None:
+        devices = devices.interacting(db.Region(db.Box(*spec.box)))
     rings = []
     for polygon in taps.each():
         if any(not devices.inside(hole_region(polygon, index)).is_empty() for index in range(polygon.holes())):
@@ -269,8 +250,9 @@ def find_ring(cell_shapes, spec, result):
     if not rings:
         if devices.is_empty():
             box = cell_shapes.cell.bbox()
+            where = "in the cell" if spec.box is None else f"in its described box at {at(spec.box[:2])}"
             result.fail(f"no closed {spec.tap} ring around the {spec.device}, and no {spec.device} Activ under "
-                        f"GatPoly in the cell", (box.left, box.bottom))
+                        f"GatPoly {where}", (box.left, box.bottom))
         else:
             box = devices.bbox()
             result.fail(f"no closed {spec.tap} ring around the {spec.device}", (box.left, box.bottom))
