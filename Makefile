@@ -36,7 +36,7 @@ ROW_CELLS := hinv_x2 hbuf_x4 htie hdff_x1
 FILLS     := hfill_1 hfill_2 hfill_4
 DRIVERS   := odrv_dmin odrv_d1u odrv_d5u
 # extracted for the hand pairs, not characterised
-CLAMPS    := rclamp
+CLAMPS    := rclamp igg
 
 all: build lib verilog
 
@@ -115,7 +115,7 @@ test: all chain
 	$(STAGE) rings fixed $(RINGS)
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
-	$(SCARPAD) bench-times rclamp_edge rclamp_ramp
+	$(SCARPAD) bench-times rclamp_edge rclamp_ramp igg_pass igg_clamp
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(VENV_DONE)
@@ -125,7 +125,7 @@ pytest: $(VENV_DONE)
 row-cut: $(VENV_DONE)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
 
-# Guard rings of the output drivers and the rail clamp
+# Guard rings of the output drivers and the clamps
 rings: build
 	$(RINGS)
 

@@ -7,13 +7,14 @@ import tempfile
 from pathlib import Path
 
 from scarpad.blocks.description import description_path, write_description
+from scarpad.blocks.igg import DEFAULTS as IGG, draw_igg
 from scarpad.blocks.odrv import VARIANTS, draw_variants
 from scarpad.blocks.rclamp import DEFAULTS as RCLAMP, draw_rclamp
 from scarpad.layers import Layers
 from scarpad.lef import write_block_lef, write_cell_lef, write_site_lef
 from scarpad.rows import ROW_CELLS
 from scarpad.kit import DEFAULT_KIT
-from scarpad.netlist import write_odrv_netlist, write_rclamp_netlist
+from scarpad.netlist import write_igg_netlist, write_odrv_netlist, write_rclamp_netlist
 from scarpad.rules import RULE_TABLE, load_rules
 
 
@@ -58,6 +59,13 @@ def write_rclamp_views(cell, rules, parameters, layers, gds, lef, spice):
     replace_atomically(spice, lambda path: write_rclamp_netlist(path, rules, cell.name, **parameters))
 
 
+def write_igg_views(cell, rules, parameters, layers, gds, lef, spice):
+    """GDS, ring description, LEF and schematic of an input clamp."""
+    write_block_layout(cell, rules, layers, gds)
+    replace_atomically(lef, lambda path: write_block_lef(cell, path))
+    replace_atomically(spice, lambda path: write_igg_netlist(path, rules, cell.name, **parameters))
+
+
 def build(out="build", rule_table=None, kit=None):
     rules = load_rules(rule_table or RULE_TABLE, kit=kit)
     layers = Layers(kit or DEFAULT_KIT)
@@ -75,4 +83,7 @@ def build(out="build", rule_table=None, kit=None):
     rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
     write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
                        out / "schematics" / "rclamp.spice")
-    return {**cells, **blocks, "rclamp": rclamp}
+    igg = draw_igg(rules, "igg", **IGG)
+    write_igg_views(igg, rules, IGG, layers, out / "gds" / "igg.gds", out / "lef" / "igg.lef",
+                    out / "schematics" / "igg.spice")
+    return {**cells, **blocks, "rclamp": rclamp, "igg": igg}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 
-RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp"]
+RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp", "igg"]
 
 
 def command_build(arguments):
@@ -39,6 +39,25 @@ def command_odrv(arguments):
     out = Path(arguments.out)
     write_odrv_views(cell, rules, arguments.fingers, arguments.width, layers, out / f"{cell.name}.gds",
                      out / f"{cell.name}.lef", out / f"{cell.name}.spice")
+    print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
+
+
+def command_igg(arguments):
+    from scarpad.blocks.igg import draw_igg
+    from scarpad.build import write_igg_views
+    from scarpad.kit import DEFAULT_KIT
+    from scarpad.layers import Layers
+    from scarpad.rules import RULE_TABLE, load_rules
+    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
+    layers = Layers(arguments.kit or DEFAULT_KIT)
+
+    # everything is drawn before anything is written
+    parameters = {"pad_width": arguments.pad_width, "core_width": arguments.core_width,
+                  "resistance": arguments.resistance}
+    cell = draw_igg(rules, arguments.name, **parameters)
+    out = Path(arguments.out)
+    write_igg_views(cell, rules, parameters, layers, out / f"{cell.name}.gds", out / f"{cell.name}.lef",
+                    out / f"{cell.name}.spice")
     print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
 
 
@@ -148,6 +167,13 @@ def main(argv=None):
     odrv.add_argument("--out", required=True,
                       help="folder for NAME.gds, NAME.rings.json, NAME.lef and NAME.spice")
     odrv.set_defaults(run=command_odrv)
+    igg = commands.add_parser("igg", help="draw an input clamp of your own: GDS, LEF and schematic")
+    igg.add_argument("--pad-width", type=float, required=True, help="PAD clamp width in um, 20 to 1000")
+    igg.add_argument("--core-width", type=float, required=True, help="CORE clamp width in um, 10 to 200")
+    igg.add_argument("--resistance", type=float, default=200.0, help="series rppd in ohm, 100 to 1000 (default 200)")
+    igg.add_argument("--name", default="igg", help="cell name (default: igg)")
+    igg.add_argument("--out", required=True, help="folder for NAME.gds, NAME.rings.json, NAME.lef and NAME.spice")
+    igg.set_defaults(run=command_igg)
     characterise = commands.add_parser("characterise", help="Liberty cell groups at every locked corner, from ngspice")
     characterise.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every one with a recipe)")
     characterise.add_argument("--out", default="build/lib")
