@@ -12,6 +12,7 @@ from scarpad.netlist import pmos_width_um
 from scarpad.rules import load_rules
 from scarpad.studies.bench_log import bench_figure, bench_seconds, current_agrees
 from scarpad.studies.drain_resistance import agrees, bus_squares, drain_resistance, hand_drain_resistance
+from scarpad.studies.series_resistance import hand_ohms, read_ohms, series_of, simulated_ohms
 from scarpad.studies.trigger_tau import agrees as tau_agrees
 from scarpad.studies.trigger_tau import hand_time_constant, simulated_time_constant, trigger_of
 
@@ -255,3 +256,73 @@ def test_trigger_case_against_ngspice(tmp_path):
 def test_trigger_bad_netlist_fails(case, message):
     with pytest.raises(ScarpadError, match=message):
         trigger_of(TRIGGER_CASES / case)
+
+
+# ----------------------------------------------------------------------------
+# igg series resistance
+# ----------------------------------------------------------------------------
+
+SERIES_CASES = ROOT / "tests" / "cases" / "series_resistance"
+
+
+@pytest.fixture(scope="module")
+def igg_series():
+    # fails with a one-line message when signoff extract has not been run
+    return series_of(EXTRACTED / "igg.spice")
+
+
+def test_igg_series_is_one_rppd(igg_series):
+    assert len(igg_series.resistors) == 1
+
+
+def test_igg_series_resistance_against_rule_table(igg_series, tmp_path):
+    hand = hand_ohms(igg_series)
+    simulated = simulated_ohms(EXTRACTED / "igg.spice", tmp_path)
+    print(f"\nigg series resistance: ngspice {simulated:.2f} ohm, rule table {hand:.2f} ohm, "
+          f"ratio {simulated / hand:.3f}")
+    assert tau_agrees(hand, simulated)
+    assert not tau_agrees(hand, 2 * simulated)
+    assert not tau_agrees(hand, simulated / 2)
+
+
+@pytest.mark.parametrize("case", ["series.spice", "ports_reordered.spice"])
+def test_series_case_hand_value(case):
+    series = series_of(SERIES_CASES / case)
+    assert [device.name for device in series.resistors] == ["X1", "X2"]
+    assert hand_ohms(series) == pytest.approx(260 * 1.0 + 35 + 260 * 0.5 + 35)
+
+
+@pytest.mark.parametrize("case", ["series.spice", "ports_reordered.spice"])
+def test_series_case_against_ngspice(case, tmp_path):
+    simulated = simulated_ohms(SERIES_CASES / case, tmp_path)
+    assert simulated == pytest.approx(460, rel=0.02)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.spice", "not found"),
+    ("no_rppd.spice", "no rppd in clampcase"),
+    ("no_core.spice", "has no port CORE"),
+    ("chain_open.spice", "0 rppd end on mid"),
+    ("stray.spice", "X2 of clampcase lie outside the chain"),
+    ("parallel.spice", "2 rppd end on PAD"),
+    ("garbled_width.spice", "'wide' is not a number"),
+    ("no_ends.spice", "has no .ends"),
+])
+def test_series_bad_netlist_fails(case, message):
+    with pytest.raises(ScarpadError, match=message):
+        series_of(SERIES_CASES / case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("series_ohm = 203.75\n", None),
+    ("", "printed no series_ohm"),
+    ("series_ohm = open\n", "is not a number"),
+    ("series_ohm = -203.75\n", "is not a positive resistance"),
+    ("series_ohm = 0\n", "is not a positive resistance"),
+])
+def test_series_log_reader(text, message):
+    if message is None:
+        assert read_ohms(text, "case") == pytest.approx(203.75)
+    else:
+        with pytest.raises(ScarpadError, match=message):
+            read_ohms(text, "case")

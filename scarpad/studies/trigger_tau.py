@@ -109,7 +109,7 @@ def read_devices(path):
     subcircuit of an extracted netlist."""
     path = Path(path)
     if not path.is_file():
-        raise ScarpadError(f"extracted netlist {path} not found (run signoff extract signoff/scarpad.toml rclamp)")
+        raise ScarpadError(f"extracted netlist {path} not found (run signoff extract signoff/scarpad.toml {path.stem})")
     cell, ports, ended, devices = None, [], False, []
     for number, line in logical_lines(path):
         fields = line.split()
