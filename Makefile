@@ -133,13 +133,15 @@ signoff: all chain
 	$(SIGNOFF) run signoff/scarpad.toml
 	@$(MAKE) --no-print-directory pending
 
-# Kit comparisons of odrv and rclamp, outside CI: reports and plots under doc/
+# Kit comparisons of odrv, rclamp and igg, outside CI: reports and plots under doc/
 study: $(EXTRACTED)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.5"
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_odrv --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_iv doc/study_odrv_kit_iv.csv doc/study_odrv_kit_iv.png
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_rclamp --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_edge doc/study_rclamp_edge.csv doc/study_rclamp_edge.png
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_igg --out doc
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_clamp doc/study_igg_clamp.csv doc/study_igg_clamp.png
 
 pending:
 	@echo "---- signoff/pending ----"

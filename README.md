@@ -16,7 +16,7 @@ The resistance from the PAD pin to the output drains of extracted drivers is pri
 
 The `chain` block (a 16-bit shift register of `hdff_x1`, `flow/chain/`) is placed and routed by OpenROAD-flow-scripts with `make chain`, which leaves `build/chain/6_final.odb` and `6_final.gds` for the `routed` check of `signoff`. The flow runs on a platform overlay that `scarpad overlay` writes to `build/platform/` from the kit's ihp-sg13g2 platform under `$FLOW_HOME`, with the committed LEF and Liberty and the built GDS in place of the kit's cells. The overlay is rebuilt whenever those views change and is never committed.
 
-`make study` runs the kit comparisons outside CI: the output stage of the kit's 30 mA driver and the rail clamp of its 3.3 V supply pad through the project's benches, with the kit cells extracted by `signoff extract signoff/kit_io.toml`. It rewrites `doc/study_odrv_kit.rst` and `doc/study_rclamp_kit.rst` with their CSV files and plots, and installs matplotlib into `.venv` for the plots.
+`make study` runs the kit comparisons outside CI: the output stage of the kit's 30 mA driver, the rail clamp of its 3.3 V supply pad and the input protection of its input pad through the project's benches, with the kit cells extracted by `signoff extract signoff/kit_io.toml`. It rewrites `doc/study_odrv_kit.rst`, `doc/study_rclamp_kit.rst` and `doc/study_igg_kit.rst` with their CSV files and plots, and installs matplotlib into `.venv` for the plots.
 
 `make` also extracts the characterised cells with `signoff extract`, characterises the row cells and the output drivers in two stages with `scarpad characterise` (each cell's Liberty group goes to `build/lib/cells/`), joins the groups into one Liberty file per corner in `build/lib` with `scarpad liberty`, and writes the Verilog models with specify delays to `build/verilog`. `make views` copies the built LEF, schematics, Liberty and Verilog over the committed ones after a change that moves them.
 
