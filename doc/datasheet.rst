@@ -11,13 +11,15 @@ scarpad_hv Datasheet
 
 scarpad_hv is a 3.3 V cell library for IHP SG13G2. Every transistor is a
 thick-oxide ``sg13_hv_nmos`` or ``sg13_hv_pmos``, the rail clamp adds an ``rppd``
-resistor and ``cap_cmim`` capacitors, and every dimension comes from the rule table
+resistor and ``cap_cmim`` capacitors, the input clamp an ``rppd`` series resistor,
+and every dimension comes from the rule table
 ``rules/sg13g2.yaml``, in which each entry cites the rule of SG13G2 Layout Rules
 that it satisfies. The row cells share one site, ``scarpad_hv``, and one row
 template, and are placed by OpenROAD like any standard cell. Block cells are
-delivered as LEF blocks with their wells tied inside. The output driver ``odrv``
-and the rail clamp ``rclamp`` are drawn. The input clamp, bond pad and seal ring
-belong to this release as well and are not drawn yet (``signoff/pending``).
+delivered as LEF blocks with their wells tied inside. The output driver ``odrv``,
+the rail clamp ``rclamp`` and the input clamp ``igg`` are drawn. The bond pad and
+seal ring belong to this release as well and are not drawn yet
+(``signoff/pending``).
 
 The library is judged by ``signoff``, which runs the kit's KLayout DRC decks (main
 and maximal), Magic extraction with Netgen LVS, and the LEF, abutment and
@@ -527,8 +529,13 @@ all three variants meet at both corners with more than 99.99 %.
 ``signoff``'s lvs takes ntap1 and ptap1 as wires. With the strap of each ring of
 ``odrv_dmin`` cut in turn in a copy, lvs failed only for the PMOS inner ring,
 whose cut leaves the PMOS body on a well of its own. The ring check ``scarpad
-check rings`` (``make rings``) therefore judges every ring from the GDS. It
-merges the ring's tap Activ, requires exactly one closed ring of the right tap
+check rings`` (``make rings``) therefore judges every ring from the GDS. The
+generator writes ``CELL.rings.json`` beside each block's GDS, which names every
+device in rings with the box of its Activ, and the tap, layers and supply of its
+inner and outer ring, so that a block of any name is checked and two devices of
+one kind are told apart. A description with a ring missing, a layer that is not
+the kit's or not its tap's, or any other fault is refused with one line. For
+each ring the check merges the tap Activ, requires exactly one closed ring of the right tap
 around the device with one hole, contacts along the whole loop with no step over
 0.40 µm, Metal1 over the whole loop, and a path through the vias to a label of
 its own supply and of no other net. It caught all four cut straps, it passes on
@@ -539,8 +546,9 @@ leaves out one segment of the NMOS inner ring, is caught by it.
 ------------------------
 
 ``scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR``
-writes ``NAME.gds``, ``NAME.lef`` and ``NAME.spice`` for any variant with 2 to 32
-fingers, W from 2 to 20 µm and d from 0.11 to 5 µm, on the 5 nm grid. A value
+writes ``NAME.gds``, ``NAME.rings.json``, ``NAME.lef`` and ``NAME.spice`` for any
+variant with 2 to 32 fingers, W from 2 to 20 µm and d from 0.11 to 5 µm, on the 5 nm
+grid. ``scarpad check rings --gds-dir DIR NAME`` checks its rings. A value
 outside that range is refused with one line that names it, and nothing is
 written. The corners of the range (2 and 32 fingers at W = 2 and 20 µm, with d
 at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) passed
@@ -784,6 +792,177 @@ detailed routing               3 violations after the first iteration, 0
 DRC (kit deck), LVS            no violation; 406 devices match
 routing time                   33.4 s wall, 41.4 s CPU
 ============================== ===========================================
+
+
+
+9. Input Clamp igg
+==================
+
+``igg`` protects a 3.3 V input. A grounded-gate NMOS clamps PAD to VSS, an
+``rppd`` series resistor leads from PAD to CORE, and a second, smaller
+grounded-gate NMOS clamps CORE. Gate, source and body of both NMOS are on VSS,
+and each sits in a ptap1 ring to VSS inside an ntap1 ring to VDD, drawn as the
+rings of the ``odrv`` output NMOS. A pulse below VSS turns on both clamps
+through their forward drain junctions and their channels, which conduct in
+reverse with the gate above the drain. The models hold no snapback, so a pulse
+above VDD, where a grounded-gate clamp would rely on its parasitic bipolar, is
+not characterised, and no ESD level is claimed.
+
+9.1 Pins
+--------
+
+The pins are listed in the following table. All other metal lies under LEF
+obstructions, and Metal1 is obstructed over the whole block.
+
+====== ========= ====== ===========================================================
+pin    direction layer  note
+====== ========= ====== ===========================================================
+PAD    inout     Metal3 drain bus of the PAD clamp, and its link to the rppd head
+CORE   output    Metal2 from the rppd's CORE head to the top edge
+VDD    supply    Metal3 strap along the bottom edge, over both outer rings
+VSS    supply    Metal3 source bus over both clamps, the PAD clamp's half first
+====== ========= ====== ===========================================================
+
+The port of a pin sits at the label on its first shape. Every shape of VSS,
+VDD and PAD lies over the via fields of the devices that it feeds, and the
+first VSS shape covers the PAD clamp, which carries the clamp current. PAD is
+on Metal3 for now. The bond pad will bring it up to TopMetal2.
+
+9.2 Devices and Floor Plan
+--------------------------
+
+The devices of the delivered cell are given in the following table. The rppd
+length follows from the rule table's 260 Ω/sq and its head resistance of
+35 Ω·µm at each end (SG13G2 Process Specification, section 2.8).
+
+============== =========================================== ============
+device         drawn                                       value
+============== =========================================== ============
+PAD clamp      30 × 10 µm, L = 0.45 µm                     300 µm
+CORE clamp     4 × 10 µm, L = 0.45 µm                      40 µm
+series rppd    2.00 µm wide, 1.27 µm body under SalBlock   200.1 Ω
+============== =========================================== ============
+
+From the left, the block holds the PAD clamp in its rings, the rppd, and the
+CORE clamp in its rings, all level with each other. The lower half of each
+clamp carries the VSS source bus, the upper half its drain bus, and the rppd
+lies in the gap at the height of the drain buses with a via stack beside each
+head. The gate bus of each clamp is joined in Metal1 to its inner ring. The
+block is 50.39 × 18.76 µm, 945.3 µm² (``igg.area_um2`` of ``signoff run
+signoff/scarpad.toml``, 2026-12-20). Its width and height are set in one place,
+``outline`` of ``scarpad/blocks/igg.py``.
+
+The plan's schematic run put a 200 µm and 20 µm pair at −1.09 V on CORE at tt,
+with the PAD clamp as one device of 20 gates. Magic extracts one device per
+finger, and the model's bulk and junction resistances scale with each device's
+gate count and width, so the per-finger clamp conducts more (the same deck gave
+−0.988 V with 20 separate devices). The widths are set well above the 200 µm
+and 20 µm minimum so that the margin holds after extraction at both corners.
+
+9.3 Benches
+-----------
+
+Two benches bind ``igg`` at both corners on the extracted netlist, with CORE
+loaded by 100 fF for the receiver. The pass bench drives PAD from 50 Ω with a
+50 MHz square wave from 0 V to the corner's supply with 0.1 ns edges. The delay
+runs from the source's 50 % crossing to CORE's on the second period, and the
+row takes the slower edge. A second copy has PAD held at the corner's supply,
+and its current is the leakage. The clamp bench drives PAD from 50 Ω with a
+pulse from 0 V to −3 V, 2 µs long with 10 ns edges. The row takes the lowest
+CORE voltage over the pulse, and the current out of PAD at the pulse's middle
+is a stretch row. The figures of the spec check of ``signoff run
+signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
+
+====== ============ ============ ============ ============ =============
+corner delay (ns)   leakage (nA) CORE (V)     PAD (V)      PAD (mA)
+====== ============ ============ ============ ============ =============
+tt     0.0366       0.024        −0.875       −1.155       36.90
+ss     0.0385       2.06         −0.841       −1.159       36.82
+limit  max 1        max 10       min −1.2
+====== ============ ============ ============ ============ =============
+
+The margin on CORE is 0.325 V at tt and 0.359 V at ss, the delay lies 26 times
+under its limit, and the leakage at ss is a fifth of its limit. The PAD current
+includes about 1.4 mA that reaches PAD from the CORE clamp through the rppd.
+
+The CORE row binds the clamp widths, not the series resistor. With the rppd of
+the extracted ``igg`` replaced by 1 mΩ in an ngspice run of the clamp deck on
+2026-12-20, CORE reached −1.097 V (tt) and −1.096 V (ss), and the row still
+holds, because the 300 µm PAD clamp keeps PAD at −1.155 V (tt) and −1.159 V (ss)
+above the limit by itself (design review row 33). The series resistor is held
+by the hand pair of section 9.4 and by lvs.
+
+9.4 Series Resistance
+---------------------
+
+``tests/test_hand_models.py`` compares the resistance from PAD to CORE of the
+extracted ``igg``, wiring included, with the rule table. An ngspice operating
+point at tt with PAD at 1 V and CORE at 0 V gives 203.75 Ω, and 260 Ω/sq over
+the drawn squares plus 35 Ω·µm over the width at each head gives 200.10 Ω. The
+pair is held within a factor of √2, and a halved or doubled extracted value
+fails it.
+
+9.5 Beside the Kit's Input Protection
+-------------------------------------
+
+``make study`` runs the input protection of the kit's input pad
+``sg13g2_IOPadIn`` through the same conditions, outside CI, and writes
+``doc/study_igg_kit.rst``. Its cells are ``sg13g2_DCNDiode`` from iovss to PAD,
+``sg13g2_DCPDiode`` from PAD to iovdd and the secondary protection inside its
+level shifter (a 590 Ω rppd with a diode to each supply), wired as in the pad
+and extracted by ``signoff extract signoff/kit_io.toml``. The figures of
+``make study`` on 2026-12-20 are given in the following table. The kit's area
+is the sum of its three cells' bounding boxes in the kit's GDS, and in the pad
+the three lie within 47.60 × 143.89 µm.
+
+====== ================ ========== ========== ============ ========== ========
+corner protection       area (µm²) delay (ns) leakage (nA) CORE (V)   PAD (mA)
+====== ================ ========== ========== ============ ========== ========
+tt     igg              945.3      0.0366     0.024        −0.875     36.90
+tt     kit protection   1,142.6    0.0543     1.386        −2.931     0.87
+ss     igg              945.3      0.0385     2.06         −0.841     36.82
+ss     kit protection   1,142.6    0.0580     6.41         −2.926     0.91
+====== ================ ========== ========== ============ ========== ========
+
+The kit's diodes are modelled by ``dantenna`` and ``dpantenna``, whose model
+file states that they are made for the reverse direction. Their series
+resistance holds the forward current of the kit's primary clamp under 1 mA, so
+its CORE figure describes the model and not the pad (design review row 35). The
+kit's transients also need a raised gmin, whose share of each figure the study
+bounds (design review row 36). PAD, CORE and the PAD current of both over the
+pulse at tt are plotted in ``doc/study_igg_clamp.png``.
+
+9.6 Checks
+----------
+
+drc, lvs, pex, lef and original pass for ``igg`` in ``signoff run
+signoff/scarpad.toml`` on 2026-12-20, and lvs compares all 35 devices. The ring
+check passes the four rings of both clamps. ``igg`` has no logic, so its two
+benches stand in for logic and arcs, as for ``rclamp``, and it has no Verilog
+model and no Liberty.
+
+The planted fault ``series_shorted`` covers the rppd with Metal1 from head to
+head. ``signoff`` refuses to extract a layout whose ports PAD and CORE are
+shorted, so the CORE row that the fault names gives no value and the fault is
+not caught there. It stands open in ``signoff/pending`` as
+``scarpad:faults:series_shorted``. The same patch under the name
+``series_shorted_lvs`` is caught by lvs.
+
+9.7 Clamps of Your Own
+----------------------
+
+``scarpad igg --pad-width P --core-width C --resistance R --name NAME --out DIR``
+writes ``NAME.gds``, ``NAME.rings.json``, ``NAME.lef`` and ``NAME.spice`` for
+a PAD clamp of 20 to 1000 µm, a CORE clamp of 10 to 200 µm and no wider than the
+PAD clamp, and 100 to 1000 Ω, the lower end set by the 0.50 µm SalBlock length
+of Rppd.e. Both clamps share one finger width, the widest from 5 to 10 µm on the
+5 nm grid that splits each into an even number of fingers, so that both ends of
+every clamp are sources beside the inner ring. A value outside these limits, or
+a pair with no common finger width, is refused with one line that names it,
+and nothing is written. Five clamps at the corners of the range (20 and 10 µm at
+100 and 1000 Ω, 1000 and 200 µm, 250 and 30 µm, and 201 and 20.1 µm at 555 Ω)
+passed ``signoff``'s drc, lvs and lef on 2026-12-20 in a configuration written
+for that run, and are not run in CI.
 
 
 

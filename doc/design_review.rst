@@ -359,6 +359,76 @@ A row whose part is not built yet names the part and its row in
        structural netlists to do the same.
      - ``make chain`` and the routed check of 2026-12-20, in which the clock
        buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
+   * - 33
+     - The planted fault ``series_shorted`` covers the series rppd of ``igg``
+       with Metal1 and was to fail the CORE row. ``signoff`` refuses to
+       extract a layout whose ports PAD and CORE are shorted, so the row
+       gives no value. With the rppd replaced by 1 mΩ in the extracted
+       netlist, CORE still reaches only −1.097 V (tt) and −1.096 V (ss),
+       because the 300 µm PAD clamp keeps PAD at −1.155 V by itself, so the
+       −1.2 V row does not bind the series resistor at these widths.
+     - medium
+     - None in the design: narrowing the PAD clamp until PAD falls below
+       −1.2 V would give up the margin that the row needs. The fault stays
+       as a listed miss, the same patch is planted again for lvs, and the
+       hand pair holds the extracted series resistance.
+     - The ``faults`` check of ``signoff run signoff/scarpad.toml`` on
+       2026-12-20 (``series_shorted`` open in ``signoff/pending``,
+       ``series_shorted_lvs`` caught); the ngspice run of the clamp deck with
+       the rppd at 1 mΩ on that day; the series-resistance pair of
+       ``tests/test_hand_models.py``.
+   * - 34
+     - The plan sized ``igg`` from a schematic run with the PAD clamp as one
+       device of 20 gates, while Magic extracts one device per finger, and the
+       model's bulk and junction resistances scale with each device's gates
+       and width. The same deck gave −1.085 V on CORE with one device and
+       −0.988 V with 20, so the plan's margins were read on another circuit.
+     - low
+     - The widths were chosen on the extracted cell: 300 µm and 40 µm give
+       −0.875 V (tt) and −0.841 V (ss), a margin of at least 0.32 V, with
+       2.06 nA of leakage at ss against 10 nA.
+     - Spec rows ``igg_core_v`` and ``igg_leak_na`` at both corners in
+       ``signoff run signoff/scarpad.toml`` on 2026-12-20; the review case
+       decks of ``benches/review`` for the two schematic figures.
+   * - 35
+     - The kit's input protection is modelled by ``dantenna`` and
+       ``dpantenna``, made for the reverse direction, whose series resistance
+       (219 kΩ·µm² in the area part) holds ``sg13g2_DCNDiode`` to 0.82 mA on
+       the −3 V pulse. The kit's CORE then reaches −2.93 V, which describes
+       the model, not the pad, and could be read as a verdict on the kit.
+     - medium
+     - None in the study's benches, which are the specification's. The report
+       and the datasheet state the model's limit beside the figure, and kit
+       rows gate nothing.
+     - ``make study`` of 2026-12-20 (``doc/study_igg_kit.rst``, section 4).
+   * - 36
+     - At the default gmin the kit's transients stall as CORE leaves 0 V: the
+       small dantenna of the secondary protection couples a 0.7 µs transit
+       time with soft breakdown, and its step falls below 1e-20 s. 10 nS is
+       enough on the pulse, but the pass deck at ss needs 1 µS, across 18
+       junctions.
+     - low
+     - gmin is raised in the kit's transient decks only (1 µS pass, 10 nS
+       clamp), the leakage is taken in an operating point at the default
+       gmin, and the study refuses a run in which gmin can make up more than
+       1 % of the delay or 0.1 % of a clamp figure.
+     - ``make study`` of 2026-12-20, whose bound table gives 0.71 % on the
+       delay, 0.09 % on the PAD current and 0.008 % on CORE;
+       ``tests/test_kit_igg.py`` holds the bound at its limit.
+   * - 37
+     - The ring check chose the ring family from the cell's name. In a
+       random-draw probe of 2026-12-20, twenty drivers drawn as ``draw_NN``
+       passed drc, lvs and lef while none of their rings could be checked,
+       and in a block with two NMOS of one kind, such as ``igg``, a check by
+       kind finds each kind of ring twice.
+     - high
+     - The generator writes ``CELL.rings.json`` beside each block's GDS, with
+       each device's Activ box and the tap, layers and supply of both its
+       rings, and the check reads it. A description with a ring missing or a
+       layer misnamed is refused with one line.
+     - ``tests/test_rings.py`` (a driver drawn as ``draw_07`` checked, damaged
+       descriptions refused), ``tests/test_igg.py`` and ``make rings``, which
+       passes on the four rings of ``igg`` and the twelve of the drivers.
    * - 38
      - The extracted ``odrv_dmin`` joins VDD at its label on the bottom strap.
        The PMOS source bus, the other VDD pin shape, and the PMOS body taps

@@ -3,11 +3,11 @@
 .. study_igg_kit.rst    igg beside the input protection of sg13g2_IOPadIn
 .. ---------------------------------------------------------------------------
 
-================================================
+=================================================
 igg beside the Input Protection of sg13g2_IOPadIn
-================================================
+=================================================
 
-The figures below were made by ``make study`` on 2026-12-20, which took 2.2 minutes of
+The figures below were made by ``make study`` on 2026-12-20, which took 1.7 minutes of
 wall time for this study.
 
 1. Comparison

@@ -24,6 +24,7 @@ from scarpad.studies.trigger_tau import read_devices
 
 COMMAND = "make study"
 GENERATOR = "scarpad/studies/kit_igg.py"
+TITLE = "igg beside the Input Protection of sg13g2_IOPadIn"
 
 # cells, benches and corners
 CORNERS      = ("tt", "ss")
@@ -302,9 +303,9 @@ def report_text(found):
         ".. study_igg_kit.rst    igg beside the input protection of sg13g2_IOPadIn",
         ".. ---------------------------------------------------------------------------",
         "",
-        "=" * 48,
-        "igg beside the Input Protection of sg13g2_IOPadIn",
-        "=" * 48,
+        "=" * len(TITLE),
+        TITLE,
+        "=" * len(TITLE),
         "",
         f"The figures below were made by ``{COMMAND}`` on {found['date']}, which took "
         f"{found['minutes']:.1f} minutes of wall time for this study.",
