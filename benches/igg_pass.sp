@@ -5,7 +5,8 @@
 * The delay runs from the source's 50 % crossing to CORE's, on the second
 * period, and the figure is the slower of the rise and the fall.  A second
 * copy has PAD held at the corner's supply, and its leakage is the current
-* into PAD once the first period has passed.
+* into PAD once the first period has passed.  The step is at most 20 ps; at
+* 5 ps the delay at tt came out 0.3 % shorter, in three times the run time.
 
 .param rsource = 50
 .param cload   = 100f
@@ -27,7 +28,7 @@ VHOLD    hold     0      {vdd}
 XLEAK    hold     held   vdd  vss  igg
 CHELD    held     0      {cload}
 
-.tran 5p '2*period'
+.tran 5p '2*period' 0 20p
 
 .meas tran rise_s   TRIG v(source) VAL='0.5*vdd' RISE=2 TARG v(core) VAL='0.5*vdd' RISE=2
 .meas tran fall_s   TRIG v(source) VAL='0.5*vdd' FALL=2 TARG v(core) VAL='0.5*vdd' FALL=2

@@ -929,8 +929,8 @@ signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
 ====== ============ ============ ============ ============ =============
 corner delay (ns)   leakage (nA) CORE (V)     PAD (V)      PAD (mA)
 ====== ============ ============ ============ ============ =============
-tt     0.0366       0.024        −0.875       −1.155       36.90
-ss     0.0385       2.06         −0.841       −1.159       36.82
+tt     0.0367       0.024        −0.875       −1.155       36.90
+ss     0.0386       2.06         −0.841       −1.159       36.82
 limit  max 1        max 10       min −1.2
 ====== ============ ============ ============ ============ =============
 
@@ -971,10 +971,10 @@ the three lie within 47.60 × 143.89 µm.
 ====== ================ ========== ========== ============ ========== ========
 corner protection       area (µm²) delay (ns) leakage (nA) CORE (V)   PAD (mA)
 ====== ================ ========== ========== ============ ========== ========
-tt     igg              945.3      0.0366     0.024        −0.875     36.90
-tt     kit protection   1,142.6    0.0543     1.386        −2.931     0.87
-ss     igg              945.3      0.0385     2.06         −0.841     36.82
-ss     kit protection   1,142.6    0.0580     6.41         −2.926     0.91
+tt     igg              945.3      0.0367     0.024        −0.875     36.90
+tt     kit protection   1,142.6    0.0545     1.386        −2.931     0.87
+ss     igg              945.3      0.0386     2.06         −0.841     36.82
+ss     kit protection   1,142.6    0.0583     6.41         −2.926     0.91
 ====== ================ ========== ========== ============ ========== ========
 
 The kit's diodes are modelled by ``dantenna`` and ``dpantenna``, whose model
@@ -992,7 +992,8 @@ drc, lvs, pex, lef and original pass for ``igg`` in ``signoff run
 signoff/scarpad.toml`` on 2026-12-20, and lvs compares all 35 devices. The ring
 check passes the four rings of both clamps. ``igg`` has no logic, so its two
 benches stand in for logic and arcs, as for ``rclamp``, and it has no Verilog
-model and no Liberty.
+model and no Liberty. Both benches at both corners took 0.77 core-minutes in
+that run (``scarpad bench-times``, printed by ``make test``).
 
 The planted fault ``series_shorted`` covers the rppd with Metal1 from head to
 head. ``signoff`` refuses to extract a layout whose ports PAD and CORE are

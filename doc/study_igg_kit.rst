@@ -7,7 +7,7 @@
 igg beside the Input Protection of sg13g2_IOPadIn
 =================================================
 
-The figures below were made by ``make study`` on 2026-12-20, which took 1.7 minutes of
+The figures below were made by ``make study`` on 2026-12-20, which took 1.6 minutes of
 wall time for this study.
 
 1. Comparison
@@ -70,10 +70,10 @@ spec rows.
 ======  ==============  ==========  ==========  ============  ==========
 corner  protection      delay (ns)  limit (ns)  leakage (nA)  limit (nA)
 ======  ==============  ==========  ==========  ============  ==========
-tt      igg             0.0366      1           0.02395       10
-tt      kit protection  0.0543      1           1.386         10
-ss      igg             0.0385      1           2.06          10
-ss      kit protection  0.0580      1           6.411         10
+tt      igg             0.0367      1           0.02393       10
+tt      kit protection  0.0545      1           1.386         10
+ss      igg             0.0386      1           2.06          10
+ss      kit protection  0.0583      1           6.411         10
 ======  ==============  ==========  ==========  ============  ==========
 
 4. Clamp

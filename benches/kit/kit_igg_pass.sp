@@ -33,7 +33,7 @@ XSEC     core     vss    pad    vdd    sg13g2_SecondaryProtection
 CLOAD    core     0      {cload}
 
 .option gmin=1e-6
-.tran 5p '2*period'
+.tran 5p '2*period' 0 20p
 
 .meas tran kit_rise_s   TRIG v(source) VAL='0.5*vdd' RISE=2 TARG v(core) VAL='0.5*vdd' RISE=2
 .meas tran kit_fall_s   TRIG v(source) VAL='0.5*vdd' FALL=2 TARG v(core) VAL='0.5*vdd' FALL=2
