@@ -145,7 +145,9 @@ A row whose part is not built yet names the part and its row in
        that pulse, and a minimum width for both NMOS, because positive
        clamping rests on snapback that the models lack.
      - ``benches/review`` decks and the schematic study of review cases 2
-       and 5. The part is not built yet (``plan:review:igg_clamp``).
+       and 5; spec rows ``igg_core_v`` (binding) and ``igg_pad_ma`` (stretch)
+       at both corners, met in ``signoff run signoff/scarpad.toml`` on
+       2026-12-20 (rows 33 and 34).
    * - 11
      - A two-site ``hend`` can hold its ntap1 contact only 0.19 µm from its
        inner side, off the site grid. Where a row is cut, the next row shares
@@ -173,7 +175,10 @@ A row whose part is not built yet names the part and its row in
      - The matching kit I/O and standard cells run through the same benches,
        loads and corners, with area, delay and power beside the project's.
        No simulation was run, because no driver exists yet.
-     - Not built yet (``plan:review:kit_comparison``).
+     - The kit comparisons of ``make study`` (``doc/study_odrv_kit.rst``,
+       ``doc/study_rclamp_kit.rst``, ``doc/study_igg_kit.rst``).
+       ``hinv_x2`` beside ``sg13g2_inv_2`` is not built yet
+       (``plan:review:kit_comparison``).
    * - 13
      - The ring has no enable and shares VDD with the clamps. A 31-stage ring
        of ``hinv_x2`` runs at 300 MHz and draws 0.553 mA (schematic run, tt),
@@ -211,8 +216,10 @@ A row whose part is not built yet names the part and its row in
        quoted only at 2 pF, kit leakage is taken with PAD at the corner's
        supply, and the rail clamp row names sg13g2_IOPadIOVdd. Kit rows gate
        nothing and run in ``make study``.
-     - The kit comparison report of ``make study``, named in the datasheet.
-       Not built yet (``plan:study:kit_comparison``).
+     - The kit comparison reports of ``make study``, named in the datasheet;
+       the igg report takes the kit's leakage with PAD at the corner's
+       supply. ``hinv_x2`` beside ``sg13g2_inv_2`` is not built yet
+       (``plan:study:kit_comparison``).
    * - 16
      - After the revision the CI budget added up to exactly 60 minutes on two
        cores, with die LVS, the igg clamp bench, the row-cut case and the kit
