@@ -1006,8 +1006,9 @@ drc, lvs, pex, lef and original pass for ``igg`` in ``signoff run
 signoff/scarpad.toml`` on 2026-12-20, and lvs compares all 35 devices. The ring
 check passes the four rings of both clamps. ``igg`` has no logic, so its two
 benches stand in for logic and arcs, as for ``rclamp``, and it has no Verilog
-model and no Liberty. Both benches at both corners took 0.77 core-minutes in
-that run (``scarpad bench-times``, printed by ``make test``).
+model and no Liberty. Both benches at both corners took 0.31 core-minutes in
+that run, and 0.77 in an earlier run of the same day on a busier machine
+(``scarpad bench-times``, printed by ``make test``).
 
 The planted fault ``series_shorted`` covers the rppd with Metal1 from head to
 head. ``signoff`` refuses to extract a layout whose ports PAD and CORE are
@@ -1274,7 +1275,8 @@ with nothing in common. The check fails where any pair is equal, and writes
 every pair with its least fraction to ``build/io_xor.csv``.
 
 The closest kit cell of each library cell is given in the following table, from
-``scarpad check io-xor`` on the cells drawn on 2026-12-20. No pair is equal,
+``scarpad check io-xor`` on the cells drawn on 2026-12-20 (the row of ``igg``
+from ``scarpad check io-xor igg`` on the same day). No pair is equal,
 and the closest pair, ``rclamp`` against the kit's rail-clamp transistor cell,
 differs in two thirds of its area.
 
@@ -1288,6 +1290,7 @@ hend        sg13g2_io_tie                  0.849        R0
 hfill_1     sg13g2_io_tie                  0.951        R0
 hfill_2     sg13g2_io_tie                  0.893        R0
 hfill_4     sg13g2_io_tie                  0.797        R0
+igg         sg13g2_Clamp_P20N0D            0.743        M90
 hinv_x2     sg13g2_io_nor2_x1              0.815        R180
 htap        sg13g2_io_tie                  0.876        R0
 htie        sg13g2_io_nor2_x1              0.821        M90

@@ -1,6 +1,6 @@
 # Scarpad
 
-Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hbuf_x4`, `hdff_x1`, `htie`, `htap`, `hend` and the fill cells `hfill_1`, `hfill_2` and `hfill_4` on the `scarpad_hv` site (0.48 × 5.04 µm), the three-state output driver `odrv` in three variants, a block in double guard rings, the RC-triggered rail clamp `rclamp`, whose clamp NMOS sits in the same rings, the 80 µm bond pad `bondpad` and the seal ring `sealring` of a 1 × 1 mm die. The datasheet is `doc/datasheet.rst`.
+Scarpad is a generated 3.3 V cell library and I/O protection test die for the IHP SG13G2 process. Every cell is drawn by Python from one rule table (`rules/sg13g2.yaml`) with the kit's thick-oxide devices, and is judged by the kit's own DRC and LVS decks. The first cells are the row cells `hinv_x2`, `hbuf_x4`, `hdff_x1`, `htie`, `htap`, `hend` and the fill cells `hfill_1`, `hfill_2` and `hfill_4` on the `scarpad_hv` site (0.48 × 5.04 µm), the three-state output driver `odrv` in three variants, a block in double guard rings, the RC-triggered rail clamp `rclamp`, whose clamp NMOS sits in the same rings, the grounded-gate input clamp `igg` with its series rppd, the 80 µm bond pad `bondpad` and the seal ring `sealring` of a 1 × 1 mm die. The datasheet is `doc/datasheet.rst`.
 
 ## Build and test
 
@@ -10,7 +10,7 @@ On a fresh machine, two commands do all the set-up and the work:
     make test     # the routed chain block, pytest, the guard-ring check, signoff run signoff/scarpad.toml,
                   # the io XOR, signoff run signoff/die.toml and its stand-ins, then the pending list
 
-An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
+An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, and an input clamp with `scarpad igg --pad-width P --core-width C --resistance R --name NAME --out DIR`. Each writes its GDS, LEF, schematic and the description of its guard rings (`NAME.rings.json`), which `scarpad check rings --gds-dir DIR NAME` reads (run them as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli ...` after `make`).
 
 `make io-xor` compares every library cell with every cell of the kit's sg13g2_io in Activ, GatPoly and Metal1 and fails where one is equal (the pairs go to `build/io_xor.csv`). `make pad-cells` stands in for the lvs and pin checks that `signoff` cannot make on the bond pad and the seal ring, which hold no device.
 
@@ -48,7 +48,7 @@ The source folders are listed below.
 |---|---|
 | `rules/` | the rule table, each entry citing its kit rule and section |
 | `scarpad/` | the generator: rule loader, layer reader, row template, row cells, blocks, LEF and netlist writers, own checks |
-| `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv and rclamp schematics are generated and committed (`make views` refreshes them) |
+| `schematics/`, `verilog/`, `lef/` | the views; LEF and the odrv, rclamp and igg schematics are generated and committed (`make views` refreshes them) |
 | `benches/` | ngspice decks that `signoff` runs with their post scripts, and the review-case study decks |
 | `flow/` | OpenROAD-flow-scripts design configurations, netlists and constraints of the routed blocks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
