@@ -36,7 +36,7 @@ ROW_CELLS := hinv_x2 hbuf_x4 htie hdff_x1
 FILLS     := hfill_1 hfill_2 hfill_4
 DRIVERS   := odrv_dmin odrv_d1u odrv_d5u
 # extracted for the hand pairs, not characterised
-CLAMPS    := rclamp
+CLAMPS    := rclamp igg
 
 all: build lib verilog
 
@@ -118,7 +118,7 @@ test: all chain
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) disable-sim pooled $(SIGNOFF) sim signoff/scarpad.toml odrv_disable
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
-	$(SCARPAD) bench-times rclamp_edge rclamp_ramp rclamp_hold odrv_noise
+	$(SCARPAD) bench-times rclamp_edge rclamp_ramp rclamp_hold odrv_noise igg_pass igg_clamp
 	$(STAGE) io-xor fixed $(SCARPAD) check io-xor --out build/io_xor.csv
 	$(STAGE) signoff-die pooled $(SIGNOFF) run signoff/die.toml
 	$(STAGE) pad-cells fixed $(MAKE) --no-print-directory pad-cells
@@ -131,7 +131,7 @@ pytest: $(VENV_DONE)
 row-cut: $(VENV_DONE)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/test_row_cut.py
 
-# Guard rings of the output drivers and the rail clamp
+# Guard rings of the output drivers and the clamps
 rings: build
 	$(RINGS)
 
@@ -149,8 +149,8 @@ signoff: all chain
 	$(SIGNOFF) run signoff/die.toml
 	@$(MAKE) --no-print-directory pending
 
-# Kit comparisons of odrv and rclamp, rclamp's feed points and the pad noise
-# margin sweep, outside CI: reports and plots under doc/
+# Kit comparisons of odrv, rclamp and igg, rclamp's feed points and the pad
+# noise margin sweep, outside CI: reports and plots under doc/
 study: $(EXTRACTED)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.5"
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_odrv --out doc
@@ -158,6 +158,8 @@ study: $(EXTRACTED)
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_rclamp --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_edge doc/study_rclamp_edge.csv doc/study_rclamp_edge.png
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.rclamp_feeds --out doc
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.kit_igg --out doc
+	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_clamp doc/study_igg_clamp.csv doc/study_igg_clamp.png
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.noise_study --out doc
 	env PYTHONPATH=$(CURDIR) $(PYTHON) -m scarpad.studies.plot_noise doc/study_noise_margin.csv doc/study_noise_margin.png
 
