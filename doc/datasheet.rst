@@ -824,10 +824,11 @@ head to head, so TRIG sits on VDD and the clamp never turns on. In the fault run
 of the same ``signoff run`` the edge bench gave 2.00 mA (tt) and 1.98 mA (ss),
 and the row was reported missed.
 
-The three benches at both corners took 1.77 core-minutes in the last such run
+The three benches at both corners took 3.57 core-minutes in the last such run
 of 2026-12-20 on a shared machine (``scarpad bench-times``, printed by ``make
-test``): the edge bench 84.8 s, the ramp bench 10.5 s and the hold bench
-10.6 s. The wider supply
+test``): the edge bench 160.3 s, the ramp bench 27.9 s and the hold bench
+26.0 s. An earlier run on the same day, with less load, took 1.77
+core-minutes, 10.6 s of them in the hold bench. The wider supply
 wiring gives the extracted netlist 1,692 resistors against 381 before, and run
 one after the other on the same machine the edge bench at tt took 28.8 s
 against 13.7 s on the netlist before, and the ramp bench 5.3 s against 2.5 s.
