@@ -11,14 +11,14 @@ scarpad_hv Datasheet
 
 scarpad_hv is a 3.3 V cell library for IHP SG13G2. Every transistor is a
 thick-oxide ``sg13_hv_nmos`` or ``sg13_hv_pmos``, the rail clamp adds an ``rppd``
-resistor and ``cap_cmim`` capacitors, and every dimension comes from the rule table
+resistor and ``cap_cmim`` capacitors, the input clamp an ``rppd`` series resistor,
+and every dimension comes from the rule table
 ``rules/sg13g2.yaml``, in which each entry cites the rule of SG13G2 Layout Rules
 that it satisfies. The row cells share one site, ``scarpad_hv``, and one row
 template, and are placed by OpenROAD like any standard cell. Block cells are
 delivered as LEF blocks with their wells tied inside. The output driver ``odrv``,
-the rail clamp ``rclamp``, the bond pad ``bondpad`` and the seal ring
-``sealring`` are drawn. The input clamp belongs to this release as well and is
-not drawn yet (``signoff/pending``).
+the rail clamp ``rclamp``, the input clamp ``igg``, the bond pad ``bondpad`` and
+the seal ring ``sealring`` are drawn.
 
 The library is judged by ``signoff``, which runs the kit's KLayout DRC decks (main
 and maximal), Magic extraction with Netgen LVS, and the LEF, abutment and
@@ -601,8 +601,13 @@ all three variants meet at both corners with more than 99.99 %.
 ``signoff``'s lvs takes ntap1 and ptap1 as wires. With the strap of each ring of
 ``odrv_dmin`` cut in turn in a copy, lvs failed only for the PMOS inner ring,
 whose cut leaves the PMOS body on a well of its own. The ring check ``scarpad
-check rings`` (``make rings``) therefore judges every ring from the GDS. It
-merges the ring's tap Activ, requires exactly one closed ring of the right tap
+check rings`` (``make rings``) therefore judges every ring from the GDS. The
+generator writes ``CELL.rings.json`` beside each block's GDS, which names every
+device in rings with the box of its Activ, and the tap, layers and supply of its
+inner and outer ring, so that a block of any name is checked and two devices of
+one kind are told apart. A description with a ring missing, a layer that is not
+the kit's or not its tap's, or any other fault is refused with one line. For
+each ring the check merges the tap Activ, requires exactly one closed ring of the right tap
 around the device with one hole, contacts along the whole loop with no step over
 0.40 µm, Metal1 over the whole loop, and a path through the vias to a label of
 its own supply and of no other net. It caught all four cut straps, it passes on
@@ -613,8 +618,9 @@ leaves out one segment of the NMOS inner ring, is caught by it.
 ------------------------
 
 ``scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR``
-writes ``NAME.gds``, ``NAME.lef`` and ``NAME.spice`` for any variant with 2 to 32
-fingers, W from 2 to 20 µm and d from 0.11 to 5 µm, on the 5 nm grid. A value
+writes ``NAME.gds``, ``NAME.rings.json``, ``NAME.lef`` and ``NAME.spice`` for any
+variant with 2 to 32 fingers, W from 2 to 20 µm and d from 0.11 to 5 µm, on the 5 nm
+grid. ``scarpad check rings --gds-dir DIR NAME`` checks its rings. A value
 outside that range is refused with one line that names it, and nothing is
 written. The corners of the range (2 and 32 fingers at W = 2 and 20 µm, with d
 at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) passed
@@ -638,15 +644,21 @@ for the die is 1 ms, and supplies must not rise faster than that in normal use.
 7.1 Pins
 --------
 
-The pins are listed in the following table. All other metal, from Metal1 to
-TopMetal1, lies under LEF obstructions.
+The pins are listed in the following table, with the extent of each pin
+shape in µm from the block's lower left corner. Every pin shape has Metal4 over
+it, joined by Via3 fields, and all other metal, from Metal1 to TopMetal1, lies
+under LEF obstructions. A pin may be fed anywhere on any of its shapes
+(section 7.7).
 
-====== ========= ====== =============================================
-pin    direction layer  note
-====== ========= ====== =============================================
-VDD    supply    Metal3 strap along the bottom edge, clamp drain bus
-VSS    supply    Metal3 clamp source bus, strap along the top edge
-====== ========= ====== =============================================
+====== ========= ====== ============================================================
+pin    direction layer  shapes
+====== ========= ====== ============================================================
+VDD    supply    Metal3 bus over the clamp drains, 0 to 62.60 by 0 to 13.62
+VSS    supply    Metal3 bus over the clamp sources, 0 to 62.60 by 14.22 to 23.92;
+                        columns up the block, 0 to 7.07, 14.81 to 38.41 and 39.01 to
+                        62.60 by 23.92 to 41.53; bus along the top edge, 0 to 62.60
+                        by 41.53 to 64.67
+====== ========= ====== ============================================================
 
 7.2 Devices
 -----------
@@ -673,16 +685,22 @@ the PMOS. On the schematic with the 10 ns edge through 10 Ω, the gate reaches
 7.3 Floor Plan
 --------------
 
-From the bottom edge up, the block holds the VDD strap, the clamp NMOS in its
-rings with the source bus over the lower half and the drain bus over the upper
-half, the inverter over the clamp's left end with the rppd beside it, and the
-VSS strap. The four MIM units lie over all of it. Their Metal5 plates are VSS
-and are tied to the source bus. Their TopMetal1 plates are TRIG, which comes
-down through a TopVia1 between the rows and runs in Metal4 to the rppd and the
-inverter. No metal is wider than 30 µm (Slt.c). The block is 62.60 × 64.67 µm,
-4,048.3 µm² (``rclamp.area_um2`` of ``signoff run signoff/scarpad.toml``,
-2026-12-20). Routes in TopMetal2 over the block couple into TRIG, so the block
-should be kept clear of signal routes above it.
+From the bottom edge up, the block holds the clamp NMOS in its rings, with the
+drain half of its fingers next to the bottom edge and the source half above it,
+and then the inverter over the clamp's left end with the rppd beside it. The
+VDD bus covers the bottom edge and the drain half across the whole width. The
+VSS bus covers the source half, runs up the block in three columns beside the
+trigger wiring, and covers the top of the block. Each bus is Metal3 under
+Metal4. The four MIM units lie over all of it. Their Metal5 plates are VSS,
+joined across the gap between the two rows beside the trigger island, and tied
+by Via4 fields to the VSS Metal4 under them. Their TopMetal1 plates are TRIG,
+which comes down through a TopVia1 between the rows and runs in Metal4 to the
+rppd and the inverter. No metal is wider than 30 µm (Slt.c). The Via3 and Via4
+fields of the buses are drawn at 0.96 µm, twice the via pitch, because a full
+field doubled Magic's extraction time for 3 to 6 % less supply resistance. The
+block is 62.60 × 64.67 µm, 4,048.3 µm² (``rclamp.area_um2`` of ``signoff run
+signoff/scarpad.toml``, 2026-12-20). Routes in TopMetal2 over the block couple
+into TRIG, so the block should be kept clear of signal routes above it.
 
 The rppd stripes lie under one SalBlock, with pSD and EXTBlock 0.18 µm beyond
 the poly and the contacts 0.20 µm from the SalBlock (Rppd.b, Rppd.c, Rppd.d).
@@ -695,9 +713,9 @@ may read about 2 % high against silicon. Extracted, the rppd simulates as
 7.4 Benches
 -----------
 
-Two benches bind ``rclamp`` at both corners on the extracted netlist. The edge
-bench drives VDD from 0 V to the corner's supply in 10 ns through 10 Ω with VSS
-at ground, and the current into VDD at 10 ns must be at least 50 mA
+Three benches bind ``rclamp`` at both corners on the extracted netlist. The
+edge bench drives VDD from 0 V to the corner's supply in 10 ns through 10 Ω with
+VSS at ground, and the current into VDD at 10 ns must be at least 50 mA
 (``rclamp_edge_ma``). The ramp bench drives VDD from 0 V to the corner's supply
 in 1 ms through the same 10 Ω, and the current into VDD must stay at most 1 µA
 over the ramp (``rclamp_ramp_ua``). The ramp's figure includes the MIM's own
@@ -708,17 +726,37 @@ signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
 ====== ================== ================ ================
 corner edge, at 10 ns     ramp, peak       DC leakage
 ====== ================== ================ ================
-tt     121.6 mA           0.020 µA         0.07 nA
-ss     94.6 mA            0.026 µA         7.1 nA
+tt     154.3 mA           0.020 µA         0.08 nA
+ss     117.7 mA           0.026 µA         7.1 nA
 ====== ================== ================ ================
+
+The hold bench forces a current into VDD, ramped from 0 in 10 ns and held, with
+VSS at ground, and reads VDD at the cell at 100 ns. A rail clamp is judged by
+the voltage that it holds at its current, so this is the cell's main figure. At
+200 mA VDD must stay at most 2.6 V (``rclamp_hold_v``), and stretch rows hold
+the other currents to the same voltage without gating. The models hold no
+snapback, so only the channel regime of the clamp NMOS is seen. The figures of
+the same run, in V, are given in the following table.
+
+====== ======== ======== ======== ========
+corner 50 mA    100 mA   200 mA   400 mA
+====== ======== ======== ======== ========
+tt     1.217    1.483    1.926    2.733
+ss     1.356    1.689    2.234    3.209
+====== ======== ======== ======== ========
+
+The 400 mA stretch row is missed at both corners, and is listed in
+``signoff/pending``. With capacitance only the same layout holds 2.700 and
+3.176 V there (section 7.5), so the clamp NMOS and not its wiring sets that
+figure.
 
 The clamp current, the trigger node and VDD at the cell over the 10 ns edge at
 tt are plotted in ``doc/study_rclamp_edge.png`` from ``doc/study_rclamp_edge.csv``,
 written by ``make study`` on 2026-12-20. The clamp turns on at about 3.5 ns, when
 VDD passes the inverter's and the clamp's thresholds while TRIG is still near
 0 V. From there VDD at the cell rises only slowly, because the current through the
-10 Ω source grows with it, and at 10 ns the clamp holds VDD at 2.08 V (tt) and
-2.05 V (ss). The edge figure is therefore set mostly by the 10 Ω source, and it
+10 Ω source grows with it, and at 10 ns the clamp holds VDD at 1.76 V (tt) and
+1.82 V (ss). The edge figure is therefore set mostly by the 10 Ω source, and it
 ranks clamps by the voltage that they hold at that current more than by the
 current that they could carry.
 
@@ -733,44 +771,106 @@ factor of √2 each.
 
 ``make study`` runs the rail clamp of the kit's 3.3 V supply pad
 ``sg13g2_IOPadIOVdd`` (``sg13g2_Clamp_N43N43D4R``, ``sg13g2_RCClampResistor``
-and ``sg13g2_RCClampInverter``, wired as in the pad) through the same two
-conditions, outside CI, and writes ``doc/study_rclamp_kit.rst``. The kit cells
+and ``sg13g2_RCClampInverter``, wired as in the pad) through the same three
+benches, outside CI, and writes ``doc/study_rclamp_kit.rst``. The kit cells
 come from the netlists that ``signoff extract signoff/kit_io.toml`` writes. Two
 of them need a schematic of the project's own, written from the kit's CDL,
 because the CDL names the clamp's ground port ``tie`` where the layout labels
 ``iovss``, and lists 30 ``res_rppd`` segments where the layout draws 26 rppd.
 The clamp cell is extracted with wiring capacitance only, because Magic's
-resistance extraction of it stops on signal 11. The kit's edge run stalls on the
-model of the clamp gate's antenna diode, so the kit's edge deck alone sets
-``gmin`` to 10 µS, and the study refuses a run in which that conductance carries
-more than 0.1 % of a figure. The figures of ``make study`` on 2026-12-20 are
-given in the following table, with the kit clamp's area as the sum of its three
-cells' bounding boxes in the kit's GDS.
+resistance extraction of it stops on signal 11, while its resistor and
+inverter cells carry resistance. rclamp therefore runs twice, with resistance
+(rc), as it is signed off, and with capacitance only (c), so that rclamp (c)
+beside the kit clamp is the like-for-like pair. The kit's edge and hold runs
+stall with the default ``gmin``, so the kit's edge and hold decks set it to
+10 µS, and the study refuses a run in which that conductance carries more than
+0.1 % of a figure. The figures of ``make study`` on 2026-12-20 are given in the
+following table, with the kit clamp's area as the sum of its three cells'
+bounding boxes in the kit's GDS.
 
-====== ========== ========== ============ ============= ========== ============
-corner clamp      edge (mA)  ramp peak    DC leakage    area (µm²) edge
-                             (µA)         (nA)                     (µA/µm²)
-====== ========== ========== ============ ============= ========== ============
-tt     rclamp     121.63     0.0203       0.074         4,048.3    30.0
-tt     kit clamp  128.71     0.0211       0.042         5,902.7    21.8
-ss     rclamp     94.62      0.0260       7.08          4,048.3    23.4
-ss     kit clamp  92.42      0.0263       7.60          5,902.7    15.7
-====== ========== ========== ============ ============= ========== ============
+====== =========== ========== ============ ============= ========== ============
+corner clamp       edge (mA)  ramp peak    DC leakage    area (µm²) edge
+                              (µA)         (nA)                     (µA/µm²)
+====== =========== ========== ============ ============= ========== ============
+tt     rclamp (rc) 154.33     0.0204       0.075         4,048.3    38.1
+tt     rclamp (c)  155.57     0.0204       0.073         4,048.3    38.4
+tt     kit clamp   128.71     0.0211       0.042         5,902.7    21.8
+ss     rclamp (rc) 117.66     0.0261       7.08          4,048.3    29.1
+ss     rclamp (c)  118.41     0.0261       7.08          4,048.3    29.3
+ss     kit clamp   92.42      0.0263       7.60          5,902.7    15.7
+====== =========== ========== ============ ============= ========== ============
 
-The DC leakage is read 0.1 ms after the ramp. In the pad the kit's three cells
-lie within 81.24 × 95.69 µm, the gaps between them included.
+The DC leakage is read 0.1 ms after the ramp. The voltage that each clamp holds
+at a forced current, in V, is given in the following table from the same run.
+
+====== =========== ======== ======== ======== ========
+corner clamp       50 mA    100 mA   200 mA   400 mA
+====== =========== ======== ======== ======== ========
+tt     rclamp (rc) 1.217    1.483    1.926    2.733
+tt     rclamp (c)  1.212    1.475    1.910    2.700
+tt     kit clamp   1.439    1.815    2.457    3.679
+ss     rclamp (rc) 1.356    1.689    2.234    3.209
+ss     rclamp (c)  1.352    1.681    2.218    3.176
+ss     kit clamp   1.643    2.139    2.990    4.637
+====== =========== ======== ======== ======== ========
+
+rclamp holds VDD below the kit clamp at every current and corner, in 0.69 times
+its area. The two rows of rclamp differ by the drop across its supply wiring,
+at most 33 mV (400 mA, ss and tt). The kit clamp's rows leave its own wiring
+out. In the pad the kit's three cells lie within 81.24 × 95.69 µm, the gaps
+between them included.
 
 7.6 Checks
 ----------
 
 drc, lvs, pex, lef and original pass in ``signoff run signoff/scarpad.toml`` on
-2026-12-20, and lvs compares all 65 devices. The ring check passes both rings of
-the clamp NMOS. The planted fault ``trigger_shorted`` covers the rppd with
-Metal1 from head to head, so TRIG sits on VDD and the clamp never turns on. In
-the fault run of ``signoff run signoff/scarpad.toml`` on 2026-12-20 the edge
-bench gave 1.98 mA (tt) and 1.96 mA (ss), and the row was reported missed. Both
-benches at both corners took 0.43 core-minutes in that run (``scarpad
-bench-times``, printed by ``make test``).
+2026-12-20 (the run of ``make test`` with the supply wiring of section 7.7), and
+lvs compares all 65 devices. The ring check passes both rings of the clamp
+NMOS. The planted fault ``trigger_shorted`` covers the rppd with Metal1 from
+head to head, so TRIG sits on VDD and the clamp never turns on. In the fault run
+of the same ``signoff run`` the edge bench gave 2.00 mA (tt) and 1.98 mA (ss),
+and the row was reported missed.
+
+The three benches at both corners took 3.57 core-minutes in the last such run
+of 2026-12-20 on a shared machine (``scarpad bench-times``, printed by ``make
+test``): the edge bench 160.3 s, the ramp bench 27.9 s and the hold bench
+26.0 s. An earlier run on the same day, with less load, took 1.77
+core-minutes, 10.6 s of them in the hold bench. The wider supply
+wiring gives the extracted netlist 1,692 resistors against 381 before, and run
+one after the other on the same machine the edge bench at tt took 28.8 s
+against 13.7 s on the netlist before, and the ramp bench 5.3 s against 2.5 s.
+
+7.7 Supply Wiring
+-----------------
+
+The clamp current enters at any point of a pin and reaches the clamp through
+Metal3 and Metal4 buses that are never narrow, then through the Via2, Via1 and
+contacts of each diffusion strip. The resistance from each supply pin to the
+clamp devices is computed from the netlist of ``signoff extract`` by the
+project's nodal solver (``scarpad pin-resistance build/extracted/rclamp.spice
+VDD VSS --width 20 --length 0.45``), with the 50 clamp fingers' sources or
+drains on that pin tied together and the devices removed. Magic puts a pin's
+port at its label, at the centre of the pin's first shape. The hand sum takes
+each strip's cuts in parallel at the rule table's 17 Ω per contact and 9 Ω per
+via, the strip's Metal1 and Metal2 beyond its bus, and the bus from the label
+in Metal3 and Metal4 at 0.088 Ω/sq each. ``tests/test_hand_models.py`` holds each
+extracted figure within a factor of √2 of the hand sum and below 0.5 Ω. The
+figures are given in the following table. The highest from any corner of any
+pin shape is taken from ``doc/study_rclamp_feeds.rst``.
+
+====== ============== =========== ===================== ===================
+pin    from the label hand sum    highest from a corner before the repair,
+       (Ω)            (Ω)         of a pin shape (Ω)    from the label (Ω)
+====== ============== =========== ===================== ===================
+VDD    0.070          0.058       0.186                 4.20
+VSS    0.048          0.062       0.120                 0.075
+====== ============== =========== ===================== ===================
+
+Before the repair the VDD label sat on the 1.5 µm strap along the bottom edge,
+and in the forced-current simulation of 2026-12-20 that found it, 400 mA into
+VDD at tt put the port at 4.30 V while the drains sat at 2.58 to 2.65 V. The
+same layout with its labels moved gave 0.076 Ω from the drain bus, and 7.1 to
+9.6 Ω from the VSS strap along the top edge (design review rows 27 and 29).
 
 
 
@@ -861,6 +961,179 @@ detailed routing               3 violations after the first iteration, 0
 DRC (kit deck), LVS            no violation; 406 devices match
 routing time                   33.4 s wall, 41.4 s CPU
 ============================== ===========================================
+
+
+9. Input Clamp igg
+==================
+
+``igg`` protects a 3.3 V input. A grounded-gate NMOS clamps PAD to VSS, an
+``rppd`` series resistor leads from PAD to CORE, and a second, smaller
+grounded-gate NMOS clamps CORE. Gate, source and body of both NMOS are on VSS,
+and each sits in a ptap1 ring to VSS inside an ntap1 ring to VDD, drawn as the
+rings of the ``odrv`` output NMOS. A pulse below VSS turns on both clamps
+through their forward drain junctions and their channels, which conduct in
+reverse with the gate above the drain. The models hold no snapback, so a pulse
+above VDD, where a grounded-gate clamp would rely on its parasitic bipolar, is
+not characterised, and no ESD level is claimed.
+
+9.1 Pins
+--------
+
+The pins are listed in the following table. All other metal lies under LEF
+obstructions, and Metal1 is obstructed over the whole block.
+
+====== ========= ====== ===========================================================
+pin    direction layer  note
+====== ========= ====== ===========================================================
+PAD    inout     Metal3 drain bus of the PAD clamp, and its link to the rppd head
+CORE   output    Metal2 from the rppd's CORE head to the top edge
+VDD    supply    Metal3 strap along the bottom edge, over both outer rings
+VSS    supply    Metal3 source bus over both clamps, the PAD clamp's half first
+====== ========= ====== ===========================================================
+
+The port of a pin sits at the label on its first shape. Every shape of VSS,
+VDD and PAD lies over the via fields of the devices that it feeds, and the
+first VSS shape covers the PAD clamp, which carries the clamp current. PAD is
+on Metal3 for now. The bond pad will bring it up to TopMetal2.
+
+9.2 Devices and Floor Plan
+--------------------------
+
+The devices of the delivered cell are given in the following table. The rppd
+length follows from the rule table's 260 Ω/sq and its head resistance of
+35 Ω·µm at each end (SG13G2 Process Specification, section 2.8).
+
+============== =========================================== ============
+device         drawn                                       value
+============== =========================================== ============
+PAD clamp      30 × 10 µm, L = 0.45 µm                     300 µm
+CORE clamp     4 × 10 µm, L = 0.45 µm                      40 µm
+series rppd    2.00 µm wide, 1.27 µm body under SalBlock   200.1 Ω
+============== =========================================== ============
+
+From the left, the block holds the PAD clamp in its rings, the rppd, and the
+CORE clamp in its rings, all level with each other. The lower half of each
+clamp carries the VSS source bus, the upper half its drain bus, and the rppd
+lies in the gap at the height of the drain buses with a via stack beside each
+head. The gate bus of each clamp is joined in Metal1 to its inner ring. The
+block is 50.39 × 18.76 µm, 945.3 µm² (``igg.area_um2`` of ``signoff run
+signoff/scarpad.toml``, 2026-12-20). Its width and height are set in one place,
+``outline`` of ``scarpad/blocks/igg.py``.
+
+The plan's schematic run put a 200 µm and 20 µm pair at −1.09 V on CORE at tt,
+with the PAD clamp as one device of 20 gates. Magic extracts one device per
+finger, and the model's bulk and junction resistances scale with each device's
+gate count and width, so the per-finger clamp conducts more (the same deck gave
+−0.988 V with 20 separate devices). The widths are set well above the 200 µm
+and 20 µm minimum so that the margin holds after extraction at both corners.
+
+9.3 Benches
+-----------
+
+Two benches bind ``igg`` at both corners on the extracted netlist, with CORE
+loaded by 100 fF for the receiver. The pass bench drives PAD from 50 Ω with a
+50 MHz square wave from 0 V to the corner's supply with 0.1 ns edges. The delay
+runs from the source's 50 % crossing to CORE's on the second period, and the
+row takes the slower edge. A second copy has PAD held at the corner's supply,
+and its current is the leakage. The clamp bench drives PAD from 50 Ω with a
+pulse from 0 V to −3 V, 2 µs long with 10 ns edges. The row takes the lowest
+CORE voltage over the pulse, and the current out of PAD at the pulse's middle
+is a stretch row. The figures of the spec check of ``signoff run
+signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
+
+====== ============ ============ ============ ============ =============
+corner delay (ns)   leakage (nA) CORE (V)     PAD (V)      PAD (mA)
+====== ============ ============ ============ ============ =============
+tt     0.0367       0.024        −0.875       −1.155       36.90
+ss     0.0386       2.06         −0.841       −1.159       36.82
+limit  max 1        max 10       min −1.2
+====== ============ ============ ============ ============ =============
+
+The margin on CORE is 0.325 V at tt and 0.359 V at ss, the delay lies 26 times
+under its limit, and the leakage at ss is a fifth of its limit. The PAD current
+includes about 1.4 mA that reaches PAD from the CORE clamp through the rppd.
+
+The CORE row binds the clamp widths, not the series resistor. With the rppd of
+the extracted ``igg`` replaced by 1 mΩ in an ngspice run of the clamp deck on
+2026-12-20, CORE reached −1.097 V (tt) and −1.096 V (ss), and the row still
+holds, because the 300 µm PAD clamp keeps PAD at −1.155 V (tt) and −1.159 V (ss)
+above the limit by itself (design review row 33). The series resistor is held
+by the hand pair of section 9.4 and by lvs.
+
+9.4 Series Resistance
+---------------------
+
+``tests/test_hand_models.py`` compares the resistance from PAD to CORE of the
+extracted ``igg``, wiring included, with the rule table. An ngspice operating
+point at tt with PAD at 1 V and CORE at 0 V gives 203.75 Ω, and 260 Ω/sq over
+the drawn squares plus 35 Ω·µm over the width at each head gives 200.10 Ω. The
+pair is held within a factor of √2, and a halved or doubled extracted value
+fails it.
+
+9.5 Beside the Kit's Input Protection
+-------------------------------------
+
+``make study`` runs the input protection of the kit's input pad
+``sg13g2_IOPadIn`` through the same conditions, outside CI, and writes
+``doc/study_igg_kit.rst``. Its cells are ``sg13g2_DCNDiode`` from iovss to PAD,
+``sg13g2_DCPDiode`` from PAD to iovdd and the secondary protection inside its
+level shifter (a 590 Ω rppd with a diode to each supply), wired as in the pad
+and extracted by ``signoff extract signoff/kit_io.toml``. The figures of
+``make study`` on 2026-12-20 are given in the following table. The kit's area
+is the sum of its three cells' bounding boxes in the kit's GDS, and in the pad
+the three lie within 47.60 × 143.89 µm.
+
+====== ================ ========== ========== ============ ========== ========
+corner protection       area (µm²) delay (ns) leakage (nA) CORE (V)   PAD (mA)
+====== ================ ========== ========== ============ ========== ========
+tt     igg              945.3      0.0367     0.024        −0.875     36.90
+tt     kit protection   1,142.6    0.0545     1.386        −2.931     0.87
+ss     igg              945.3      0.0386     2.06         −0.841     36.82
+ss     kit protection   1,142.6    0.0583     6.41         −2.926     0.91
+====== ================ ========== ========== ============ ========== ========
+
+The kit's diodes are modelled by ``dantenna`` and ``dpantenna``, whose model
+file states that they are made for the reverse direction. Their series
+resistance holds the forward current of the kit's primary clamp under 1 mA, so
+its CORE figure describes the model and not the pad (design review row 35). The
+kit's transients also need a raised gmin, whose share of each figure the study
+bounds (design review row 36). PAD, CORE and the PAD current of both over the
+pulse at tt are plotted in ``doc/study_igg_clamp.png``.
+
+9.6 Checks
+----------
+
+drc, lvs, pex, lef and original pass for ``igg`` in ``signoff run
+signoff/scarpad.toml`` on 2026-12-20, and lvs compares all 35 devices. The ring
+check passes the four rings of both clamps. ``igg`` has no logic, so its two
+benches stand in for logic and arcs, as for ``rclamp``, and it has no Verilog
+model and no Liberty. Both benches at both corners took 0.31 core-minutes in
+that run, and 0.77 in an earlier run of the same day on a busier machine
+(``scarpad bench-times``, printed by ``make test``).
+
+The planted fault ``series_shorted`` covers the rppd with Metal1 from head to
+head. ``signoff`` refuses to extract a layout whose ports PAD and CORE are
+shorted, so the CORE row that the fault names gives no value and the fault is
+not caught there. It stands open in ``signoff/pending`` as
+``scarpad:faults:series_shorted``. The same patch under the name
+``series_shorted_lvs`` is caught by lvs.
+
+9.7 Clamps of Your Own
+----------------------
+
+``scarpad igg --pad-width P --core-width C --resistance R --name NAME --out DIR``
+writes ``NAME.gds``, ``NAME.rings.json``, ``NAME.lef`` and ``NAME.spice`` for
+a PAD clamp of 20 to 1000 µm, a CORE clamp of 10 to 200 µm and no wider than the
+PAD clamp, and 100 to 1000 Ω, the lower end set by the 0.50 µm SalBlock length
+of Rppd.e. Both clamps share one finger width, the widest from 5 to 10 µm on the
+5 nm grid that splits each into an even number of fingers, so that both ends of
+every clamp are sources beside the inner ring. A value outside these limits, or
+a pair with no common finger width, is refused with one line that names it,
+and nothing is written. Five clamps at the corners of the range (20 and 10 µm at
+100 and 1000 Ω, 1000 and 200 µm, 250 and 30 µm, and 201 and 20.1 µm at 555 Ω)
+passed ``signoff``'s drc, lvs and lef on 2026-12-20 in a configuration written
+for that run, and are not run in CI.
+
 
 
 10. Pad Noise Margin
@@ -1103,7 +1376,8 @@ with nothing in common. The check fails where any pair is equal, and writes
 every pair with its least fraction to ``build/io_xor.csv``.
 
 The closest kit cell of each library cell is given in the following table, from
-``scarpad check io-xor`` on the cells drawn on 2026-12-20. No pair is equal,
+``scarpad check io-xor`` on the cells drawn on 2026-12-20 (the row of ``igg``
+from ``scarpad check io-xor igg`` on the same day). No pair is equal,
 and the closest pair, ``rclamp`` against the kit's rail-clamp transistor cell,
 differs in two thirds of its area.
 
@@ -1117,6 +1391,7 @@ hend        sg13g2_io_tie                  0.849        R0
 hfill_1     sg13g2_io_tie                  0.951        R0
 hfill_2     sg13g2_io_tie                  0.893        R0
 hfill_4     sg13g2_io_tie                  0.797        R0
+igg         sg13g2_Clamp_P20N0D            0.743        M90
 hinv_x2     sg13g2_io_nor2_x1              0.815        R180
 htap        sg13g2_io_tie                  0.876        R0
 htie        sg13g2_io_nor2_x1              0.821        M90

@@ -16,12 +16,13 @@ that shows it where the part exists. Rows 14 to 16 come from the review of the
 plan as revised after the first landing. Rows 17 and 18 were found while
 ``odrv`` was signed off, row 19 while ``hdff_x1`` was characterised, and rows
 20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
-compared with the kit's clamp, and rows 25 and 26 while the row cells were
-completed and ``chain`` was routed. Rows 30 and 31 were found when the disable
-arcs of ``odrv`` were simulated a second time, and rows 38 to 42 while the pad
-noise margin of ``odrv_dmin`` was compared with its hand model. Rows 49 and
-50 were found while characterisation was brought within its share of the CI
-budget. Rows 51 to 54 were found while the bond pad, the seal ring and PAD on
+compared with the kit's clamp, rows 25 and 26 while the row cells were
+completed and ``chain`` was routed, and rows 27 to 29 while the supply wiring
+of ``rclamp`` was repaired. Rows 30 and 31 were found when the disable arcs of
+``odrv`` were simulated a second time, and rows 38 to 42 while the pad noise
+margin of ``odrv_dmin`` was compared with its hand model. Rows 49 and 50 were
+found while characterisation was brought within its share of the CI budget.
+Rows 51 to 54 were found while the bond pad, the seal ring and PAD on
 TopMetal2 were drawn and judged, and row 55 is the die-configuration case of
 the third review of the plan. The
 table gives the failing case, its
@@ -149,7 +150,9 @@ A row whose part is not built yet names the part and its row in
        that pulse, and a minimum width for both NMOS, because positive
        clamping rests on snapback that the models lack.
      - ``benches/review`` decks and the schematic study of review cases 2
-       and 5. The part is not built yet (``plan:review:igg_clamp``).
+       and 5; spec rows ``igg_core_v`` (binding) and ``igg_pad_ma`` (stretch)
+       at both corners, met in ``signoff run signoff/scarpad.toml`` on
+       2026-12-20 (rows 33 and 34).
    * - 11
      - A two-site ``hend`` can hold its ntap1 contact only 0.19 µm from its
        inner side, off the site grid. Where a row is cut, the next row shares
@@ -177,7 +180,10 @@ A row whose part is not built yet names the part and its row in
      - The matching kit I/O and standard cells run through the same benches,
        loads and corners, with area, delay and power beside the project's.
        No simulation was run, because no driver exists yet.
-     - Not built yet (``plan:review:kit_comparison``).
+     - The kit comparisons of ``make study`` (``doc/study_odrv_kit.rst``,
+       ``doc/study_rclamp_kit.rst``, ``doc/study_igg_kit.rst``).
+       ``hinv_x2`` beside ``sg13g2_inv_2`` is not built yet
+       (``plan:review:kit_comparison``).
    * - 13
      - The ring has no enable and shares VDD with the clamps. A 31-stage ring
        of ``hinv_x2`` runs at 300 MHz and draws 0.553 mA (schematic run, tt),
@@ -215,8 +221,10 @@ A row whose part is not built yet names the part and its row in
        quoted only at 2 pF, kit leakage is taken with PAD at the corner's
        supply, and the rail clamp row names sg13g2_IOPadIOVdd. Kit rows gate
        nothing and run in ``make study``.
-     - The kit comparison report of ``make study``, named in the datasheet.
-       Not built yet (``plan:study:kit_comparison``).
+     - The kit comparison reports of ``make study``, named in the datasheet;
+       the igg report takes the kit's leakage with PAD at the corner's
+       supply. ``hinv_x2`` beside ``sg13g2_inv_2`` is not built yet
+       (``plan:study:kit_comparison``).
    * - 16
      - After the revision the CI budget added up to exactly 60 minutes on two
        cores, with die LVS, the igg clamp bench, the row-cut case and the kit
@@ -364,6 +372,60 @@ A row whose part is not built yet names the part and its row in
        structural netlists to do the same.
      - ``make chain`` and the routed check of 2026-12-20, in which the clock
        buffer stays and clock-tree synthesis adds three ``hbuf_x4`` below it.
+   * - 27
+     - Magic puts the VDD port of ``rclamp`` at its label, which the layout
+       writer places at the centre of the pin's first shape, the 1.5 µm
+       Metal3 strap along the bottom edge. The clamp current ran about 19 µm
+       along that strap, through a small Via2 field and 14 µm up a 1 µm
+       Metal2 strap before it reached the drain bus. The nodal solver gave
+       4.20 Ω from the VDD port to the 50 clamp drains tied together, against
+       0.075 Ω on VSS, and with 400 mA forced into VDD at tt the port stood at
+       4.30 V while the drains sat at 2.58 to 2.65 V.
+     - high
+     - The drain half of the clamp fingers lies next to the bottom edge, and
+       VDD is one Metal3 bus under Metal4 from the bottom edge over the drain
+       half, across the whole block. VSS is a Metal3 bus under Metal4 over
+       the source half, columns of both metals up the block clear of the
+       trigger wiring, and a bus along the top edge, all tied by Via4 fields
+       to the VSS plates of the MIM. No metal is wider than 30 µm. The
+       trigger, inverter, clamp NMOS, rings and the block's size are
+       unchanged. The solver gives 0.070 Ω (VDD) and 0.048 Ω (VSS) from the
+       labels, and VDD held at 200 mA drops from 2.709 to 1.926 V at tt.
+     - ``tests/test_hand_models.py``, which holds both figures below 0.5 Ω
+       and within √2 of a hand sum of cuts, strips and bus squares; spec row
+       ``rclamp_hold_v`` (at most 2.6 V at 200 mA) in ``signoff run
+       signoff/scarpad.toml``.
+   * - 28
+     - The kit comparison set ``rclamp`` extracted with resistance beside the
+       kit's clamp cell, which Magic extracts with capacitance only, so the
+       edge and area figures compared rclamp with its wiring against the kit
+       clamp without its own. The odrv comparison does the same for sink
+       current, because the kit's NMOS cell has capacitance only.
+     - medium
+     - ``make study`` runs rclamp twice, as signed off and with capacitance
+       only (``-D rclamp_parasitics=c`` of ``signoff/kit_io.toml``), runs the
+       hold bench on both clamps, and names the extraction of every row, so
+       that rclamp with capacitance only beside the kit clamp is the
+       like-for-like pair. The odrv report prices the wiring on the kit's
+       PMOS cell, whose source current it gives both ways with the
+       resistance of its iovdd and pad wiring.
+     - ``doc/study_rclamp_kit.rst`` and ``doc/study_odrv_kit.rst`` of ``make
+       study``.
+   * - 29
+     - The extraction judges a supply pin from its label alone, while a die
+       or a user may connect anywhere on the pin. In the first layout a
+       label moved onto the drain bus gave 0.076 Ω from VDD and hid the
+       strap, and the VSS strap along the top edge lay 7.1 to 9.6 Ω from the
+       clamp sources, which no check saw (probe of 2026-12-20 with the labels
+       moved and the cell extracted again).
+     - medium
+     - The feed study of ``make study`` moves each supply label to every
+       corner of every shape of its pin in turn, extracts the copy with
+       ``signoff/rclamp_feeds.toml`` and solves it, so that each piece of a
+       pin is priced.
+     - ``doc/study_rclamp_feeds.rst`` of ``make study``;
+       ``tests/test_rclamp_feeds.py`` for the feed points and the moved
+       labels.
    * - 30
      - The Liberty timed a disable from OE at 50 % to the gate of the output
        device at 50 %. With the threshold near 0.7 V the device then still has
@@ -404,6 +466,76 @@ A row whose part is not built yet names the part and its row in
        and 20 % moved the figures by +3 to +7 % and −3 to −12 % at tt.
      - The runs of ``scarpad characterise`` and ``signoff sim`` of 2026-12-20
        named here; the disable tables of the committed Liberty files.
+   * - 33
+     - The planted fault ``series_shorted`` covers the series rppd of ``igg``
+       with Metal1 and was to fail the CORE row. ``signoff`` refuses to
+       extract a layout whose ports PAD and CORE are shorted, so the row
+       gives no value. With the rppd replaced by 1 mΩ in the extracted
+       netlist, CORE still reaches only −1.097 V (tt) and −1.096 V (ss),
+       because the 300 µm PAD clamp keeps PAD at −1.155 V by itself, so the
+       −1.2 V row does not bind the series resistor at these widths.
+     - medium
+     - None in the design: narrowing the PAD clamp until PAD falls below
+       −1.2 V would give up the margin that the row needs. The fault stays
+       as a listed miss, the same patch is planted again for lvs, and the
+       hand pair holds the extracted series resistance.
+     - The ``faults`` check of ``signoff run signoff/scarpad.toml`` on
+       2026-12-20 (``series_shorted`` open in ``signoff/pending``,
+       ``series_shorted_lvs`` caught); the ngspice run of the clamp deck with
+       the rppd at 1 mΩ on that day; the series-resistance pair of
+       ``tests/test_hand_models.py``.
+   * - 34
+     - The plan sized ``igg`` from a schematic run with the PAD clamp as one
+       device of 20 gates, while Magic extracts one device per finger, and the
+       model's bulk and junction resistances scale with each device's gates
+       and width. The same deck gave −1.085 V on CORE with one device and
+       −0.988 V with 20, so the plan's margins were read on another circuit.
+     - low
+     - The widths were chosen on the extracted cell: 300 µm and 40 µm give
+       −0.875 V (tt) and −0.841 V (ss), a margin of at least 0.32 V, with
+       2.06 nA of leakage at ss against 10 nA.
+     - Spec rows ``igg_core_v`` and ``igg_leak_na`` at both corners in
+       ``signoff run signoff/scarpad.toml`` on 2026-12-20; the review case
+       decks of ``benches/review`` for the two schematic figures.
+   * - 35
+     - The kit's input protection is modelled by ``dantenna`` and
+       ``dpantenna``, made for the reverse direction, whose series resistance
+       (219 kΩ·µm² in the area part) holds ``sg13g2_DCNDiode`` to 0.82 mA on
+       the −3 V pulse. The kit's CORE then reaches −2.93 V, which describes
+       the model, not the pad, and could be read as a verdict on the kit.
+     - medium
+     - None in the study's benches, which are the specification's. The report
+       and the datasheet state the model's limit beside the figure, and kit
+       rows gate nothing.
+     - ``make study`` of 2026-12-20 (``doc/study_igg_kit.rst``, section 4).
+   * - 36
+     - At the default gmin the kit's transients stall as CORE leaves 0 V: the
+       small dantenna of the secondary protection couples a 0.7 µs transit
+       time with soft breakdown, and its step falls below 1e-20 s. 10 nS is
+       enough on the pulse, but the pass deck at ss needs 1 µS, across 18
+       junctions.
+     - low
+     - gmin is raised in the kit's transient decks only (1 µS pass, 10 nS
+       clamp), the leakage is taken in an operating point at the default
+       gmin, and the study refuses a run in which gmin can make up more than
+       1 % of the delay or 0.1 % of a clamp figure.
+     - ``make study`` of 2026-12-20, whose bound table gives 0.71 % on the
+       delay, 0.09 % on the PAD current and 0.008 % on CORE;
+       ``tests/test_kit_igg.py`` holds the bound at its limit.
+   * - 37
+     - The ring check chose the ring family from the cell's name. In a
+       random-draw probe of 2026-12-20, twenty drivers drawn as ``draw_NN``
+       passed drc, lvs and lef while none of their rings could be checked,
+       and in a block with two NMOS of one kind, such as ``igg``, a check by
+       kind finds each kind of ring twice.
+     - high
+     - The generator writes ``CELL.rings.json`` beside each block's GDS, with
+       each device's Activ box and the tap, layers and supply of both its
+       rings, and the check reads it. A description with a ring missing or a
+       layer misnamed is refused with one line.
+     - ``tests/test_rings.py`` (a driver drawn as ``draw_07`` checked, damaged
+       descriptions refused), ``tests/test_igg.py`` and ``make rings``, which
+       passes on the four rings of ``igg`` and the twelve of the drivers.
    * - 38
      - The extracted ``odrv_dmin`` joins VDD at its label on the bottom strap.
        The PMOS source bus, the other VDD pin shape, and the PMOS body taps

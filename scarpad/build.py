@@ -7,6 +7,8 @@ import tempfile
 from pathlib import Path
 
 from scarpad.blocks.bondpad import LEF_METALS, draw_bondpad
+from scarpad.blocks.description import description_path, write_description
+from scarpad.blocks.igg import DEFAULTS as IGG, draw_igg
 from scarpad.blocks.odrv import VARIANTS, draw_variants
 from scarpad.blocks.rclamp import DEFAULTS as RCLAMP, draw_rclamp
 from scarpad.blocks.sealring import DEFAULTS as SEALRING, draw_sealring
@@ -14,7 +16,7 @@ from scarpad.layers import Layers
 from scarpad.lef import write_block_lef, write_cell_lef, write_site_lef
 from scarpad.rows import ROW_CELLS
 from scarpad.kit import DEFAULT_KIT
-from scarpad.netlist import write_odrv_netlist, write_rclamp_netlist
+from scarpad.netlist import write_igg_netlist, write_odrv_netlist, write_rclamp_netlist
 from scarpad.rules import RULE_TABLE, load_rules
 
 
@@ -40,19 +42,34 @@ def draw_all(rules):
 ODRV_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
-def write_odrv_views(cell, fingers, width, layers, gds, lef, spice):
-    """GDS, LEF and schematic of one output driver."""
+def write_block_layout(cell, rules, layers, gds):
+    """GDS of a block and the description of its guard rings beside it."""
     replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    replace_atomically(description_path(gds),
+                       lambda path: write_description(cell, rules["ring_contact_pitch"], path))
+
+
+def write_odrv_views(cell, rules, fingers, width, layers, gds, lef, spice):
+    """GDS, ring description, LEF and schematic of one output driver."""
+    write_block_layout(cell, rules, layers, gds)
     replace_atomically(lef, lambda path: write_block_lef(cell, path, ODRV_METALS))
     replace_atomically(spice, lambda path: write_odrv_netlist(path, cell.name, fingers, width))
 
 
 def write_rclamp_views(cell, rules, parameters, layers, gds, lef, spice):
-    """GDS, LEF and schematic of a rail clamp; it draws up to TopMetal1."""
+    """GDS, ring description, LEF and schematic of a rail clamp; it draws up
+    to TopMetal1."""
     metals = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-    replace_atomically(gds, lambda path: cell.write_gds(path, layers))
+    write_block_layout(cell, rules, layers, gds)
     replace_atomically(lef, lambda path: write_block_lef(cell, path, metals))
     replace_atomically(spice, lambda path: write_rclamp_netlist(path, rules, cell.name, **parameters))
+
+
+def write_igg_views(cell, rules, parameters, layers, gds, lef, spice):
+    """GDS, ring description, LEF and schematic of an input clamp."""
+    write_block_layout(cell, rules, layers, gds)
+    replace_atomically(lef, lambda path: write_block_lef(cell, path))
+    replace_atomically(spice, lambda path: write_igg_netlist(path, rules, cell.name, **parameters))
 
 
 def write_pad_views(cell, layers, gds, lef):
@@ -74,12 +91,15 @@ def build(out="build", rule_table=None, kit=None):
     blocks = draw_variants(rules)
     for name, cell in blocks.items():
         fingers, width, _ = VARIANTS[name]
-        write_odrv_views(cell, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
+        write_odrv_views(cell, rules, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
                          out / "schematics" / f"{name}.spice")
     rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
     write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
                        out / "schematics" / "rclamp.spice")
+    igg = draw_igg(rules, "igg", **IGG)
+    write_igg_views(igg, rules, IGG, layers, out / "gds" / "igg.gds", out / "lef" / "igg.lef",
+                    out / "schematics" / "igg.spice")
     pads = {"bondpad": draw_bondpad(rules), "sealring": draw_sealring(rules, "sealring", **SEALRING)}
     for name, cell in pads.items():
         write_pad_views(cell, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef")
-    return {**cells, **blocks, "rclamp": rclamp, **pads}
+    return {**cells, **blocks, "rclamp": rclamp, "igg": igg, **pads}
