@@ -68,6 +68,13 @@ class CellLayout:
             for rect in rects:
                 self.add(layer, rect.moved(dx, dy))
 
+    def move(self, dx, dy):
+        """Every shape, pin and obstruction moved by dx, dy."""
+        self.shapes = {layer: [rect.moved(dx, dy) for rect in rects] for layer, rects in self.shapes.items()}
+        for pin in self.pins.values():
+            pin.shapes = [rect.moved(dx, dy) for rect in pin.shapes]
+        self.obstructions = [rect.moved(dx, dy) for rect in self.obstructions]
+
     def add_wire(self, rect):
         """Metal1 of a net outside its pin, covered by an obstruction in LEF."""
         self.obstructions.append(rect)

@@ -4,7 +4,8 @@
 
 import pytest
 
-from scarpad.arrays import place_rows
+from scarpad.arrays import Placement, place_blocks_among_rows, place_rows
+from scarpad.blocks.odrv import draw_variants
 from scarpad.build import draw_all
 from scarpad.checks.kit_drc import run_kit_drc
 from scarpad.layers import Layers
@@ -16,6 +17,18 @@ from scarpad.rules import load_rules
 FULL_ROW = ["hend", "hinv_x2", "hinv_x2", "hinv_x2", "hinv_x2", "hend:flip"]
 CUT_ROW = ["hend", "hinv_x2", "hend:flip"]
 ROWS = [(0, FULL_ROW), (6, CUT_ROW), (0, FULL_ROW)]
+
+BLOCKS = ("odrv_dmin", "odrv_d1u", "odrv_d5u")
+
+
+def placements(blocks, height):
+    """Each block between full rows, upright and mirrored, with its bottom
+    edge on a VDD rail (row 1).  A block of an odd number of rows then
+    meets a row edge of either rail at each of its edges; one of an even
+    number is placed on a VSS rail (row 2) as well."""
+    rows = {name: blocks[name].height // height for name in BLOCKS}
+    return [Placement(name, first_row, mirrored) for name in BLOCKS
+            for first_row in ((1,) if rows[name] % 2 else (1, 2)) for mirrored in (False, True)]
 
 
 @pytest.fixture(scope="module")
@@ -31,3 +44,14 @@ def test_end_caps_beside_a_cut_pass_kit_drc(rules, tmp_path):
     violations = run_kit_drc(gds, "row_cut", tmp_path / "drc")
     assert violations == {}, f"kit DRC on the cut rows: {violations}"
 
+
+def test_blocks_between_full_rows_pass_kit_drc(rules, tmp_path):
+    layers = Layers()
+    blocks = draw_variants(rules)
+    library = place_blocks_among_rows("blocks_cut", draw_all(rules), blocks,
+                                      placements(blocks, rules["cell_height"]), layers, rules["site_width"],
+                                      rules["cell_height"])
+    gds = tmp_path / "blocks_cut.gds"
+    library.write_gds(str(gds))
+    violations = run_kit_drc(gds, "blocks_cut", tmp_path / "drc")
+    assert violations == {}, f"kit DRC on the blocks among the rows: {violations}"

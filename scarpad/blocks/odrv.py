@@ -6,6 +6,7 @@ import math
 import numbers
 
 from scarpad import ScarpadError
+from scarpad.blocks.outline import check_outline, fit_outline
 from scarpad.blocks.predriver import draw_predriver
 from scarpad.blocks.primitives import (GRID, Dimensions, draw_fingers, draw_ring, finish_block, grown, join_straps,
                                        ring_sides, snap_down, strap_ring_side, via_field)
@@ -132,26 +133,28 @@ def moved_anchors(anchors, dx, dy):
 def draw_odrv(rules, name, fingers, width, drain_space=None):
     fingers, width, drain = odrv_parameters(rules, fingers, width, drain_space)
     dim = Dimensions(rules)
-    edge = rules["block_edge_space"]
     gap = rules["block_part_space"]
     strap = rules["supply_strap_width"]
     link = rules["gate_link_width"]
+    tap_space = rules["nwell_space_ptap"]
     cell = CellLayout(name, 0, 0)
 
-    # output NMOS at the bottom, its outer ring over the VDD strap
+    # output NMOS at the bottom
     length = rules["odrv_gate_length"]
     nmos_part, nmos = output_device(dim, rules, "nmos", fingers, width, drain, length)
-    dx, dy = edge - nmos["extent"].x0, edge - nmos["outer"].y0
+    dx, dy = -nmos["extent"].x0, -nmos["outer"].y0
     cell.merge(nmos_part, dx, dy)
     nmos = moved_anchors(nmos, dx, dy)
 
-    # pre-driver above it
-    rail_y = nmos["extent"].y1 + gap + rules["bar_half_height"]
-    pre = draw_predriver(cell, dim, rules, edge + dim.nwell_ntap, rail_y)
+    # pre-driver above it, its ptap1 bar NW.f1 clear of the NMOS NWell
+    rail_y = nmos["extent"].y1 + tap_space + rules["bar_half_height"]
+    pre = draw_predriver(cell, dim, rules, nmos["extent"].x0 + dim.nwell_ntap, rail_y)
 
-    # output PMOS above the pre-driver
+    # output PMOS above the pre-driver, its outer ptap1 ring NW.f1 clear of
+    # the pre-driver's NWell
     pmos_part, pmos = output_device(dim, rules, "pmos", 2 * fingers, pmos_finger_width(width), drain, length)
-    dx, dy = edge - pmos["extent"].x0, pre.outline.y1 + gap - pmos["extent"].y0
+    dx = nmos["extent"].x0 - pmos["extent"].x0
+    dy = pre.outline.y1 + tap_space - dim.psd_tap - pmos["extent"].y0
     cell.merge(pmos_part, dx, dy)
     pmos = moved_anchors(pmos, dx, dy)
 
@@ -168,23 +171,14 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
         cell.add("Metal2.drawing", Rect(min(gate.x0, link_x - link // 2), gate.y0,
                                         max(gate.x1, link_x + link // 2), gate.y1))
 
-    # supply straps at the right
+    # supply straps at the right, joined to the pre-driver rails; they reach
+    # the edge straps once the outline is known
     parts_right = max(nmos["extent"].x1, pmos["extent"].x1, link_x + link // 2)
     vdd_x = parts_right + gap
     vss_x = vdd_x + strap + dim.wide_space
-    right = vss_x + strap + edge
-    top = pmos["outer"].y1 + edge
-    bottom_strap = Rect(0, 0, right, nmos["outer"].y0 + dim.ring_width)
-    top_strap = Rect(0, pmos["outer"].y1 - dim.ring_width, right, top)
-    nmos_vss = Rect(nmos["inner"].x0, nmos["buses"]["VSS"][0], right, nmos["buses"]["VSS"][1])
-    pmos_vdd = Rect(pmos["inner"].x0, pmos["buses"]["VDD"][0], right, pmos["buses"]["VDD"][1])
-    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, bottom_strap.y0 + dim.via_endcap, vdd_x + strap, pmos_vdd.y1))
-    vss_strap = cell.add("Metal2.drawing", Rect(vss_x, nmos_vss.y0, vss_x + strap, top_strap.y1 - dim.via_endcap))
-
-    # buses and the pre-driver rails joined to the straps
-    join_straps(cell, dim, ((vdd_strap, bottom_strap), (vdd_strap, pmos_vdd), (vss_strap, nmos_vss),
-                            (vss_strap, top_strap)),
-                ((pre.vss_rail, vss_strap), (pre.vdd_rail, vdd_strap)))
+    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, nmos["outer"].y0, vdd_x + strap, pmos["buses"]["VDD"][1]))
+    vss_strap = cell.add("Metal2.drawing", Rect(vss_x, nmos["buses"]["VSS"][0], vss_x + strap, pmos["outer"].y1))
+    join_straps(cell, dim, (), ((pre.vss_rail, vss_strap), (pre.vdd_rail, vdd_strap)))
 
     # PAD: the two drain buses and a link over the pre-driver
     pad_low, pad_high = nmos["buses"]["PAD"], pmos["buses"]["PAD"]
@@ -194,13 +188,37 @@ def draw_odrv(rules, name, fingers, width, drain_space=None):
     link_x1 = min(pad_nmos.x1, pad_pmos.x1, link_x0 + rules["metal_slit_free_width"] * 2 // 3)
     pad_link = Rect(link_x0, pad_nmos.y0, link_x1, pad_pmos.y1)
 
+    # outline on the row grid
+    outline = fit_outline(cell, rules)
+    dx, dy = outline.dx, outline.dy
+    cell.move(dx, dy)
+    nmos, pmos = moved_anchors(nmos, dx, dy), moved_anchors(pmos, dx, dy)
+    tracks = {net: track.moved(dx, dy) for net, track in pre.tracks.items()}
+    vdd_strap, vss_strap = vdd_strap.moved(dx, dy), vss_strap.moved(dx, dy)
+    pad_nmos, pad_link, pad_pmos = (rect.moved(dx, dy) for rect in (pad_nmos, pad_link, pad_pmos))
+    right, top = outline.width, outline.height
+
+    # edge straps and supply buses, joined to the straps
+    bottom_strap = Rect(0, 0, right, nmos["outer"].y0 + dim.ring_width)
+    top_strap = Rect(0, pmos["outer"].y1 - dim.ring_width, right, top)
+    nmos_vss = Rect(nmos["inner"].x0, nmos["buses"]["VSS"][0], right, nmos["buses"]["VSS"][1])
+    pmos_vdd = Rect(pmos["inner"].x0, pmos["buses"]["VDD"][0], right, pmos["buses"]["VDD"][1])
+    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_strap.x0, bottom_strap.y0 + dim.via_endcap,
+                                                vdd_strap.x1, vdd_strap.y1))
+    vss_strap = cell.add("Metal2.drawing", Rect(vss_strap.x0, vss_strap.y0,
+                                                vss_strap.x1, top_strap.y1 - dim.via_endcap))
+    join_straps(cell, dim, ((vdd_strap, bottom_strap), (vdd_strap, pmos_vdd), (vss_strap, nmos_vss),
+                            (vss_strap, top_strap)), ())
+
     # pins
     for net in ("A", "OE"):
-        track = pre.tracks[net]
+        track = tracks[net]
         cell.add_pin(net, "INPUT", Rect(0, track.y0, track.x1, track.y1), layer="Metal2")
     for rect in (pad_nmos, pad_link, pad_pmos):
         cell.add_pin("PAD", "OUTPUT TRISTATE", rect, layer="Metal3")
-    return finish_block(cell, (bottom_strap, pmos_vdd), (nmos_vss, top_strap), right, top)
+    finish_block(cell, (bottom_strap, pmos_vdd), (nmos_vss, top_strap), right, top)
+    check_outline(cell, rules)
+    return cell
 
 
 def draw_variants(rules):

@@ -52,13 +52,19 @@ def run_kit_drc(gds, topcell, run_dir, kit=DEFAULT_KIT):
         raise ScarpadError(f"layout {gds} not found")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    counts = {}
+
+    # both decks at once, one thread each
+    runs = {}
     for deck, command in deck_commands(gds, topcell, run_dir, kit).items():
         log = run_dir / f"{deck}.log"
         with open(log, "w") as handle:
-            result = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise ScarpadError(f"{deck} deck exited with {result.returncode} on {gds.name}, see {log}")
+            runs[deck] = (subprocess.Popen(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT), log)
+    statuses = {deck: (process.wait(), log) for deck, (process, log) in runs.items()}
+
+    counts = {}
+    for deck, (status, log) in statuses.items():
+        if status != 0:
+            raise ScarpadError(f"{deck} deck exited with {status} on {gds.name}, see {log}")
         for rule, count in read_report(run_dir / f"{deck}.lyrdb").items():
             counts[rule] = counts.get(rule, 0) + count
     return counts
