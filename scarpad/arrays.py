@@ -19,8 +19,15 @@ ORIENTATIONS = {
 
 
 def add_rows(top, drawn, cells, rows, site, height, name):
-    """References of the row cells of rows in top; drawn holds each cell's
-    gdstk cell by name."""
+    """Rows of row cells that share rails, as references in top; drawn holds
+    each cell's gdstk cell by name.
+
+    rows: (start_site, [cell, ...]) from the bottom row up, in nanometres
+    through site and height.  Odd rows are mirrored about their bottom rail
+    as in a placed block.  A name ending in ":flip" is mirrored left to
+    right, as the end cap at the far end of a row.  An entry "@N" leaves N
+    sites empty, where a block cuts the row.
+    """
     for row_index, (start_site, row) in enumerate(rows):
         x = start_site * site
         y = row_index * height
@@ -39,25 +46,6 @@ def add_rows(top, drawn, cells, rows, site, height, name):
             top.add(gdstk.Reference(drawn[cell_name], (origin_x / 1000, origin_y / 1000),
                                     rotation=rotation, x_reflection=reflect))
             x += width
-
-
-def place_rows(name, cells, rows, layers, site, height):
-    """Rows of row cells that share rails, as a gdstk library.
-
-    rows: (start_site, [cell, ...]) from the bottom row up, in nanometres
-    through site and height.  Odd rows are mirrored about their bottom rail
-    as in a placed block.  A name ending in ":flip" is mirrored left to
-    right, as the end cap at the far end of a row.  An entry "@N" leaves N
-    sites empty, where a block cuts the row.
-    """
-    library = gdstk.Library("scarpad", unit=1e-6, precision=1e-9)
-    drawn = {cell_name: cell.to_gdstk(layers) for cell_name, cell in cells.items()}
-    for cell in drawn.values():
-        library.add(cell)
-    top = gdstk.Cell(name)
-    add_rows(top, drawn, cells, rows, site, height, name)
-    library.add(top)
-    return library
 
 
 # ----------------------------------------------------------------------------
@@ -149,15 +137,22 @@ def join_supplies(top, rows, block_x, block_y, pin, width, site, height, layers)
     top.add(via(site, middle, layers["Via2.drawing"]))
 
 
-def place_blocks_among_rows(name, cells, blocks, placements, layers, site, height):
+def place_blocks_among_rows(name, cells, blocks, placements, layers, site, height, rows=()):
     """Each placement of a block between full rows, side by side in one top
-    cell, as a gdstk library."""
+    cell after the rows of row cells given as add_rows takes them, as a
+    gdstk library."""
     library = gdstk.Library("scarpad", unit=1e-6, precision=1e-9)
     drawn = {cell_name: cell.to_gdstk(layers) for cell_name, cell in {**cells, **blocks}.items()}
     for cell in drawn.values():
         library.add(cell)
     top = gdstk.Cell(name)
     x = 0
+    if rows:
+        part = gdstk.Cell(f"{name}_rows")
+        add_rows(part, drawn, cells, rows, site, height, name)
+        library.add(part)
+        top.add(gdstk.Reference(part, (0, 0)))
+        x = round(part.bounding_box()[1][0] * 1000) + PLACEMENT_SPACE
     for placement in placements:
         if placement.block not in blocks:
             raise ScarpadError(f"arrangement {name}: no block {placement.block}")

@@ -34,6 +34,11 @@ def draw_all(rules):
     return {name: draw(rules) for name, draw in ROW_CELLS.items()}
 
 
+def draw_blocks(rules):
+    """Every delivered block cell, each on the row grid."""
+    return {**draw_variants(rules), "rclamp": draw_rclamp(rules, "rclamp", **RCLAMP)}
+
+
 def write_odrv_views(cell, fingers, width, layers, gds, lef, spice):
     """GDS, LEF and schematic of one output driver."""
     replace_atomically(gds, lambda path: cell.write_gds(path, layers))
@@ -58,12 +63,11 @@ def build(out="build", rule_table=None, kit=None):
         replace_atomically(out / "gds" / f"{name}.gds", lambda path, cell=cell: cell.write_gds(path, layers))
         replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_cell_lef(cell, path))
     replace_atomically(out / "lef" / "scarpad_hv_site.lef", lambda path: write_site_lef(rules, path))
-    blocks = draw_variants(rules)
-    for name, cell in blocks.items():
+    blocks = draw_blocks(rules)
+    for name in VARIANTS:
         fingers, width, _ = VARIANTS[name]
-        write_odrv_views(cell, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
-                         out / "schematics" / f"{name}.spice")
-    rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
-    write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
+        write_odrv_views(blocks[name], fingers, width, layers, out / "gds" / f"{name}.gds",
+                         out / "lef" / f"{name}.lef", out / "schematics" / f"{name}.spice")
+    write_rclamp_views(blocks["rclamp"], rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
                        out / "schematics" / "rclamp.spice")
-    return {**cells, **blocks, "rclamp": rclamp}
+    return {**cells, **blocks}

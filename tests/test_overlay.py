@@ -15,6 +15,7 @@ from scarpad.flow.overlay import (LibertyCell, Macro, build_overlay, choose_cell
 TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases" / "overlay"
 ROW_MACROS = ["buf", "end", "fill_1", "fill_2", "fill_4", "inv", "tap", "tie"]
+BLOCK_MACROS = ["drv"]
 LAYERS = {"Metal1": ("HORIZONTAL", 420), "Metal2": ("VERTICAL", 480), "TopMetal1": ("VERTICAL", 2280)}
 
 
@@ -36,7 +37,7 @@ def flow_home():
 def gds_dir(tmp_path):
     folder = tmp_path / "gds"
     folder.mkdir()
-    for name in ROW_MACROS:
+    for name in ROW_MACROS + BLOCK_MACROS:
         library = gdstk.Library(name)
         cell = library.new_cell(name)
         cell.add(gdstk.rectangle((0, -0.24), (0.48, 0.24), layer=8))
@@ -80,7 +81,8 @@ def test_overlay_names_the_row_cells(tmp_path, flow_home, gds_dir):
     for line in ["export PLACE_SITE = scarpad_hv", "export TIEHI_CELL_AND_PORT = tie HI",
                  "export TIELO_CELL_AND_PORT = tie LO", "export MIN_BUF_CELL_AND_PORTS = buf A X",
                  "export ABC_DRIVER_CELL = buf", "export DONT_USE_CELLS += drv",
-                 "export FILL_CELLS ?= fill_4 fill_2 fill_1", "export PWR_NETS_VOLTAGES ?= VDD 3.3"]:
+                 "export FILL_CELLS ?= fill_4 fill_2 fill_1", "export PWR_NETS_VOLTAGES ?= VDD 3.3",
+                 "export MACRO_PLACE_HALO ?= 0 0"]:
         assert line in config.splitlines()
     views = [line for line in config.splitlines() if line.split()[1:2] in (["SC_LEF"], ["TYP_LIB_FILES"],
                                                                           ["SLOW_LIB_FILES"], ["GDS_FILES"])]
@@ -91,8 +93,30 @@ def test_overlay_names_the_row_cells(tmp_path, flow_home, gds_dir):
     assert "-layer Metal1 -width 0.48 -followpins" in (out / "pdn.tcl").read_text()
     assert f"<map-file>{(out / 'sg13g2.map').resolve()}</map-file>" in (out / "sg13g2.lyt").read_text()
     lef = (out / "lef" / "scarpad_hv.lef").read_text()
-    assert "SITE scarpad_hv\n" in lef and "MACRO drv" not in lef
-    assert sorted(path.stem for path in (out / "gds").glob("*.gds")) == ROW_MACROS
+    assert "SITE scarpad_hv\n" in lef and "MACRO drv\n" in lef
+    assert sorted(path.stem for path in (out / "gds").glob("*.gds")) == sorted(ROW_MACROS + BLOCK_MACROS)
+
+
+def test_tap_script_cuts_the_rows_at_every_block(tmp_path, flow_home, gds_dir):
+    out = tmp_path / "platform"
+    build(out, flow_home, gds_dir)
+    lines = (out / "tapcell.tcl").read_text().splitlines()
+    cut = lines.index("cut_rows -endcap_master end -halo_width_x 0 -halo_width_y 0")
+    assert cut < lines.index("place_endcaps -left_edge end -right_edge end")
+
+
+def test_pdn_script_joins_every_block_to_the_stripes(tmp_path, flow_home, gds_dir):
+    out = tmp_path / "platform"
+    build(out, flow_home, gds_dir)
+    lines = (out / "pdn.tcl").read_text().splitlines()
+    assert "define_pdn_grid -name blocks -macro -cells {drv} -grid_over_boundary" in lines
+    assert "add_pdn_connect -grid blocks -layers {Metal3 Metal4}" in lines
+
+
+def test_block_off_the_row_grid_refused(tmp_path, flow_home, gds_dir):
+    message = refusal(lambda: build(tmp_path / "platform", flow_home, gds_dir, lef="block_off_grid"))
+    assert message == "cells.lef: block drv is 19.205 x 30.24 um, off the 0.48 x 5.04 um row grid"
+    assert not (tmp_path / "platform").exists()
 
 
 def test_folder_that_holds_no_overlay_is_kept(tmp_path, flow_home, gds_dir):

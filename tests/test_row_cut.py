@@ -4,9 +4,8 @@
 
 import pytest
 
-from scarpad.arrays import Placement, place_blocks_among_rows, place_rows
-from scarpad.blocks.odrv import draw_variants
-from scarpad.build import draw_all
+from scarpad.arrays import Placement, place_blocks_among_rows
+from scarpad.build import draw_all, draw_blocks
 from scarpad.checks.kit_drc import run_kit_drc
 from scarpad.layers import Layers
 from scarpad.rules import load_rules
@@ -18,16 +17,13 @@ FULL_ROW = ["hend", "hinv_x2", "hinv_x2", "hinv_x2", "hinv_x2", "hend:flip"]
 CUT_ROW = ["hend", "hinv_x2", "hend:flip"]
 ROWS = [(0, FULL_ROW), (6, CUT_ROW), (0, FULL_ROW)]
 
-BLOCKS = ("odrv_dmin", "odrv_d1u", "odrv_d5u")
-
-
 def placements(blocks, height):
     """Each block between full rows, upright and mirrored, with its bottom
     edge on a VDD rail (row 1).  A block of an odd number of rows then
     meets a row edge of either rail at each of its edges; one of an even
     number is placed on a VSS rail (row 2) as well."""
-    rows = {name: blocks[name].height // height for name in BLOCKS}
-    return [Placement(name, first_row, mirrored) for name in BLOCKS
+    rows = {name: block.height // height for name, block in blocks.items()}
+    return [Placement(name, first_row, mirrored) for name in sorted(blocks)
             for first_row in ((1,) if rows[name] % 2 else (1, 2)) for mirrored in (False, True)]
 
 
@@ -36,22 +32,14 @@ def rules():
     return load_rules()
 
 
-def test_end_caps_beside_a_cut_pass_kit_drc(rules, tmp_path):
+def test_cut_rows_and_blocks_pass_kit_drc(rules, tmp_path):
+    # one arrangement and one run of each deck, to keep the decks' start-up
+    # to once
     layers = Layers()
-    library = place_rows("row_cut", draw_all(rules), ROWS, layers, rules["site_width"], rules["cell_height"])
+    blocks = draw_blocks(rules)
+    library = place_blocks_among_rows("row_cut", draw_all(rules), blocks, placements(blocks, rules["cell_height"]),
+                                      layers, rules["site_width"], rules["cell_height"], rows=ROWS)
     gds = tmp_path / "row_cut.gds"
     library.write_gds(str(gds))
     violations = run_kit_drc(gds, "row_cut", tmp_path / "drc")
-    assert violations == {}, f"kit DRC on the cut rows: {violations}"
-
-
-def test_blocks_between_full_rows_pass_kit_drc(rules, tmp_path):
-    layers = Layers()
-    blocks = draw_variants(rules)
-    library = place_blocks_among_rows("blocks_cut", draw_all(rules), blocks,
-                                      placements(blocks, rules["cell_height"]), layers, rules["site_width"],
-                                      rules["cell_height"])
-    gds = tmp_path / "blocks_cut.gds"
-    library.write_gds(str(gds))
-    violations = run_kit_drc(gds, "blocks_cut", tmp_path / "drc")
-    assert violations == {}, f"kit DRC on the blocks among the rows: {violations}"
+    assert violations == {}, f"kit DRC on the cut rows and the blocks among them: {violations}"

@@ -1,16 +1,16 @@
 // ----------------------------------------------------------------------------
-// chain.v    16-bit shift register of scarpad_hv row cells
+// chain.v    16-bit shift register of scarpad_hv row cells, out through odrv
 // ----------------------------------------------------------------------------
 
-module chain (clk, din, dout, spare);
+module chain (clk, din, pad, spare);
   input  clk;
   input  din;
-  output dout;
+  output pad;
   output spare;
 
   wire        clk_buffered;
   wire        din_inverted;
-  wire [14:0] stage;
+  wire [15:0] stage;
   wire        tie_high;
   wire        tie_low;
 
@@ -34,10 +34,13 @@ module chain (clk, din, dout, spare);
   hdff_x1 stage_12 (.CLK(clk_buffered), .D(stage[11]), .Q(stage[12]));
   hdff_x1 stage_13 (.CLK(clk_buffered), .D(stage[12]), .Q(stage[13]));
   hdff_x1 stage_14 (.CLK(clk_buffered), .D(stage[13]), .Q(stage[14]));
-  hdff_x1 stage_15 (.CLK(clk_buffered), .D(stage[14]), .Q(dout));
+  hdff_x1 stage_15 (.CLK(clk_buffered), .D(stage[14]), .Q(stage[15]));
 
   // A spare inverter with its input tied low.  Its output leaves on a port
   // so that the flow keeps it.
   htie tie (.HI(tie_high), .LO(tie_low));
   hinv_x2 spare_inverter (.A(tie_low), .Y(spare));
+
+  // output driver, always enabled, fixed among the rows by the flow
+  odrv_dmin driver (.A(stage[15]), .OE(tie_high), .PAD(pad));
 endmodule

@@ -15,9 +15,12 @@ export SDC_FILE            = $(CHAIN_DIR)/chain.sdc
 
 # Floorplan
 # Both corners sit on the site grid (0.48 um) and on the Metal1 track
-# grid (0.42 um); nine rows of 5.04 um.
-export DIE_AREA  = 0 0 67.20 55.44
-export CORE_AREA = 4.80 5.04 62.40 50.40
+# grid (0.42 um); fifteen rows of 5.04 um.
+export DIE_AREA  = 0 0 81.60 85.68
+export CORE_AREA = 4.80 5.04 76.80 80.64
+
+# The output driver cuts rows 3 to 13; its bottom edge lies on a VDD rail.
+export MACRO_PLACEMENT_TCL = $(CHAIN_DIR)/macros.tcl
 
 # Place and route
 export PLACE_DENSITY     = 0.60

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import moved_anchors, output_device
+from scarpad.blocks.outline import check_outline, fit_outline
 from scarpad.blocks.primitives import (GRID, Dimensions, bounding, draw_fingers, finish_block, grown, join_straps,
                                        snap_down, spread, via_field)
 from scarpad.geometry import CellLayout, Rect, centred
@@ -432,4 +433,20 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
         cell.add("Metal4.drawing", Rect(min(bx, island_x) - half, island_y - half,
                                         max(bx, island_x) + half, island_y + half))
 
-    return finish_block(cell, (bottom_strap, vdd_bus), (vss_bus, top_strap), right, top)
+    # outline on the row grid, with the edge straps and the Metal2 straps
+    # run out to its edges
+    for rect in (bottom_strap, top_strap):
+        cell.add("Metal3.drawing", rect)
+    outline = fit_outline(cell, rules)
+    cell.move(outline.dx, outline.dy)
+    bottom_strap, top_strap, vdd_bus, vss_bus, vdd_strap, vss_strap = (
+        rect.moved(outline.dx, outline.dy) for rect in (bottom_strap, top_strap, vdd_bus, vss_bus, vdd_strap,
+                                                        vss_strap))
+    right, top = outline.width, outline.height
+    bottom_strap = Rect(0, 0, right, bottom_strap.y1)
+    top_strap = Rect(0, top_strap.y0, right, top)
+    cell.add("Metal2.drawing", Rect(vdd_strap.x0, dim.via_endcap, vdd_strap.x1, vdd_strap.y1))
+    cell.add("Metal2.drawing", Rect(vss_strap.x0, vss_strap.y0, vss_strap.x1, top - dim.via_endcap))
+    finish_block(cell, (bottom_strap, vdd_bus), (vss_bus, top_strap), right, top)
+    check_outline(cell, rules)
+    return cell

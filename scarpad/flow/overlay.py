@@ -37,6 +37,7 @@ class Macro:
     height: int
     site: str
     rail_heights: tuple
+    supply_layers: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -102,12 +103,14 @@ def read_lef(path):
         if not kind or not size:
             raise ScarpadError(f"{path.name}: macro {name} has no CLASS or SIZE")
         site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
-        heights = []
+        heights, supply_layers = [], set()
         for pin in re.finditer(r"^\s*PIN\s+(VDD|VSS)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+            supply_layers.update(re.findall(r"^\s*LAYER\s+(\S+)\s*;", pin.group(2), re.M))
             for rect in re.finditer(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", pin.group(2)):
                 heights.append(nm(rect.group(4), path.name) - nm(rect.group(2), path.name))
         macros[name] = Macro(name, " ".join(kind.group(1).split()), nm(size.group(1), path.name),
-                             nm(size.group(2), path.name), site.group(1) if site else "", tuple(heights))
+                             nm(size.group(2), path.name), site.group(1) if site else "", tuple(heights),
+                             tuple(sorted(supply_layers)))
     if not sites and not macros:
         raise ScarpadError(f"{path.name}: no SITE or MACRO, so it is no LEF library")
     return sites, macros
@@ -146,13 +149,15 @@ def read_cells(path):
 
 
 def read_row_library(lef_dir):
-    """The site and the row macros of every LEF in a folder; block cells
-    (macros without a site) are left out."""
+    """The site, the row macros and the block macros of every LEF in a
+    folder; a block must stand on the row grid, so that it cuts rows on
+    whole sites."""
     lef_dir = Path(lef_dir)
     paths = sorted(lef_dir.glob("*.lef"))
     if not paths:
         raise ScarpadError(f"no LEF files in {lef_dir}")
-    site, macros = None, {}
+    site, macros, blocks = None, {}, {}
+    found_in = {}
     for path in paths:
         sites, found = read_lef(path)
         for name, size in sites.items():
@@ -164,11 +169,18 @@ def read_row_library(lef_dir):
                 raise ScarpadError(f"{path.name}: {macro.name} stands on site {macro.site}, not {SITE}")
             if macro.site:
                 macros[macro.name] = macro
+            elif macro.kind.startswith("BLOCK"):
+                blocks[macro.name] = macro
+                found_in[macro.name] = path.name
     if site is None:
         raise ScarpadError(f"no SITE {SITE} in the LEF files of {lef_dir}")
     if not macros:
         raise ScarpadError(f"no macro on site {SITE} in {lef_dir}")
-    return site, macros, paths
+    for block in blocks.values():
+        if block.width % site[0] or block.height % site[1]:
+            raise ScarpadError(f"{found_in[block.name]}: block {block.name} is {um(block.width)} x "
+                               f"{um(block.height)} um, off the {um(site[0])} x {um(site[1])} um row grid")
+    return site, macros, blocks, paths
 
 
 def read_pitches(tech_lef):
@@ -283,7 +295,8 @@ def rewrite_config(text, settings, name="config.mk"):
 def config_settings(choice, typical, slow, gds_names, platform):
     """Settings that name the library's cells and views; views by absolute
     path, since KLayout's DEF-to-GDS step resolves relative ones against
-    the results folder."""
+    the results folder.  Blocks keep the margins that a row edge needs, so
+    they are placed with no halo."""
     return {
         "SC_LEF": f"{platform}/lef/{LIBRARY}.lef",
         "TYP_LIB_FILES": f"{platform}/lib/{typical} $(ADDITIONAL_TYP_LIBS)",
@@ -297,6 +310,7 @@ def config_settings(choice, typical, slow, gds_names, platform):
         "MIN_BUF_CELL_AND_PORTS": " ".join(choice.buffer),
         "ABC_DRIVER_CELL": choice.buffer[0],
         "PLACE_SITE": SITE,
+        "MACRO_PLACE_HALO": "0 0",
         "PWR_NETS_VOLTAGES": f"VDD {choice.supply:g}",
         "CDL_FILE": "",
     }
@@ -339,6 +353,11 @@ def tapcell_script(choice):
     return "\n".join([
         f"# {HEADER}: end caps and taps of {LIBRARY}",
         "",
+        "# Rows are cut at every block with no halo, because a block on the row",
+        "# grid keeps the margins that a row edge needs; each cut row then ends",
+        "# on an end cap like any other.",
+        f"cut_rows -endcap_master {choice.endcap} -halo_width_x 0 -halo_width_y 0",
+        "",
         "# Every row cell ties its own bars, so the distance only sets how often",
         "# the flow's tap pattern repeats.",
         f"place_endcaps -left_edge {choice.endcap} -right_edge {choice.endcap}",
@@ -346,8 +365,8 @@ def tapcell_script(choice):
         ""])
 
 
-def pdn_script(choice):
-    return "\n".join([
+def pdn_script(choice, blocks):
+    lines = [
         f"# {HEADER}: rails and {STRIPE_LAYER} stripes of {LIBRARY}",
         "",
         "add_global_connection -net VDD -pin_pattern {^VDD$} -power",
@@ -362,8 +381,18 @@ def pdn_script(choice):
         f"add_pdn_stripe -grid grid -layer Metal1 -width {um(choice.rail_width)} -followpins",
         f"add_pdn_stripe -grid grid -layer {STRIPE_LAYER} -width {STRIPE_WIDTH:g} -pitch {STRIPE_PITCH:g} "
         f"-offset {STRIPE_OFFSET:g}",
-        f"add_pdn_connect -grid grid -layers {{Metal1 {STRIPE_LAYER}}}",
-        ""])
+        f"add_pdn_connect -grid grid -layers {{Metal1 {STRIPE_LAYER}}}"]
+    layers = sorted({layer for block in blocks.values() for layer in block.supply_layers} - {STRIPE_LAYER})
+    if blocks:
+        lines += [
+            "",
+            "# Block cells: the stripes cross them and land on their supply pins.",
+            "# A block whose supplies reach it only through a row's NWell would",
+            "# still pass LVS, so no block is left without this grid.",
+            f"define_pdn_grid -name blocks -macro -cells {{{' '.join(sorted(blocks))}}} -grid_over_boundary",
+        ]
+        lines += [f"add_pdn_connect -grid blocks -layers {{{layer} {STRIPE_LAYER}}}" for layer in layers]
+    return "\n".join(lines + [""])
 
 
 def klayout_tech(text, platform):
@@ -382,7 +411,8 @@ def klayout_tech(text, platform):
 
 
 def library_lef(paths, macros):
-    """One LEF of the site and every row macro, as the flow reads one SC_LEF."""
+    """One LEF of the site and every row and block macro, as the flow reads
+    one SC_LEF."""
     blocks = []
     for path in paths:
         text = path.read_text(errors="replace")
@@ -430,11 +460,11 @@ def build_overlay(out, lef_dir, typical, slow, gds_dir, flow_home=None):
     typical, slow, gds_dir = Path(typical), Path(slow), Path(gds_dir)
 
     # everything is read and checked before anything is written
-    site, macros, lef_paths = read_row_library(lef_dir)
+    site, macros, blocks, lef_paths = read_row_library(lef_dir)
     choice = choose_cells(macros, read_cells(typical), read_cells(slow), typical.name)
     layers = read_pitches(kit / TECH_LEF)
     tracks = track_script((kit / "make_tracks.tcl").read_text(), layers, site)
-    gds_paths = [gds_dir / f"{name}.gds" for name in sorted(macros)]
+    gds_paths = [gds_dir / f"{name}.gds" for name in sorted({**macros, **blocks})]
     missing = [path.name for path in gds_paths if not path.is_file()]
     if missing:
         raise ScarpadError(f"no GDS in {gds_dir} for {', '.join(missing)}")
@@ -449,9 +479,9 @@ def build_overlay(out, lef_dir, typical, slow, gds_dir, flow_home=None):
         f"# the settings that name cells are those of {LIBRARY}\n\n" + config)
     (out / "make_tracks.tcl").write_text(tracks)
     (out / "tapcell.tcl").write_text(tapcell_script(choice))
-    (out / "pdn.tcl").write_text(pdn_script(choice))
+    (out / "pdn.tcl").write_text(pdn_script(choice, blocks))
     (out / KLAYOUT_TECH).write_text(klayout_tech((kit / KLAYOUT_TECH).read_text(), out))
-    (out / "lef" / f"{LIBRARY}.lef").write_text(library_lef(lef_paths, macros))
+    (out / "lef" / f"{LIBRARY}.lef").write_text(library_lef(lef_paths, {**macros, **blocks}))
     (out / "lib").mkdir()
     for path in (typical, slow):
         shutil.copyfile(path, out / "lib" / path.name)

@@ -1,4 +1,4 @@
-# overlay case: row macros of a small library, block drv without a site
+# overlay case: row macros of a small library, block drv on the row grid
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -256,7 +256,23 @@ END fill_2
 MACRO drv
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 20 BY 30 ;
+  SIZE 19.2 BY 30.24 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 0 19.2 1.5 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 28.74 19.2 30.24 ;
+    END
+  END VSS
 END drv
 
 END LIBRARY

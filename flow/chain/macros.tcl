@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# macros.tcl    fixed place of the chain's output driver
+# ----------------------------------------------------------------------------
+
+# 40 sites from the core's left edge and three rows up, so that rows run on
+# at both sides of it and one full row lies above it
+place_macro -macro_name driver -location {24.00 20.16} -orientation R0 -exact
