@@ -16,7 +16,7 @@ STAGE     := tools/stage
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build lib verilog views overlay chain test pytest row-cut rings signoff pending study clean
+.PHONY: all build lib verilog views overlay chain supplies test pytest row-cut rings signoff pending study clean
 
 # the overlay builder draws nothing, so it is left out of the drawing's sources
 SOURCES   := $(shell find scarpad -name '*.py' -not -path 'scarpad/flow/*') rules/sg13g2.yaml
@@ -98,9 +98,14 @@ $(CHAIN): $(PLATFORM) $(wildcard flow/chain/*)
 	rm -rf $(FLOW_WORK)/*/ihp-sg13g2/chain build/chain
 	mkdir -p $(FLOW_WORK) build/chain
 	$(STAGE) route fixed $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/chain/config.mk \
-	    WORK_HOME=$(FLOW_WORK) NUM_CORES=2 > $(FLOW_WORK)/chain.log 2>&1 || { tail -n 30 $(FLOW_WORK)/chain.log; exit 1; }
-	cp $(FLOW_WORK)/results/ihp-sg13g2/chain/base/6_final.gds build/chain/
-	cp $(FLOW_WORK)/results/ihp-sg13g2/chain/base/6_final.odb build/chain/
+	    WORK_HOME=$(FLOW_WORK) NUM_CORES=2 all generate_abstract > $(FLOW_WORK)/chain.log 2>&1 \
+	    || { tail -n 30 $(FLOW_WORK)/chain.log; exit 1; }
+	cd $(FLOW_WORK)/results/ihp-sg13g2/chain/base && cp 6_final.gds 6_final.def 6_final.v chain.lef 6_final.odb $(CURDIR)/build/chain/
+	$(SCARPAD) schematic build/chain/6_final.v --out build/chain/chain.spice
+
+# Supply pins of the block cells inside the routed blocks, by metal alone
+supplies: $(CHAIN)
+	$(STAGE) supplies fixed $(SCARPAD) check pads build/chain/6_final.gds
 
 # Copy built views over the committed ones, after a change that moves them
 views: all
@@ -113,6 +118,7 @@ views: all
 test: all chain
 	$(STAGE) pytest fixed $(PYTEST) -m "not signoff_figures"
 	$(STAGE) rings fixed $(RINGS)
+	$(STAGE) supplies fixed $(SCARPAD) check pads build/chain/6_final.gds
 	$(STAGE) signoff pooled $(SIGNOFF) run signoff/scarpad.toml
 	$(STAGE) hand fixed $(PYTEST) -m signoff_figures
 	$(SCARPAD) bench-times rclamp_edge rclamp_ramp

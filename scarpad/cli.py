@@ -90,6 +90,27 @@ def command_check_rings(arguments):
     return 1 if failed else 0
 
 
+def command_check_pads(arguments):
+    from scarpad.checks.supplies import trace_supplies
+    from scarpad.kit import DEFAULT_KIT
+    from scarpad.layers import Layers
+    layers = Layers(arguments.kit or DEFAULT_KIT)
+
+    # a missing or unreadable block fails the run but the rest are still traced
+    failed = False
+    for gds in arguments.routed:
+        def_path = Path(gds).with_suffix(".def")
+        try:
+            report = trace_supplies(gds, def_path, arguments.lef, layers)
+        except ScarpadError as error:
+            print(f"scarpad: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(report.text())
+        failed = failed or not report.passed
+    return 1 if failed else 0
+
+
 def command_drain_resistance(arguments):
     from scarpad.studies.drain_resistance import drain_resistance
 
@@ -116,6 +137,12 @@ def command_bench_times(arguments):
             total += seconds
             print(f"{bench:14s} {corner.name:4s} {seconds:8.1f} s")
     print(f"{'total':19s} {total:8.1f} s  ({total / 60:.2f} core-minutes)")
+
+
+def command_schematic(arguments):
+    from scarpad.block_netlist import write_block_schematic
+    write_block_schematic(arguments.verilog, arguments.schematics, arguments.out)
+    print(f"wrote {arguments.out}")
 
 
 def command_overlay(arguments):
@@ -178,6 +205,16 @@ def main(argv=None):
     rings.add_argument("--gds-dir", default="build/gds")
     rings.add_argument("cells", nargs="*", metavar="CELL", default=RING_CELLS)
     rings.set_defaults(run=command_check_rings)
+    pads = checks.add_parser("pads", help="supply pins of the block cells in routed blocks, by metal alone")
+    pads.add_argument("routed", nargs="+", metavar="GDS",
+                      help="routed block GDS, with the flow's DEF beside it under the same stem")
+    pads.add_argument("--lef", default="lef", help="LEF folder of the block cells")
+    pads.set_defaults(run=command_check_pads)
+    schematic = commands.add_parser("schematic", help="schematic of a routed block from the flow's final netlist")
+    schematic.add_argument("verilog", metavar="NETLIST", help="structural Verilog of the flow")
+    schematic.add_argument("--schematics", default="schematics", help="folder of the cells' schematics")
+    schematic.add_argument("--out", required=True, help="SPICE file to write")
+    schematic.set_defaults(run=command_schematic)
     overlay = commands.add_parser("overlay", help="ORFS platform of the row cells over the kit's ihp-sg13g2")
     overlay.add_argument("--out", default="build/platform")
     overlay.add_argument("--flow-home", default=None, help="OpenROAD-flow-scripts flow folder (default: $FLOW_HOME)")
