@@ -61,6 +61,10 @@ def write_case(folder, layers, instances, joined, placed=None, well_path=()):
     block = library.new_cell("blk")
     shape(block, layers, "Metal3.drawing", (0, 0, 10, 2))
     shape(block, layers, "Metal3.drawing", (0, 18, 10, 20))
+    # the block's own labels, which name its pins and not the routed block's
+    number, datatype = layers["Metal3.text"]
+    block.add(gdstk.Label("VDD", (5, 1), layer=number, texttype=datatype),
+              gdstk.Label("VSS", (5, 19), layer=number, texttype=datatype))
     top = library.new_cell("top")
     for supply, x in STRIPES.items():
         shape(top, layers, "Metal4.drawing", (x, 0, x + 1, 60))

@@ -183,22 +183,29 @@ def metal_netlist(layout, top, layers):
     return l2n, metals
 
 
-def supply_nets(layout, top, layers, l2n, metals, design):
-    """Net of each supply, from its labels on metal in the top cell."""
-    found = {}
+def supply_labels(layout, top, layers):
+    """Supply labels on metal of the top cell itself, before it is
+    flattened: (supply, metal, x, y in um)."""
+    labels = []
     for name in METALS:
         for purpose in ("text", "pin"):
-            number, datatype = layers[f"{name}.{purpose}"]
-            index = layout.find_layer(number, datatype)
+            index = layout.find_layer(*layers[f"{name}.{purpose}"])
             if index is None:
                 continue
             for shape in top.shapes(index).each():
-                if not shape.is_text() or shape.text_string not in SUPPLIES:
-                    continue
-                net = l2n.probe_net(metals[name], db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu))
-                if net is None:
-                    raise ScarpadError(f"{design}: label {shape.text_string} on {name} lies on no metal")
-                found.setdefault(shape.text_string, set()).add(net.cluster_id)
+                if shape.is_text() and shape.text_string in SUPPLIES:
+                    labels.append((shape.text_string, name, shape.text.x * layout.dbu, shape.text.y * layout.dbu))
+    return labels
+
+
+def supply_nets(labels, l2n, metals, design):
+    """Net of each supply, from its labels."""
+    found = {}
+    for supply, metal, x, y in labels:
+        net = l2n.probe_net(metals[metal], db.DPoint(x, y))
+        if net is None:
+            raise ScarpadError(f"{design}: label {supply} on {metal} lies on no metal")
+        found.setdefault(supply, set()).add(net.cluster_id)
     for supply in SUPPLIES:
         if supply not in found:
             raise ScarpadError(f"{design}: no {supply} label on metal in the top cell")
@@ -236,8 +243,9 @@ def trace_supplies(gds, def_path, lef_dir, layers):
         report.problems.append(f"{component.name} ({component.cell}) at ({component.x / 1000:.3f}, "
                                f"{component.y / 1000:.3f}) {component.orient}: no such instance in {design}")
 
+    labels = supply_labels(layout, top, layers)
     l2n, metals = metal_netlist(layout, top, layers)
-    nets = supply_nets(layout, top, layers, l2n, metals, design)
+    nets = supply_nets(labels, l2n, metals, design)
     for component in components:
         if component in missing:
             continue
