@@ -701,12 +701,13 @@ bench-times``, printed by ``make test``).
 ==================
 
 The row cells are placed and routed by OpenROAD-flow-scripts on a platform
-overlay. ``scarpad overlay`` (``make overlay``) copies the kit's ihp-sg13g2
-platform from ``$FLOW_HOME/platforms`` to ``build/platform/``, puts the
-library's LEF, Liberty and GDS in place of the kit's cells, and rewrites every
-setting that names a cell. The overlay is written from the committed LEF and
-Liberty and the built GDS, and is not committed. A design selects it with
-``PLATFORM = ihp-sg13g2`` and ``PLATFORM_DIR`` set to the absolute path of
+overlay, and the block cells are placed among the rows as fixed macros.
+``scarpad overlay`` (``make overlay``) copies the kit's ihp-sg13g2 platform
+from ``$FLOW_HOME/platforms`` to ``build/platform/``, puts the library's LEF,
+Liberty and GDS in place of the kit's cells, and rewrites every setting that
+names a cell. The overlay is written from the committed LEF and Liberty and the
+built GDS, and is not committed. A design selects it with ``PLATFORM =
+ihp-sg13g2`` and ``PLATFORM_DIR`` set to the absolute path of
 ``build/platform``, and must fix ``OR_SEED``.
 
 8.1 Overlay Settings
@@ -716,13 +717,15 @@ The settings of the overlay are given in the following table. The platform sets
 several of them with ``=``, so that a design configuration cannot override
 them, and the overlay therefore rewrites the platform's own lines. The reasons
 are the findings of a trial route of a 20-stage ``hinv_x2`` chain on
-2026-12-19.
+2026-12-19 and of a second trial on 2026-12-20, in which ``odrv_dmin`` was
+fixed among the rows of ``chain``.
 
 =========================== ======================================== ==========================================
 setting                     value                                    reason
 =========================== ======================================== ==========================================
 ``PLACE_SITE``              ``scarpad_hv``                           the platform sets the kit's site with ``=``
-``SC_LEF``                  site and row macros in one LEF           the flow reads one cell LEF
+``SC_LEF``                  site, row macros and block macros in one the flow reads one cell LEF
+                            LEF
 ``TYP_LIB_FILES``           tt Liberty                               typical corner of section 2
 ``SLOW_LIB_FILES``          ss Liberty                               slow corner of section 2
 ``MIN_BUF_CELL_AND_PORTS``  ``hbuf_x4 A X``                          floorplan and placement stop with RSZ-0022
@@ -732,9 +735,13 @@ setting                     value                                    reason
 ``TIELO_CELL_AND_PORT``     ``htie LO``                              cell
 ``FILL_CELLS``              ``hfill_4 hfill_2 hfill_1``              filler placement fails on one-site gaps
                                                                      when the smallest fill is two sites wide
-``DONT_USE_CELLS``          ``odrv_dmin odrv_d1u odrv_d5u``          Liberty cells that are not row cells
+``DONT_USE_CELLS``          the ``odrv`` variants and ``rclamp``     Liberty cells that are not row cells
+``MACRO_PLACE_HALO``        ``0 0``                                  the platform's 40 µm halo made the macro
+                                                                     placer refuse the fixed driver of
+                                                                     ``chain`` (MPL-0006), and a block keeps the
+                                                                     margins of section 8.2 itself
 ``PWR_NETS_VOLTAGES``       ``VDD 3.3``                              library supply
-``GDS_FILES``, KLayout map  absolute paths                           KLayout's DEF-to-GDS step resolves relative
+``GDS_FILES``, KLayout map  absolute paths, row and block cells      KLayout's DEF-to-GDS step resolves relative
                                                                      paths against the results folder
 =========================== ======================================== ==========================================
 
@@ -746,11 +753,17 @@ script               content                                      reason
 ``make_tracks.tcl``  tracks at 0.48 µm in x and 0.42 µm in y on   the platform puts Metal1 at 0.48 µm and
                      the site grid, from the core corner          Metal2 at 0.42 µm, against the technology
                                                                   LEF and the pins of section 4
-``tapcell.tcl``      ``hend`` at both row ends, ``htap`` every    no row cell passes DRC without its end cap
-                     20 µm                                        (section 5)
+``tapcell.tcl``      rows cut at every block with no halo         in the second trial the rows ran on up to
+                     (``cut_rows -endcap_master hend``), then     the driver, and logic and fill cells
+                     ``hend`` at both ends of every row piece and touched it with no end cap (69 markers:
+                     ``htap`` every 20 µm                         NW.e1, TGO.a, pSD.c1, NW.c1, pSD.c, TGO.e)
 ``pdn.tcl``          Metal1 follow-pins 0.48 µm wide, Metal4      Metal5 runs along the rails, so Metal5
                      stripes 1.2 µm wide at 19.2 µm, which are    stripes never cross them
                      the block's VDD and VSS pins
+``pdn.tcl``, grid    every block cell's VDD and VSS pins joined   in the second trial the driver's supply
+``blocks``           to the Metal4 stripes that cross them, by    pins were left open (PSM-0069), and the
+                     Via3 from its Metal3 straps                  driver still passed signoff's LVS through
+                                                                  the NWell that it shared with a row
 ==================== ============================================ ==========================================
 
 Signal pins hold a Via1 with its end caps on a Metal2 column (section 4),
@@ -760,32 +773,149 @@ neighbours in LVS. Timing-driven global placement starts by removing every
 buffer of the netlist, so a structural design whose buffers must stay sets
 ``GPL_TIMING_DRIVEN = 0``, as ``chain`` does.
 
-8.2 The chain Block
+8.2 Blocks Among the Rows
+-------------------------
+
+Every block cell is a whole number of sites wide and of rows high, and its LEF
+size is that outline, so that a row cut by the block ends on the site grid and
+the end cap beside it abuts the block. The overlay refuses a block LEF whose
+size is off that grid. Every block generator draws its devices first and then
+calls ``scarpad.blocks.outline``, which moves them onto the least outline of
+whole sites and rows that keeps the edge margins below, puts the slack of a
+rounded row at the top edge, and checks the finished block. The outlines of
+the delivered blocks are given in the following table, with the areas of
+``signoff run signoff/scarpad.toml --only drc,lvs,lef,pex,routed`` on
+2026-12-20.
+
+=========== ============== ================== ============
+block       sites × rows   size (µm)          area (µm²)
+=========== ============== ================== ============
+odrv_dmin   61 × 11        29.28 × 55.44      1,623.3
+odrv_d1u    84 × 11        40.32 × 55.44      2,235.3
+odrv_d5u    217 × 11       104.16 × 55.44     5,774.6
+rclamp      131 × 13       62.88 × 65.52      4,119.9
+=========== ============== ================== ============
+
+The top and bottom edges of a block meet a row edge, which may be a VSS rail
+with its ptap1 bar 0.15 µm beyond the edge or a VDD rail with its NWell 0.77 µm
+beyond it, depending on the row's parity and the block's orientation. The left
+and right edges meet the outer side of ``hend``, whose NWell, pSD and rails
+reach that side. Each margin is the distance that a layer keeps inside a block
+edge. It is an entry of the rule table, built from the row template and one
+rule, as the following table gives it.
+
+============================== ============ ==================================================
+layer inside the block         margin (µm)  built from
+============================== ============ ==================================================
+NWell nearest a top or bottom  0.77,        NW.f1 beyond a VSS row's ptap1 bar, and exactly where
+edge                           exactly      a VDD row's NWell ends, so that the two merge
+any other NWell edge facing a  1.39 or more NW.b beyond a VDD row's NWell
+top or bottom edge
+ptap1 Activ, top and bottom    1.39         NW.f1 beyond a VDD row's NWell
+n+ Activ outside NWell, top    1.39         NW.d1 beyond a VDD row's NWell
+and bottom
+Activ, top and bottom          0.36         Act.b beyond a tie bar
+pSD, top and bottom            0.49         pSD.b beyond the ptap1 bar's pSD
+GatPoly, top and bottom        0.22         Gat.d beyond a tie bar
+Metal1, top and bottom         0.46         M1.e beyond a rail
+NWell, sides                   0.62         NW.b beyond the end cap's NWell
+ptap1 Activ, sides             0.62         NW.f1 beyond the end cap's NWell
+n+ Activ outside NWell, sides  0.62         NW.d1 beyond the end cap's NWell
+pSD, sides                     0.31         pSD.b beyond the end cap's pSD
+Metal1, sides                  0.18         M1.b beyond the ends of the end cap's rails
+============================== ============ ==================================================
+
+An NWell edge between 0.77 and 1.39 µm from a top or bottom edge is refused,
+because beside a VDD row it would stand less than NW.b from that row's NWell.
+The NW.b margins hold only where the block's NWell and the rows' NWell are one
+supply, joined by metal as the overlay's grid joins them. A block on a supply
+of its own needs NW.b1 (1.80 µm) instead and is not provided for.
+
+``odrv_dmin`` was 30.41 × 55.46 µm, 0.02 µm over eleven rows, with its NWell
+0.38 µm inside its bottom edge and its ptap1 ring 1.00 µm inside its top edge,
+so it broke NW.f1 in one of the two row parities (design review rows 43 and
+46). On the grid its pre-driver stands NW.f1 (0.62 µm) from the NMOS NWell and
+its PMOS ring NW.f1 from the pre-driver's NWell, and every inner guard ring
+0.45 µm from its device, so that the driver stays at eleven rows with the
+margins kept. Its right edge lies beside the Metal2 supply straps, which no row
+cell meets, so the block became three sites narrower.
+
+The row-cut case (``tests/test_row_cut.py``, ``make row-cut``) places every
+block between full rows of ``hinv_x2``, upright and mirrored, with the rows
+that it spans cut at both sides by ``hend``, all VDD rails and the block's VDD
+joined by metal, and runs the kit's main and maximal decks on it. A block of
+an odd number of rows then meets a row edge of either rail at each of its
+edges; one of an even number is placed with its bottom on both rails. Every
+block passed with no marker on 2026-12-20. A design places a block with
+``place_macro -exact`` on a site column and a row boundary, as
+``flow/chain/macros.tcl`` does.
+
+8.3 The chain Block
 -------------------
 
 ``chain`` is a 16-bit shift register of ``hdff_x1`` with ``hinv_x2`` on the data
-input, its clock through ``hbuf_x4``, and a spare ``hinv_x2`` whose input
-``htie`` ties low, routed with a 20 ns clock by ``make chain`` (``flow/chain/``,
-``OR_SEED = 1``). Clock-tree synthesis adds three ``hbuf_x4`` below the
-netlist's clock buffer. The results of ``make chain`` and ``signoff run
-signoff/scarpad.toml --only routed`` on 2026-12-20 are given in the following
-table. The ``routed`` check found every row cell as now drawn in the block.
+input, its clock through ``hbuf_x4``, a spare ``hinv_x2`` whose input ``htie``
+ties low, and its own ``odrv_dmin``, routed with a 20 ns clock by ``make
+chain`` (``flow/chain/``, ``OR_SEED = 1``). The driver takes A from the last
+stage, OE from ``htie`` and brings PAD out as the block's pin ``pad``. It is
+fixed 40 sites from the core's left edge with its bottom on the VDD rail at
+the top of row 2, so that it cuts rows 3 to 13 and one full row runs above it
+and three below. Clock-tree synthesis adds three ``hbuf_x4`` below the
+netlist's clock buffer, and repair adds two buffers, one of them on the
+driver's A, whose 0.16 pF the last flip-flop would drive otherwise. The flow
+also writes the block's abstract LEF (``generate_abstract``) and its final
+netlist, from which ``scarpad schematic`` writes the block's schematic. The
+results of ``make chain`` and of ``signoff run signoff/scarpad.toml --only
+drc,lvs,lef,pex,routed`` on 2026-12-20 are given in the following table.
 
 ============================== ===========================================
 item                           value
 ============================== ===========================================
-die                            67.20 × 55.44 µm
-core                           57.60 × 45.36 µm, nine rows
-cell area                      1657 µm², 63 % of the core, fill excluded
-instances                      173, fill included
-wire length                    538 µm (Metal2 288 µm, Metal3 250 µm)
-detailed routing               3 violations after the first iteration, 0
+die                            81.60 × 85.68 µm
+core                           72.00 × 75.60 µm, fifteen rows, eleven of
+                               them cut by the driver into 26 row pieces
+cell area                      3,556 µm², 65 % of the core, fill excluded,
+                               the driver's 1,623 µm² included
+instances                      327, fill and 52 end caps included
+wire length                    767 µm (Metal2 353 µm, Metal3 371 µm, Metal4
+                               43 µm)
+detailed routing               10 violations after the first iteration, 0
                                after the second
-DRC (kit deck), LVS            no violation; 406 devices match
-routing time                   33.4 s wall, 41.4 s CPU
+``routed`` (kit DRC, LVS)      12 of 12 items passed
+``chain`` as a block cell      drc, lvs, lef and pex passed; 593 fF of
+                               wiring
+routing time                   120 to 125 s wall, 105 s CPU (``route``
+                               stage, NUM_CORES = 2, the abstract included)
 ============================== ===========================================
 
+``chain`` is also a block cell of ``signoff/scarpad.toml`` (``row = false``),
+with the flow's GDS and abstract LEF and the schematic written from its final
+netlist, and with ``joined = []``, so that LVS takes its VDD and VSS as one net
+each only where metal joins them. Its logic is judged by the pattern bench of
+the next step, which is not written yet (``signoff/pending``).
 
+8.4 Supply Trace
+----------------
+
+signoff's ``routed`` check takes ntap1 and ptap1 as wires, so a block cell
+whose supply pins are left open in a routed block passes it when the block's
+NWell meets a row's NWell. ``scarpad check pads`` (``make supplies``) therefore
+reads the routed GDS, the flow's DEF and the block cells' LEF, and requires
+every VDD and VSS pin shape of every block-cell component to reach the routed
+block's own VDD or VSS label over metal and vias alone. A component that the
+DEF places and the GDS lacks, a supply label on two metal nets, or an unreadable
+file fails it. On ``chain`` of 2026-12-20 all four supply pin shapes of the
+driver reach their nets.
+
+The planted fault ``strap_open`` removes the grid's Via3 arrays onto the
+driver's VDD pins after the grid is built. The plan named Via2 there, but the
+overlay's stripes land on the driver's Metal3 straps through Via3. The flow's
+IR drop step stops on such a driver (PSM-0069), so the patch also skips it.
+On 2026-12-20 the patched ``chain`` passed ``routed`` and failed the supply
+trace on both VDD pin shapes. signoff's ``lvs`` of ``chain`` as a block cell
+also failed it, because the PMOS sources of the driver were then fed only
+through the well, but a block whose VDD reaches taps alone, such as an input
+clamp, would pass that too.
 
 10. Pad Noise Margin
 ====================

@@ -18,7 +18,10 @@ plan as revised after the first landing. Rows 17 and 18 were found while
 20 to 23 while ``odrv`` was characterised, row 24 while ``rclamp`` was
 compared with the kit's clamp, and rows 25 and 26 while the row cells were
 completed and ``chain`` was routed. Rows 38 to 42 were found while the pad
-noise margin of ``odrv_dmin`` was compared with its hand model. The
+noise margin of ``odrv_dmin`` was compared with its hand model, and rows 43 to
+48 while the block cells were put on the row grid and ``chain`` was routed
+with its own driver; rows 43 and 44 carry cases 14 and 13 of the third review
+of the plan. The
 table gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A row whose part is not built yet names the part and its row in
@@ -430,3 +433,87 @@ A row whose part is not built yet names the part and its row in
      - ``tests/test_hand_models.py`` (junction path against the body current
        of a schematic run, within 1 % at 0.8 and 3 V, both corners); the
        shares in ``doc/study_noise_margin.rst``.
+   * - 43
+     - The built ``odrv_dmin`` started its NWell 0.38 µm inside its bottom
+       edge and ended its ptap1 ring 1.00 µm inside its top edge. A VSS row
+       edge puts ptap1 Activ 0.15 µm beyond it and a VDD row edge NWell
+       0.77 µm, so with its bottom on a VSS rail the NWell stood 0.23 µm
+       from the bar (NW.f1 needs 0.62), and likewise at the top on a VDD
+       rail. Rounding to whole rows put both edges on one rail type, so one
+       row parity always failed.
+     - medium
+     - Edge margins built from the row template are rule-table entries
+       (datasheet section 8.2), which ``scarpad.blocks.outline`` keeps for
+       every block: the nearest NWell exactly 0.77 µm inside a top or bottom
+       edge, where it meets a VDD row's NWell, other NWell edges, ptap1 and
+       n+ Activ 1.39 µm or more inside.
+     - ``tests/test_row_cut.py`` (every block between full rows, upright and
+       mirrored, kit main and maximal decks, no marker on 2026-12-20);
+       ``tests/test_outline.py`` (the margins from the template, each just
+       inside and 5 nm past, the three variants and the ends of the odrv
+       range).
+   * - 44
+     - A driver whose supply pins the grid never reached passed signoff's
+       ``routed`` check, because the row's NWell met the driver's and LVS
+       takes a tap as a wire. Planted again as ``strap_open`` on 2026-12-20
+       (the grid's Via3 onto the driver's VDD pins removed), ``routed``
+       passed. The flow's own IR drop step stops on it (PSM-0069) only where
+       ``PWR_NETS_VOLTAGES`` is set.
+     - high
+     - The overlay's grid joins every block cell's supply pins to its
+       stripes, and ``scarpad check pads`` traces each supply pin shape of
+       each block-cell component by metal alone, under the pending row
+       ``plan:tool:supply_trace``.
+     - ``make supplies`` in every ``make test`` (four of four pin shapes of
+       the driver on 2026-12-20); the ``strap_open`` fault, caught on both
+       VDD pin shapes while ``routed`` passed; ``tests/test_supplies.py``.
+       ``lvs`` of ``chain`` as a block cell also failed the fault, through
+       the PMOS sources that the well then fed.
+   * - 45
+     - The kit's platform places macros with a 40 µm halo, and the macro
+       placer refused the fixed driver of ``chain`` because macro and halo
+       (109 × 135 µm) did not fit the 72 × 76 µm core (MPL-0006). With the
+       halo gone, the tap script still ran the rows on into the driver.
+     - medium
+     - The overlay sets ``MACRO_PLACE_HALO`` to ``0 0``, and its tap script
+       cuts the rows at every block before the end caps are placed, so that
+       each row piece ends on ``hend`` against the block.
+     - ``make chain`` on 2026-12-20 (26 row pieces, 52 end caps) and signoff
+       ``routed`` on it; ``tests/test_overlay.py`` (the cut before the end
+       caps, the macro grid, a block 5 nm off the grid refused).
+   * - 46
+     - On the row grid with its edge margins ``odrv_dmin`` needed 0.80 µm
+       more than eleven rows: 0.02 µm it had over them and 0.39 µm at each
+       edge. A twelfth row would have added 9 % to its area.
+     - low
+     - The pre-driver stands NW.f1 (0.62 µm) from the NMOS NWell and the
+       PMOS's outer ring NW.f1 from the pre-driver's NWell, where a part
+       space of 1.00 µm stood, and every inner guard ring lies 0.45 µm from
+       its device (0.43 µm is pSD.i1 with pSD.d1). The driver keeps eleven
+       rows with 0.19 µm to spare, and the right margin beside the Metal2
+       straps makes it three sites narrower than the rounded width.
+     - ``tests/test_outline.py`` (61 × 11 sites); signoff ``drc``, ``lvs``
+       and ``lef`` of the three variants and ``rclamp`` on 2026-12-20;
+       ``make rings`` (all fourteen rings).
+   * - 47
+     - The NW.b margins at the block's sides and beside a VDD row's NWell
+       hold only for NWells of one supply. In a row-cut arrangement with no
+       metal between the rails, the NWells of a cut row's end cap and of the
+       block count as two nets, for which NW.b1 asks 1.80 µm.
+     - low
+     - The row-cut case joins every VDD rail and the block's VDD by Metal2
+       spines and a Metal3 link, as the routed grid joins them, and the
+       datasheet states that a block on a supply of its own is not provided
+       for.
+     - ``tests/test_row_cut.py`` with its supply spines, clean on
+       2026-12-20.
+   * - 48
+     - The supply trace first took the supply labels after flattening the
+       routed block, so the driver's own VDD label, cut off by
+       ``strap_open``, made it stop with the VDD labels on two nets instead
+       of naming the open pin shapes.
+     - low
+     - Only the routed block's own labels, read before flattening, name its
+       supplies.
+     - ``tests/test_supplies.py``, whose block carries labels of its own;
+       the ``strap_open`` run of 2026-12-20.

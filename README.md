@@ -7,14 +7,16 @@ Scarpad is a generated 3.3 V cell library and I/O protection test die for the IH
 On a fresh machine, two commands do all the set-up and the work:
 
     make          # Python environment in .venv, then every cell's GDS and LEF in build/
-    make test     # the routed chain block, pytest, the guard-ring check, signoff run signoff/scarpad.toml,
+    make test     # the routed chain block, pytest, the guard-ring check, the supply trace, signoff run signoff/scarpad.toml,
                   # then the pending list
 
 An output driver of other dimensions is drawn with `scarpad odrv --fingers N --width W --drain-space D --name NAME --out DIR`, which writes its GDS, LEF and schematic (run it as `env PYTHONPATH=. .venv/bin/python -m scarpad.cli odrv ...` after `make`).
 
 The resistance from the PAD pin to the output drains of extracted drivers is printed by `scarpad drain-resistance build/extracted/odrv_dmin.spice ...` after `make`, which extracts the drivers.
 
-The `chain` block (a 16-bit shift register of `hdff_x1`, `flow/chain/`) is placed and routed by OpenROAD-flow-scripts with `make chain`, which leaves `build/chain/6_final.odb` and `6_final.gds` for the `routed` check of `signoff`. The flow runs on a platform overlay that `scarpad overlay` writes to `build/platform/` from the kit's ihp-sg13g2 platform under `$FLOW_HOME`, with the committed LEF and Liberty and the built GDS in place of the kit's cells. The overlay is rebuilt whenever those views change and is never committed.
+The `chain` block (a 16-bit shift register of `hdff_x1` that leaves through its own `odrv_dmin`, `flow/chain/`) is placed and routed by OpenROAD-flow-scripts with `make chain`, which leaves the flow's GDS, database, DEF, final netlist and abstract LEF in `build/chain/` and writes the block's schematic from its final netlist with `scarpad schematic`. signoff judges it with its `routed` check and as a block cell. The flow runs on a platform overlay that `scarpad overlay` writes to `build/platform/` from the kit's ihp-sg13g2 platform under `$FLOW_HOME`, with the committed LEF and Liberty and the built GDS in place of the kit's cells. The overlay cuts the rows at every block cell, which must stand on the row grid, and joins its supplies to the power grid. It is rebuilt whenever those views change and is never committed.
+
+`make supplies` runs `scarpad check pads` on the routed block, which requires every supply pin of every block cell inside it to reach the block's own supply by metal alone, because signoff's `routed` check passes a block cell whose supply reaches it only through a well.
 
 `make study` runs the kit comparisons outside CI: the output stage of the kit's 30 mA driver and the rail clamp of its 3.3 V supply pad through the project's benches, with the kit cells extracted by `signoff extract signoff/kit_io.toml`. It also sweeps the over- and undershoot pulses of the bench `odrv_noise` on `odrv_dmin` from 0.2 to 5 V beside the two-path hand model (`scarpad/studies/noise_hand.py`). It rewrites `doc/study_odrv_kit.rst`, `doc/study_rclamp_kit.rst` and `doc/study_noise_margin.rst` with their CSV files and plots, and installs matplotlib into `.venv` for the plots.
 
