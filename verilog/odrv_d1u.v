@@ -13,8 +13,8 @@ module odrv_d1u (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.081, 1.052);
-    (OE => PAD) = (1.045, 1.177, 0.591, 1.045, 0.358, 1.177);
+    (A => PAD) = (1.073, 1.051);
+    (OE => PAD) = (1.037, 1.177, 0.591, 1.037, 0.358, 1.177);
   endspecify
 endmodule
 `endcelldefine

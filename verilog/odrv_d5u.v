@@ -13,8 +13,8 @@ module odrv_d5u (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.184, 1.132);
-    (OE => PAD) = (1.143, 1.245, 0.606, 1.143, 0.376, 1.245);
+    (A => PAD) = (1.170, 1.132);
+    (OE => PAD) = (1.129, 1.244, 0.607, 1.129, 0.376, 1.244);
   endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module odrv_dmin (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.066, 1.038);
-    (OE => PAD) = (1.030, 1.164, 0.586, 1.030, 0.356, 1.164);
+    (A => PAD) = (1.058, 1.037);
+    (OE => PAD) = (1.022, 1.163, 0.586, 1.022, 0.356, 1.163);
   endspecify
 endmodule
 `endcelldefine
