@@ -298,7 +298,9 @@ output device the source bus covers the half away from the pre-driver and the PA
 bus the half next to it, and a Metal3 link of at most 20 µm width joins the two
 PAD buses over the pre-driver, so that no metal is wider than 30 µm (Slt.c) and
 no slit is needed. Two vertical Metal2 straps on the right join the supply buses,
-the edge straps and the pre-driver's rails. The whole block is ThickGateOx.
+the edge straps and the pre-driver's rails. The whole block is ThickGateOx, and
+its outline is a whole number of sites and rows with the edge margins of
+section 8.2.
 
 Each output device sits in two guard rings. The NMOS has an inner ptap1 ring to
 VSS and an outer ntap1 ring in an NWell annulus to VDD. The PMOS has an inner
@@ -306,7 +308,7 @@ ntap1 ring to VDD inside its own NWell and an outer ptap1 ring to VSS. Every rin
 is a closed loop of tap Activ 0.50 µm wide with a contact on each corner and
 contacts along its centre line at most 0.40 µm apart, covered in Metal1 over its
 whole loop and strapped through Via1 and Via2 to its supply. The inner ring lies
-0.50 µm from the device's Activ and gate poly, and the two rings are 1.24 µm apart
+0.45 µm from the device's Activ and gate poly, and the two rings are 1.24 µm apart
 (NW.f1 plus NW.e1).
 
 6.3 Variants
@@ -318,9 +320,9 @@ The three delivered variants are given in the following table. Areas are the
 =========== ======= ====== ====== ========== ========== ================ ============
 variant     fingers W (µm) d (µm) NMOS (µm)  PMOS (µm)  size (µm)        area (µm²)
 =========== ======= ====== ====== ========== ========== ================ ============
-odrv_dmin   8       10.0   0.11   80         248        30.41 × 55.46    1,686.5
-odrv_d1u    8       10.0   1.0    80         248        41.36 × 55.46    2,293.8
-odrv_d5u    8       10.0   5.0    80         248        105.36 × 55.46   5,843.3
+odrv_dmin   8       10.0   0.11   80         248        29.28 × 55.44    1,623.3
+odrv_d1u    8       10.0   1.0    80         248        40.32 × 55.44    2,235.3
+odrv_d5u    8       10.0   5.0    80         248        104.16 × 55.44   5,774.6
 =========== ======= ====== ====== ========== ========== ================ ============
 
 The PSP model of the kit holds no diffusion resistance between the drain contact
@@ -378,15 +380,15 @@ the figures are typical. Run on the netlists of ``signoff extract`` on
 =========== ============== ================= ============== =================
 variant     NMOS, tied (Ω) NMOS, finger (Ω)  PMOS, tied (Ω) PMOS, finger (Ω)
 =========== ============== ================= ============== =================
-odrv_dmin   0.563          2.240             0.490          1.802
-odrv_d1u    0.561          2.238             0.361          1.800
-odrv_d5u    0.616          2.566             0.501          2.484
+odrv_dmin   0.563          2.240             0.480          1.793
+odrv_d1u    0.561          2.238             0.356          1.795
+odrv_d5u    0.616          2.566             0.498          2.480
 =========== ============== ================= ============== =================
 
 Almost all of it lies in the contact and via cuts, at 17 Ω per contact and 9 Ω
 per via, which Magic gives each cut. For ``odrv_dmin`` the sum of sheet
 resistance times squares and the cut resistances of the rule table's electrical
-section gives 0.518 Ω (NMOS) and 0.486 Ω (PMOS) tied, within 9 % of the
+section gives 0.518 Ω (NMOS) and 0.477 Ω (PMOS) tied, within 9 % of the
 extracted figures (``tests/test_hand_models.py``, band of a factor of √2).
 
 6.5 Timing and Power
@@ -403,18 +405,18 @@ transition is PAD's 20 to 80 % edge over the derate of 0.6.
 corner variant     load    rise    fall    rise         fall         enable       disable
                    (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
 ====== =========== ======= ======= ======= ============ ============ ============ ============
-tt     odrv_dmin   6       0.563   0.557   0.831        0.699        0.557        0.238
-tt     odrv_dmin   30      1.866   1.686   3.905        3.210        1.861        0.240
-tt     odrv_d1u    6       0.576   0.571   0.855        0.719        0.569        0.240
-tt     odrv_d1u    30      1.887   1.701   3.945        3.229        1.881        0.242
-tt     odrv_d5u    6       0.660   0.650   0.990        0.827        0.648        0.260
-tt     odrv_d5u    30      2.023   1.788   4.213        3.338        2.012        0.262
-ss     odrv_dmin   6       0.820   0.842   1.210        1.085        0.816        0.340
-ss     odrv_dmin   30      2.729   2.574   5.695        4.991        2.725        0.343
-ss     odrv_d1u    6       0.840   0.864   1.247        1.119        0.834        0.342
-ss     odrv_d1u    30      2.756   2.596   5.750        5.025        2.752        0.345
-ss     odrv_d5u    6       0.957   0.982   1.448        1.293        0.947        0.366
-ss     odrv_d5u    30      2.927   2.718   6.082        5.203        2.917        0.369
+tt     odrv_dmin   6       0.560   0.557   0.822        0.698        0.554        0.237
+tt     odrv_dmin   30      1.849   1.686   3.858        3.210        1.844        0.240
+tt     odrv_d1u    6       0.572   0.571   0.844        0.719        0.566        0.240
+tt     odrv_d1u    30      1.867   1.701   3.894        3.229        1.862        0.242
+tt     odrv_d5u    6       0.654   0.649   0.973        0.825        0.642        0.260
+tt     odrv_d5u    30      1.992   1.787   4.130        3.337        1.982        0.262
+ss     odrv_dmin   6       0.817   0.842   1.201        1.084        0.813        0.340
+ss     odrv_dmin   30      2.712   2.574   5.650        4.990        2.708        0.343
+ss     odrv_d1u    6       0.836   0.864   1.236        1.118        0.831        0.342
+ss     odrv_d1u    30      2.737   2.597   5.699        5.025        2.732        0.345
+ss     odrv_d5u    6       0.951   0.982   1.431        1.291        0.941        0.366
+ss     odrv_d5u    30      2.896   2.719   6.000        5.201        2.886        0.369
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 
 The enable column is OE to PAD rising with A high, and the disable column OE to
@@ -426,8 +428,9 @@ extraction, because at a few picoamperes it moved by up to 11 % with the node
 order of the resistance extraction (design review row 22). The Verilog models carry the delays of
 the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
 Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
-share. Characterising the three variants at both corners took 5.4 core-minutes
-in the ``char-odrv`` stage of ``.ci/run`` on 2026-12-20.
+share. Characterising the three variants at both corners took 16.5 core-minutes
+in ``scarpad characterise --jobs 2`` on 2026-12-20, on a shared machine, after
+the drivers were redrawn on the row grid (section 8.2).
 
 6.6 Beside the Kit's 30 mA Driver
 ---------------------------------
@@ -602,8 +605,8 @@ half, the inverter over the clamp's left end with the rppd beside it, and the
 VSS strap. The four MIM units lie over all of it. Their Metal5 plates are VSS
 and are tied to the source bus. Their TopMetal1 plates are TRIG, which comes
 down through a TopVia1 between the rows and runs in Metal4 to the rppd and the
-inverter. No metal is wider than 30 µm (Slt.c). The block is 62.60 × 64.67 µm,
-4,048.3 µm² (``rclamp.area_um2`` of ``signoff run signoff/scarpad.toml``,
+inverter. No metal is wider than 30 µm (Slt.c). The block is 62.88 × 65.52 µm,
+131 sites by 13 rows, 4,119.9 µm² (``rclamp.area_um2`` of ``signoff run signoff/scarpad.toml``,
 2026-12-20). Routes in TopMetal2 over the block couple into TRIG, so the block
 should be kept clear of signal routes above it.
 

@@ -222,7 +222,7 @@ def test_gds_missing_garbled_or_empty_fails(tmp_path):
 
 
 def test_lef_area_of_odrv():
-    assert lef_area(ROOT / "lef" / "odrv_dmin.lef", "odrv_dmin") == pytest.approx(30.41 * 55.46)
+    assert lef_area(ROOT / "lef" / "odrv_dmin.lef", "odrv_dmin") == pytest.approx(29.28 * 55.44)
 
 
 def test_lef_garbled_size_fails(tmp_path):
