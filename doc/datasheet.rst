@@ -348,20 +348,20 @@ of the two cells' bounding boxes in the kit's GDS.
 ====== =========== ========== ========= =========== ============= =============== ==========
 corner driver      area (µm²) sink (mA) source (mA) sink (µA/µm²) source (µA/µm²) PAD (pF)
 ====== =========== ========== ========= =========== ============= =============== ==========
-tt     odrv_dmin   1,686.5    36.22     31.74       21.5          18.8            0.142
-tt     odrv_d1u    2,293.8    36.21     31.54       15.8          13.8            0.313
-tt     odrv_d5u    5,843.3    36.10     30.34       6.2           5.2             1.130
+tt     odrv_dmin   1,623.3    36.23     32.09       22.3          19.8            0.141
+tt     odrv_d1u    2,235.3    36.22     31.93       16.2          14.3            0.312
+tt     odrv_d5u    5,774.6    36.11     30.92       6.3           5.4             1.130
 tt     kit stage   2,481.7    30.02     28.87       12.1          11.6
-ss     odrv_dmin   1,686.5    25.54     23.74       15.1          14.1            0.147
-ss     odrv_d1u    2,293.8    25.54     23.63       11.1          10.3            0.342
-ss     odrv_d5u    5,843.3    25.48     22.98       4.4           3.9             1.265
+ss     odrv_dmin   1,623.3    25.54     23.93       15.7          14.7            0.147
+ss     odrv_d1u    2,235.3    25.54     23.85       11.4          10.7            0.341
+ss     odrv_d5u    5,774.6    25.48     23.30       4.4           4.0             1.265
 ss     kit stage   2,481.7    21.02     20.88       8.5           8.4
 ====== =========== ========== ========= =========== ============= =============== ==========
 
 At the drain currents per micrometre of the thick-oxide devices at L = 0.60 µm
 and tt (0.459 mA/µm NMOS, 0.149 mA/µm PMOS, at Vgs = Vds = 3.3 V), 80 µm of
 NMOS and 248 µm of PMOS give 36.7 mA sink and 37.0 mA source before wiring.
-``odrv_dmin`` reaches 98.6 % of the first and 85.9 % of the second
+``odrv_dmin`` reaches 98.7 % of the first and 86.9 % of the second
 (``tests/test_hand_models.py``, which holds each within a factor of 1.25). The
 source loses more because the PMOS current crosses the Metal3 link from the
 NMOS bus, where the PAD pin lies, and the longer source buses of the 248 µm
@@ -444,7 +444,10 @@ kit's sink current carries no metal resistance. The PAD transitions of the
 study, both measured from the ngspice waveforms from 20 % to 80 % of the supply
 with the gates or A ramped in 0.1 ns, are given in the following table (run of
 2026-12-20). The delay of ``odrv_dmin`` includes its pre-driver, and the kit
-stage's gates are ideal sources.
+stage's gates are ideal sources. The study ran on ``odrv_dmin`` as drawn before
+the row grid (section 8.2), whose output stage is the same, and was not run
+again. The currents of section 6.4 moved by at most 1.1 % between the two
+drawings.
 
 ====== ====== =========== ============ ============ ============ ============
 corner load   driver      rise (ns)    fall (ns)    rise delay   fall delay
@@ -547,8 +550,9 @@ fingers, W from 2 to 20 µm and d from 0.11 to 5 µm, on the 5 nm grid. A value
 outside that range is refused with one line that names it, and nothing is
 written. The corners of the range (2 and 32 fingers at W = 2 and 20 µm, with d
 at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) passed
-``signoff``'s drc, lvs and lef on 2026-12-19 in a configuration written for that
-run, and are not run in CI.
+``signoff``'s drc, lvs and lef on 2026-12-20 on the row grid, in a configuration
+written for that run, and are not run in CI. Their outlines and edge margins
+are checked by ``tests/test_outline.py``.
 
 
 7. Rail Clamp rclamp
@@ -629,13 +633,14 @@ in 1 ms through the same 10 Ω, and the current into VDD must stay at most 1 µA
 over the ramp (``rclamp_ramp_ua``). The ramp's figure includes the MIM's own
 charging current, C times the slope, about 16 nA. Both print the DC leakage once
 the trigger node has settled. The figures of ``signoff run
-signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
+signoff/scarpad.toml --only spec`` on 2026-12-20, with the clamp on the row grid,
+are given in the following table.
 
 ====== ================== ================ ================
 corner edge, at 10 ns     ramp, peak       DC leakage
 ====== ================== ================ ================
-tt     121.6 mA           0.020 µA         0.07 nA
-ss     94.6 mA            0.026 µA         7.1 nA
+tt     122.7 mA           0.020 µA         0.07 nA
+ss     95.4 mA            0.026 µA         7.1 nA
 ====== ================== ================ ================
 
 The clamp current, the trigger node and VDD at the cell over the 10 ns edge at
@@ -684,7 +689,9 @@ ss     kit clamp  92.42      0.0263       7.60          5,902.7    15.7
 ====== ========== ========== ============ ============= ========== ============
 
 The DC leakage is read 0.1 ms after the ramp. In the pad the kit's three cells
-lie within 81.24 × 95.69 µm, the gaps between them included.
+lie within 81.24 × 95.69 µm, the gaps between them included. The study ran on
+``rclamp`` as drawn before the row grid and was not run again. On the grid the
+clamp takes 4,119.9 µm² and gives 122.7 mA at tt (section 7.4).
 
 7.6 Checks
 ----------
