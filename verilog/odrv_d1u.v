@@ -14,7 +14,7 @@ module odrv_d1u (A, OE, PAD);
 
   specify
     (A => PAD) = (1.073, 1.051);
-    (OE => PAD) = (1.037, 1.177, 0.591, 1.037, 0.358, 1.177);
+    (OE => PAD) = (1.037, 1.177, 0.677, 1.037, 0.532, 1.177);
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module odrv_d5u (A, OE, PAD);
 
   specify
     (A => PAD) = (1.170, 1.132);
-    (OE => PAD) = (1.129, 1.244, 0.607, 1.129, 0.376, 1.244);
+    (OE => PAD) = (1.129, 1.244, 0.699, 1.129, 0.582, 1.244);
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module odrv_dmin (A, OE, PAD);
 
   specify
     (A => PAD) = (1.058, 1.037);
-    (OE => PAD) = (1.022, 1.163, 0.586, 1.022, 0.356, 1.163);
+    (OE => PAD) = (1.022, 1.163, 0.671, 1.022, 0.527, 1.163);
   endspecify
 endmodule
 `endcelldefine
