@@ -93,7 +93,7 @@ def test_overlay_names_the_row_cells(tmp_path, flow_home, gds_dir):
     assert "-layer Metal1 -width 0.48 -followpins" in (out / "pdn.tcl").read_text()
     assert f"<map-file>{(out / 'sg13g2.map').resolve()}</map-file>" in (out / "sg13g2.lyt").read_text()
     lef = (out / "lef" / "scarpad_hv.lef").read_text()
-    assert "SITE scarpad_hv\n" in lef and "MACRO drv\n" in lef
+    assert "SITE scarpad_hv\n" in lef and "MACRO drv\n" in lef and "MACRO pad\n" not in lef
     assert sorted(path.stem for path in (out / "gds").glob("*.gds")) == sorted(ROW_MACROS + BLOCK_MACROS)
 
 

@@ -223,3 +223,26 @@ def test_block_without_vss_pin_refused(tmp_path):
 def test_no_block_in_lef_refused(tmp_path):
     (tmp_path / "blk.lef").write_text(BLOCK_LEF.replace("CLASS BLOCK", "CLASS CORE"))
     assert "no CLASS BLOCK macro" in refusal(lambda: read_block_pins(tmp_path))
+
+
+PAD_LEF = """VERSION 5.8 ;
+MACRO pad
+  CLASS BLOCK ;
+  SIZE 80 BY 87 ;
+  PIN PAD
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0 0 80 80 ;
+    END
+  END PAD
+END pad
+END LIBRARY
+"""
+
+
+def test_block_without_supply_pins_left_out(tmp_path):
+    (tmp_path / "blk.lef").write_text(BLOCK_LEF)
+    (tmp_path / "pad.lef").write_text(PAD_LEF)
+    assert sorted(read_block_pins(tmp_path)) == ["blk"]
+    (tmp_path / "blk.lef").unlink()
+    assert "no CLASS BLOCK macro with supply pins" in refusal(lambda: read_block_pins(tmp_path))

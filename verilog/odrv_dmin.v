@@ -13,8 +13,8 @@ module odrv_dmin (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.058, 1.037);
-    (OE => PAD) = (1.022, 1.163, 0.671, 1.022, 0.527, 1.163);
+    (A => PAD) = (1.059, 1.038);
+    (OE => PAD) = (1.023, 1.165, 0.672, 1.023, 0.527, 1.165);
   endspecify
 endmodule
 `endcelldefine

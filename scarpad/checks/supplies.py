@@ -69,7 +69,8 @@ def nm(text, where):
 
 
 def read_block_pins(lef_dir):
-    """Size and supply pin shapes of every CLASS BLOCK macro in a folder."""
+    """Size and supply pin shapes of every CLASS BLOCK macro in a folder
+    that has supply pins."""
     paths = sorted(Path(lef_dir).glob("*.lef"))
     if not paths:
         raise ScarpadError(f"no LEF files in {lef_dir}")
@@ -97,12 +98,15 @@ def read_block_pins(lef_dir):
                                                f"not a metal")
                         x0, y0, x1, y1 = (nm(value, path.name) for value in rect.groups())
                         pins.setdefault(pin.group(1), []).append((layer, Rect(x0, y0, x1, y1)))
+            # a block with no supply pin (the bond pad, the seal ring) has nothing to trace
+            if not pins:
+                continue
             missing = [supply for supply in SUPPLIES if supply not in pins]
             if missing:
                 raise ScarpadError(f"{path.name}: block {name} has no {' or '.join(missing)} pin shape")
             blocks[name] = BlockPins(nm(size.group(1), path.name), nm(size.group(2), path.name), pins)
     if not blocks:
-        raise ScarpadError(f"no CLASS BLOCK macro in the LEF files of {lef_dir}")
+        raise ScarpadError(f"no CLASS BLOCK macro with supply pins in the LEF files of {lef_dir}")
     return blocks
 
 

@@ -150,8 +150,10 @@ def read_cells(path):
 
 def read_row_library(lef_dir):
     """The site, the row macros and the block macros of every LEF in a
-    folder; a block must stand on the row grid, so that it cuts rows on
-    whole sites."""
+    folder.  A block with VDD and VSS pins is placed among the rows and must
+    stand on the row grid, so that it cuts rows on whole sites; one with no
+    supply pin (the bond pad, the seal ring) belongs to the die and is left
+    out."""
     lef_dir = Path(lef_dir)
     paths = sorted(lef_dir.glob("*.lef"))
     if not paths:
@@ -169,7 +171,7 @@ def read_row_library(lef_dir):
                 raise ScarpadError(f"{path.name}: {macro.name} stands on site {macro.site}, not {SITE}")
             if macro.site:
                 macros[macro.name] = macro
-            elif macro.kind.startswith("BLOCK"):
+            elif macro.kind.startswith("BLOCK") and macro.supply_layers:
                 blocks[macro.name] = macro
                 found_in[macro.name] = path.name
     if site is None:

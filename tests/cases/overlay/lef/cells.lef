@@ -1,4 +1,5 @@
-# overlay case: row macros of a small library, block drv on the row grid
+# overlay case: row macros of a small library, block drv on the row grid, and
+# a die-level block pad with no supply pin, off the grid
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -274,5 +275,18 @@ MACRO drv
     END
   END VSS
 END drv
+
+MACRO pad
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE 80 BY 87 ;
+  PIN PAD
+    DIRECTION INOUT ;
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0 0 80 80 ;
+    END
+  END PAD
+END pad
 
 END LIBRARY
