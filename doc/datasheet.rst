@@ -863,8 +863,9 @@ buffer of the netlist, so a structural design whose buffers must stay sets
 
 Every block cell is a whole number of sites wide and of rows high, and its LEF
 size is that outline, so that a row cut by the block ends on the site grid and
-the end cap beside it abuts the block. The overlay refuses a block LEF whose
-size is off that grid. Every block generator draws its devices first and then
+the end cap beside it abuts the block. The overlay refuses a block LEF with
+VDD and VSS pins whose size is off that grid, and leaves out the blocks with no
+supply pin, the bond pad and the seal ring, which belong to the die. Every block generator draws its devices first and then
 calls ``scarpad.blocks.outline``, which moves them onto the least outline of
 whole sites and rows that keeps the edge margins below, puts the slack of a
 rounded row at the top edge, and checks the finished block. The outlines of
