@@ -8,9 +8,9 @@ from pathlib import Path
 
 from scarpad import ScarpadError
 
-RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp"]
+RING_CELLS = ["odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp", "igg"]
 LIBRARY_CELLS = ["hinv_x2", "hbuf_x4", "hdff_x1", "htie", "htap", "hend", "hfill_1", "hfill_2", "hfill_4",
-                 "odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp", "bondpad", "sealring"]
+                 "odrv_dmin", "odrv_d1u", "odrv_d5u", "rclamp", "igg", "bondpad", "sealring"]
 
 
 def command_build(arguments):
@@ -39,8 +39,27 @@ def command_odrv(arguments):
     # everything is drawn before anything is written
     cell = draw_odrv(rules, arguments.name, arguments.fingers, arguments.width, arguments.drain_space)
     out = Path(arguments.out)
-    write_odrv_views(cell, arguments.fingers, arguments.width, layers, out / f"{cell.name}.gds",
+    write_odrv_views(cell, rules, arguments.fingers, arguments.width, layers, out / f"{cell.name}.gds",
                      out / f"{cell.name}.lef", out / f"{cell.name}.spice")
+    print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
+
+
+def command_igg(arguments):
+    from scarpad.blocks.igg import draw_igg
+    from scarpad.build import write_igg_views
+    from scarpad.kit import DEFAULT_KIT
+    from scarpad.layers import Layers
+    from scarpad.rules import RULE_TABLE, load_rules
+    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
+    layers = Layers(arguments.kit or DEFAULT_KIT)
+
+    # everything is drawn before anything is written
+    parameters = {"pad_width": arguments.pad_width, "core_width": arguments.core_width,
+                  "resistance": arguments.resistance}
+    cell = draw_igg(rules, arguments.name, **parameters)
+    out = Path(arguments.out)
+    write_igg_views(cell, rules, parameters, layers, out / f"{cell.name}.gds", out / f"{cell.name}.lef",
+                    out / f"{cell.name}.spice")
     print(f"{cell.name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um in {out}")
 
 
@@ -71,18 +90,17 @@ def command_verilog(arguments):
 
 
 def command_check_rings(arguments):
-    from scarpad.checks.rings import cell_ring_specs, check_rings
+    from scarpad.checks.rings import check_rings, described_ring_specs
     from scarpad.kit import DEFAULT_KIT
     from scarpad.layers import Layers
-    from scarpad.rules import RULE_TABLE, load_rules
-    rules = load_rules(arguments.rules or RULE_TABLE, kit=arguments.kit)
     layers = Layers(arguments.kit or DEFAULT_KIT)
 
     # a missing or unreadable cell fails the run but the rest are still checked
     failed = False
     for cell in arguments.cells:
+        gds = Path(arguments.gds_dir) / f"{cell}.gds"
         try:
-            report = check_rings(Path(arguments.gds_dir) / f"{cell}.gds", cell, cell_ring_specs(rules, cell), layers)
+            report = check_rings(gds, cell, described_ring_specs(gds, cell, layers), layers)
         except ScarpadError as error:
             print(f"scarpad: {error}", file=sys.stderr)
             failed = True
@@ -221,8 +239,16 @@ def main(argv=None):
     odrv.add_argument("--drain-space", type=float, default=None,
                       help="drain contact to gate in um (default: the rule minimum)")
     odrv.add_argument("--name", default="odrv", help="cell name (default: odrv)")
-    odrv.add_argument("--out", required=True, help="folder for NAME.gds, NAME.lef and NAME.spice")
+    odrv.add_argument("--out", required=True,
+                      help="folder for NAME.gds, NAME.rings.json, NAME.lef and NAME.spice")
     odrv.set_defaults(run=command_odrv)
+    igg = commands.add_parser("igg", help="draw an input clamp of your own: GDS, LEF and schematic")
+    igg.add_argument("--pad-width", type=float, required=True, help="PAD clamp width in um, 20 to 1000")
+    igg.add_argument("--core-width", type=float, required=True, help="CORE clamp width in um, 10 to 200")
+    igg.add_argument("--resistance", type=float, default=200.0, help="series rppd in ohm, 100 to 1000 (default 200)")
+    igg.add_argument("--name", default="igg", help="cell name (default: igg)")
+    igg.add_argument("--out", required=True, help="folder for NAME.gds, NAME.rings.json, NAME.lef and NAME.spice")
+    igg.set_defaults(run=command_igg)
     characterise = commands.add_parser("characterise", help="Liberty cell groups at every locked corner, from ngspice")
     characterise.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: every one with a recipe)")
     characterise.add_argument("--out", default="build/lib")

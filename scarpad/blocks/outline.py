@@ -32,14 +32,17 @@ class Outline:
     height: int
 
 
-def region(rects):
-    return db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in rects]).merged()
+def region(rects, polygons=()):
+    shapes = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in rects])
+    for points in polygons:
+        shapes.insert(db.Polygon([db.Point(x, y) for x, y in points]))
+    return shapes.merged()
 
 
 def layer_classes(cell):
     """Merged regions of the classes that the margins name."""
     def drawn(layer):
-        return region(cell.shapes.get(f"{layer}.drawing", []))
+        return region(cell.shapes.get(f"{layer}.drawing", []), cell.polygons.get(f"{layer}.drawing", []))
 
     nwell, activ, psd = drawn("NWell"), drawn("Activ"), drawn("pSD")
     return {
@@ -55,9 +58,10 @@ def layer_classes(cell):
 
 def everything(cell):
     rects = [rect for rects in cell.shapes.values() for rect in rects]
-    if not rects:
+    polygons = [points for polygons in cell.polygons.values() for points in polygons]
+    if not rects and not polygons:
         raise ScarpadError(f"{cell.name}: nothing drawn, so it has no outline")
-    return region(rects).bbox()
+    return region(rects, polygons).bbox()
 
 
 def facing_edges(nwell):
