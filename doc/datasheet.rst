@@ -886,6 +886,7 @@ odrv_dmin   61 × 11        29.28 × 55.44      1,623.3
 odrv_d1u    84 × 11        40.32 × 55.44      2,235.3
 odrv_d5u    217 × 11       104.16 × 55.44     5,774.6
 rclamp      131 × 13       62.88 × 65.52      4,119.9
+igg         103 × 4        49.44 × 20.16      996.7
 =========== ============== ================== ============
 
 The top and bottom edges of a block meet a row edge, which may be a VSS rail
@@ -1064,9 +1065,10 @@ CORE clamp in its rings, all level with each other. The lower half of each
 clamp carries the VSS source bus, the upper half its drain bus, and the rppd
 lies in the gap at the height of the drain buses with a via stack beside each
 head. The gate bus of each clamp is joined in Metal1 to its inner ring. The
-block is 50.39 × 18.76 µm, 945.3 µm² (``igg.area_um2`` of ``signoff run
-signoff/scarpad.toml``, 2026-12-20). Its width and height are set in one place,
-``outline`` of ``scarpad/blocks/igg.py``.
+block is 49.44 × 20.16 µm, 103 sites by 4 rows, 996.7 µm² (``igg.area_um2`` of
+``signoff run signoff/scarpad.toml`` in ``make test``, 2026-12-20). Its outline
+is fitted to the row grid with the edge margins of section 8.2 by
+``scarpad.blocks.outline``, as for the other blocks.
 
 The plan's schematic run put a 200 µm and 20 µm pair at −1.09 V on CORE at tt,
 with the PAD clamp as one device of 20 gates. Magic extracts one device per
@@ -1129,7 +1131,9 @@ level shifter (a 590 Ω rppd with a diode to each supply), wired as in the pad
 and extracted by ``signoff extract signoff/kit_io.toml``. The figures of
 ``make study`` on 2026-12-20 are given in the following table. The kit's area
 is the sum of its three cells' bounding boxes in the kit's GDS, and in the pad
-the three lie within 47.60 × 143.89 µm.
+the three lie within 47.60 × 143.89 µm. The study ran on ``igg`` as drawn before
+the row grid (945.3 µm²) and was not run again (section 9.2 gives its area on
+the grid).
 
 ====== ================ ========== ========== ============ ========== ========
 corner protection       area (µm²) delay (ns) leakage (nA) CORE (V)   PAD (mA)

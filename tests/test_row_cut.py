@@ -18,13 +18,15 @@ CUT_ROW = ["hend", "hinv_x2", "hend:flip"]
 ROWS = [(0, FULL_ROW), (6, CUT_ROW), (0, FULL_ROW)]
 
 def placements(blocks, height):
-    """Each block between full rows, upright and mirrored, with its bottom
-    edge on a VDD rail (row 1).  A block of an odd number of rows then
-    meets a row edge of either rail at each of its edges; one of an even
-    number is placed on a VSS rail (row 2) as well."""
-    rows = {name: block.height // height for name, block in blocks.items()}
-    return [Placement(name, first_row, mirrored) for name in sorted(blocks)
-            for first_row in ((1,) if rows[name] % 2 else (1, 2)) for mirrored in (False, True)]
+    """Each block between full rows, upright and mirrored, so that each of
+    its edges meets a row edge of either rail: a block of an odd number of
+    rows both ways with its bottom on a VDD rail (row 1), one of an even
+    number upright there and mirrored on a VSS rail (row 2)."""
+    found = []
+    for name in sorted(blocks):
+        odd = blocks[name].height // height % 2
+        found += [Placement(name, 1, False), Placement(name, 1 if odd else 2, True)]
+    return found
 
 
 @pytest.fixture(scope="module")
