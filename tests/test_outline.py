@@ -195,3 +195,10 @@ def test_fit_lifts_a_second_nwell_edge_clear(rules):
 def test_nothing_drawn_refused(rules):
     with pytest.raises(ScarpadError, match="nothing drawn"):
         fit_outline(block(), rules)
+
+
+def test_fit_holds_rectangles_not_drawn_yet(rules):
+    cell = block(Metal2=[(0, 0, 100, 100)])
+    outline = fit_outline(cell, rules, holds=[Rect(0, 0, 3 * SITE + 5, ROW + 5)])
+    assert (outline.width, outline.height) == (4 * SITE, 2 * ROW)
+    assert "Metal3.drawing" not in cell.shapes

@@ -84,13 +84,16 @@ def round_up(value, step):
 # fit
 # ----------------------------------------------------------------------------
 
-def fit_outline(cell, rules):
-    """The least outline of whole sites and rows around what is drawn, and
-    the move that puts the drawing inside it with every edge margin kept."""
+def fit_outline(cell, rules, holds=()):
+    """The least outline of whole sites and rows around what is drawn and
+    the rectangles of holds, which are not drawn yet, and the move that puts
+    them inside it with every edge margin kept."""
     site, row = rules["site_width"], rules["cell_height"]
     exact, apart = rules["block_edge_nwell"], rules["block_edge_nwell_apart"]
     classes = {name: shapes for name, shapes in layer_classes(cell).items() if not shapes.is_empty()}
     box = everything(cell)
+    for rect in holds:
+        box += db.Box(rect.x0, rect.y0, rect.x1, rect.y1)
 
     # sides: every least margin, the slack to the right
     side = [(classes[name].bbox(), rules[entry]) for name, (_, entry) in MARGINS.items()
