@@ -730,12 +730,12 @@ the trigger node has settled. The figures of ``signoff run
 signoff/scarpad.toml`` in ``make test`` on 2026-12-20, with the clamp on the row
 grid, are given in the following table.
 
-====== ================== ================ ================
-corner edge, at 10 ns     ramp, peak       DC leakage
-====== ================== ================ ================
-tt     154.3 mA           0.020 µA         0.08 nA
+====== ================== ================ =====================
+corner edge, at 10 ns     ramp, peak       DC leakage after ramp
+====== ================== ================ =====================
+tt     154.3 mA           0.020 µA         0.07 nA
 ss     117.7 mA           0.026 µA         7.1 nA
-====== ================== ================ ================
+====== ================== ================ =====================
 
 The hold bench forces a current into VDD, ramped from 0 in 10 ns and held, with
 VSS at ground, and reads VDD at the cell at 100 ns. A rail clamp is judged by
@@ -748,7 +748,7 @@ the same run, in V, are given in the following table.
 ====== ======== ======== ======== ========
 corner 50 mA    100 mA   200 mA   400 mA
 ====== ======== ======== ======== ========
-tt     1.217    1.483    1.926    2.733
+tt     1.216    1.483    1.926    2.732
 ss     1.356    1.689    2.234    3.209
 ====== ======== ======== ======== ========
 
@@ -1066,14 +1066,13 @@ core                           72.00 × 75.60 µm, fifteen rows, eleven of
 cell area                      3,556 µm², 65 % of the core, fill excluded,
                                the driver's 1,623 µm² included
 instances                      312, fill and 52 end caps included
-wire length                    790 µm (Metal2 431 µm, Metal3 347 µm, Metal4
-                               12 µm)
+wire length                    780 µm (Metal2 436 µm, Metal3 344 µm)
 detailed routing               6 violations after the first iteration, 0
                                after the second
 ``routed`` (kit DRC, LVS)      12 of 12 items passed, 482 devices match
 ``chain`` as a block cell      drc, lvs, lef and pex passed; 590 fF of
                                wiring
-routing time                   112 s wall, 125 s CPU (``route`` stage,
+routing time                   113 s wall, 124 s CPU (``route`` stage,
                                NUM_CORES = 2, the abstract included)
 ============================== ===========================================
 
