@@ -673,8 +673,9 @@ A row whose part is not built yet names the part and its row in
        rows with 0.19 µm to spare, and the right margin beside the Metal2
        straps makes it three sites narrower than the rounded width.
      - ``tests/test_outline.py`` (61 × 11 sites); signoff ``drc``, ``lvs``
-       and ``lef`` of the three variants and ``rclamp`` on 2026-12-20;
-       ``make rings`` (all fourteen rings).
+       and ``lef`` of the three variants, ``rclamp`` and ``igg`` in ``make
+       test`` on 2026-12-20; ``make rings`` (all eighteen rings of the four
+       block types).
    * - 47
      - The NW.b margins at the block's sides and beside a VDD row's NWell
        hold only for NWells of one supply. In a row-cut arrangement with no
