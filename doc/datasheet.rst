@@ -310,7 +310,9 @@ output device the source bus covers the half away from the pre-driver and the PA
 bus the half next to it, and a Metal3 link of at most 20 µm width joins the two
 PAD buses over the pre-driver, so that no metal is wider than 30 µm (Slt.c) and
 no slit is needed. Two vertical Metal2 straps on the right join the supply buses,
-the edge straps and the pre-driver's rails. The whole block is ThickGateOx.
+the edge straps and the pre-driver's rails. The whole block is ThickGateOx, and
+its outline is a whole number of sites and rows with the edge margins of
+section 8.2.
 
 Over the whole Metal3 link, Metal4, Metal5, TopMetal1 and TopMetal2 are
 stacked through full fields of Via3, Via4, TopVia1 and TopVia2, so that PAD is
@@ -324,7 +326,7 @@ ntap1 ring to VDD inside its own NWell and an outer ptap1 ring to VSS. Every rin
 is a closed loop of tap Activ 0.50 µm wide with a contact on each corner and
 contacts along its centre line at most 0.40 µm apart, covered in Metal1 over its
 whole loop and strapped through Via1 and Via2 to its supply. The inner ring lies
-0.50 µm from the device's Activ and gate poly, and the two rings are 1.24 µm apart
+0.45 µm from the device's Activ and gate poly, and the two rings are 1.24 µm apart
 (NW.f1 plus NW.e1).
 
 6.3 Variants
@@ -336,9 +338,9 @@ The three delivered variants are given in the following table. Areas are the
 =========== ======= ====== ====== ========== ========== ================ ============
 variant     fingers W (µm) d (µm) NMOS (µm)  PMOS (µm)  size (µm)        area (µm²)
 =========== ======= ====== ====== ========== ========== ================ ============
-odrv_dmin   8       10.0   0.11   80         248        30.41 × 55.46    1,686.5
-odrv_d1u    8       10.0   1.0    80         248        41.36 × 55.46    2,293.8
-odrv_d5u    8       10.0   5.0    80         248        105.36 × 55.46   5,843.3
+odrv_dmin   8       10.0   0.11   80         248        29.28 × 55.44    1,623.3
+odrv_d1u    8       10.0   1.0    80         248        40.32 × 55.44    2,235.3
+odrv_d5u    8       10.0   5.0    80         248        104.16 × 55.44   5,774.6
 =========== ======= ====== ====== ========== ========== ================ ============
 
 The PSP model of the kit holds no diffusion resistance between the drain contact
@@ -353,7 +355,7 @@ source current with A high, OE high and PAD held at 0 V, so that Vgs = Vds =
 3.3 V in magnitude. The bench ``odrv_iv`` feeds 3.3 V at both corners, as the
 figure is defined, and the spec rows ``odrv_sink_ma`` and ``odrv_source_ma``
 require at least 20 mA from every variant at tt and ss. The figures of ``signoff
-run signoff/scarpad.toml --only spec`` on 2026-12-20 are given in the following
+run signoff/scarpad.toml`` in ``make test`` on 2026-12-20 are given in the following
 table, with the PAD capacitance of the committed Liberty files (OE low) and the
 current per unit area. The kit rows are the output stage of
 ``sg13g2_IOPadOut30mA`` (``sg13g2_Clamp_N15N15D`` and ``sg13g2_Clamp_P15N15D``,
@@ -364,20 +366,20 @@ of the two cells' bounding boxes in the kit's GDS.
 ====== =========== ========== ========= =========== ============= =============== ==========
 corner driver      area (µm²) sink (mA) source (mA) sink (µA/µm²) source (µA/µm²) PAD (pF)
 ====== =========== ========== ========= =========== ============= =============== ==========
-tt     odrv_dmin   1,686.5    36.22     31.74       21.5          18.8            0.152
-tt     odrv_d1u    2,293.8    36.21     31.54       15.8          13.8            0.325
-tt     odrv_d5u    5,843.3    36.10     30.34       6.2           5.2             1.142
+tt     odrv_dmin   1,623.3    36.23     32.10       22.3          19.8            0.152
+tt     odrv_d1u    2,235.3    36.22     31.94       16.2          14.3            0.324
+tt     odrv_d5u    5,774.6    36.11     30.92       6.3           5.4             1.142
 tt     kit stage   2,481.7    30.02     28.87       12.1          11.6
-ss     odrv_dmin   1,686.5    25.54     23.74       15.1          14.1            0.157
-ss     odrv_d1u    2,293.8    25.54     23.63       11.1          10.3            0.353
-ss     odrv_d5u    5,843.3    25.48     22.98       4.4           3.9             1.277
+ss     odrv_dmin   1,623.3    25.54     23.93       15.7          14.7            0.157
+ss     odrv_d1u    2,235.3    25.54     23.85       11.4          10.7            0.353
+ss     odrv_d5u    5,774.6    25.48     23.30       4.4           4.0             1.277
 ss     kit stage   2,481.7    21.02     20.88       8.5           8.4
 ====== =========== ========== ========= =========== ============= =============== ==========
 
 At the drain currents per micrometre of the thick-oxide devices at L = 0.60 µm
 and tt (0.459 mA/µm NMOS, 0.149 mA/µm PMOS, at Vgs = Vds = 3.3 V), 80 µm of
 NMOS and 248 µm of PMOS give 36.7 mA sink and 37.0 mA source before wiring.
-``odrv_dmin`` reaches 98.6 % of the first and 85.9 % of the second
+``odrv_dmin`` reaches 98.7 % of the first and 86.9 % of the second
 (``tests/test_hand_models.py``, which holds each within a factor of 1.25). The
 source loses more in the longer source buses of the 248 µm device. The drain
 side matters little at Vds = 3.3 V, where the devices are saturated: with PAD
@@ -398,9 +400,9 @@ the figures are typical. Run on the netlists of ``signoff extract`` on
 =========== ============== ================= ============== =================
 variant     NMOS, tied (Ω) NMOS, finger (Ω)  PMOS, tied (Ω) PMOS, finger (Ω)
 =========== ============== ================= ============== =================
-odrv_dmin   0.564          2.240             0.336          1.648
-odrv_d1u    0.562          2.238             0.283          1.722
-odrv_d5u    0.616          2.566             0.444          2.427
+odrv_dmin   0.564          2.240             0.333          1.645
+odrv_d1u    0.562          2.239             0.281          1.720
+odrv_d5u    0.617          2.566             0.442          2.425
 =========== ============== ================= ============== =================
 
 Almost all of it lies in the contact and via cuts, at 17 Ω per contact and 9 Ω
@@ -409,7 +411,7 @@ beside its Metal3 and took the PMOS figures down from 0.490, 0.361 and 0.501 Ω
 tied when PAD was on Metal3 alone (design review row 54). For ``odrv_dmin`` the
 sum of sheet resistance times squares and the cut resistances of the rule
 table's electrical section, with the stack as a second path along the link,
-gives 0.518 Ω (NMOS) and 0.327 Ω (PMOS) tied, within 9 % of the extracted
+gives 0.518 Ω (NMOS) and 0.323 Ω (PMOS) tied, within 9 % of the extracted
 figures (``tests/test_hand_models.py``, band of a factor of √2).
 
 6.5 Timing and Power
@@ -429,18 +431,18 @@ PAD's 20 to 80 % edge over the derate of 0.6.
 corner variant     load    rise    fall    rise         fall         enable       disable
                    (pF)    (ns)    (ns)    trans. (ns)  trans. (ns)  rise (ns)    fall (ns)
 ====== =========== ======= ======= ======= ============ ============ ============ ============
-tt     odrv_dmin   6       0.563   0.558   0.832        0.700        0.557        0.373
-tt     odrv_dmin   30      1.866   1.687   3.901        3.211        1.861        0.373
-tt     odrv_d1u    6       0.576   0.572   0.856        0.721        0.570        0.378
-tt     odrv_d1u    30      1.888   1.702   3.944        3.231        1.882        0.378
-tt     odrv_d5u    6       0.660   0.651   0.992        0.829        0.649        0.423
-tt     odrv_d5u    30      2.024   1.789   4.212        3.340        2.013        0.423
-ss     odrv_dmin   6       0.821   0.843   1.211        1.087        0.816        0.529
-ss     odrv_dmin   30      2.730   2.575   5.692        4.993        2.725        0.529
-ss     odrv_d1u    6       0.841   0.865   1.249        1.121        0.835        0.533
-ss     odrv_d1u    30      2.757   2.597   5.750        5.028        2.753        0.533
-ss     odrv_d5u    6       0.958   0.983   1.450        1.295        0.948        0.585
-ss     odrv_d5u    30      2.928   2.720   6.083        5.205        2.918        0.585
+tt     odrv_dmin   6       0.560   0.558   0.822        0.699        0.554        0.372
+tt     odrv_dmin   30      1.849   1.686   3.854        3.211        1.844        0.372
+tt     odrv_d1u    6       0.573   0.572   0.845        0.720        0.566        0.376
+tt     odrv_d1u    30      1.868   1.702   3.893        3.230        1.863        0.376
+tt     odrv_d5u    6       0.654   0.650   0.975        0.827        0.643        0.420
+tt     odrv_d5u    30      1.993   1.788   4.130        3.339        1.982        0.420
+ss     odrv_dmin   6       0.818   0.843   1.202        1.086        0.813        0.527
+ss     odrv_dmin   30      2.712   2.575   5.646        4.992        2.708        0.527
+ss     odrv_d1u    6       0.837   0.865   1.238        1.120        0.832        0.532
+ss     odrv_d1u    30      2.737   2.599   5.698        5.027        2.733        0.532
+ss     odrv_d5u    6       0.953   0.983   1.433        1.293        0.942        0.582
+ss     odrv_d5u    30      2.897   2.720   6.000        5.203        2.886        0.582
 ====== =========== ======= ======= ======= ============ ============ ============ ============
 
 The enable column is OE to PAD rising with A high, and the disable column OE
@@ -478,7 +480,9 @@ entry at the same point, must fall outside that band, and the two edges'
 entries differ by 18 to 27 % at these points. The figures of that bench in
 ``make test`` of 2026-12-20, with PAD on TopMetal2, are given in the following
 table, beside the gate-timed entries of the Liberty files as committed before
-the change.
+the change. The run and its Liberty column are of ``odrv_dmin`` as drawn before
+the row grid. Characterised again on the grid, the four entries of each corner
+moved by at most 0.31 %.
 
 ====== ========= ====== ====== ============ ============ ============ =========
 corner disable   slew   load   gate at 50 % Liberty      odrv_disable ratio
@@ -515,7 +519,10 @@ kit's sink current carries no metal resistance. The PAD transitions of the
 study, both measured from the ngspice waveforms from 20 % to 80 % of the supply
 with the gates or A ramped in 0.1 ns, are given in the following table (run of
 2026-12-20). The delay of ``odrv_dmin`` includes its pre-driver, and the kit
-stage's gates are ideal sources.
+stage's gates are ideal sources. The study ran on ``odrv_dmin`` as drawn before
+the row grid (section 8.2), whose output stage is the same, and was not run
+again. The sink and source currents of ``odrv_dmin`` in section 6.4 moved by
+at most 1.1 % between the two drawings.
 
 ====== ====== =========== ============ ============ ============ ============
 corner load   driver      rise (ns)    fall (ns)    rise delay   fall delay
@@ -628,7 +635,11 @@ at 0.11 and 5 µm) and one odd case (3 fingers, W = 7.335 µm, d = 0.555 µm) pa
 run, and are not run in CI. With PAD on TopMetal2, seven of them (2 fingers at
 2 µm with d at 0.11 and 5 µm, 32 fingers at 20 µm with both, 2 fingers at 20 µm
 with 0.11, 32 fingers at 2 µm with 5, and the odd case) passed drc, lvs and lef
-again on 2026-12-20 in the same way.
+again on 2026-12-20 in the same way. On the row grid, with PAD on TopMetal2,
+five of them (2 fingers at 2 µm with d at 0.11, 2 fingers at 20 µm with 5,
+32 fingers at 2 µm with 0.11, 32 fingers at 20 µm with 5, and the odd case)
+passed drc, lvs and lef on 2026-12-20 in the same way, and their outlines and
+edge margins are checked by ``tests/test_outline.py``.
 
 
 7. Rail Clamp rclamp
@@ -698,8 +709,9 @@ which comes down through a TopVia1 between the rows and runs in Metal4 to the
 rppd and the inverter. No metal is wider than 30 µm (Slt.c). The Via3 and Via4
 fields of the buses are drawn at 0.96 µm, twice the via pitch, because a full
 field doubled Magic's extraction time for 3 to 6 % less supply resistance. The
-block is 62.60 × 64.67 µm, 4,048.3 µm² (``rclamp.area_um2`` of ``signoff run
-signoff/scarpad.toml``, 2026-12-20). Routes in TopMetal2 over the block couple
+block is 62.88 × 65.52 µm, 131 sites by 13 rows, 4,119.9 µm² (``rclamp.area_um2``
+of ``signoff run signoff/scarpad.toml`` in ``make test``, 2026-12-20), with its
+outline fitted to the row grid (section 8.2). Routes in TopMetal2 over the block couple
 into TRIG, so the block should be kept clear of signal routes above it.
 
 The rppd stripes lie under one SalBlock, with pSD and EXTBlock 0.18 µm beyond
@@ -721,14 +733,15 @@ in 1 ms through the same 10 Ω, and the current into VDD must stay at most 1 µA
 over the ramp (``rclamp_ramp_ua``). The ramp's figure includes the MIM's own
 charging current, C times the slope, about 16 nA. Both print the DC leakage once
 the trigger node has settled. The figures of ``signoff run
-signoff/scarpad.toml`` on 2026-12-20 are given in the following table.
+signoff/scarpad.toml`` in ``make test`` on 2026-12-20, with the clamp on the row
+grid, are given in the following table.
 
-====== ================== ================ ================
-corner edge, at 10 ns     ramp, peak       DC leakage
-====== ================== ================ ================
-tt     154.3 mA           0.020 µA         0.08 nA
+====== ================== ================ =====================
+corner edge, at 10 ns     ramp, peak       DC leakage after ramp
+====== ================== ================ =====================
+tt     154.3 mA           0.020 µA         0.07 nA
 ss     117.7 mA           0.026 µA         7.1 nA
-====== ================== ================ ================
+====== ================== ================ =====================
 
 The hold bench forces a current into VDD, ramped from 0 in 10 ns and held, with
 VSS at ground, and reads VDD at the cell at 100 ns. A rail clamp is judged by
@@ -741,7 +754,7 @@ the same run, in V, are given in the following table.
 ====== ======== ======== ======== ========
 corner 50 mA    100 mA   200 mA   400 mA
 ====== ======== ======== ======== ========
-tt     1.217    1.483    1.926    2.733
+tt     1.216    1.483    1.926    2.732
 ss     1.356    1.689    2.234    3.209
 ====== ======== ======== ======== ========
 
@@ -818,7 +831,8 @@ rclamp holds VDD below the kit clamp at every current and corner, in 0.69 times
 its area. The two rows of rclamp differ by the drop across its supply wiring,
 at most 33 mV (400 mA, ss and tt). The kit clamp's rows leave its own wiring
 out. In the pad the kit's three cells lie within 81.24 × 95.69 µm, the gaps
-between them included.
+between them included. The study ran on ``rclamp`` as drawn before the row grid
+and was not run again. On the grid the clamp takes 4,119.9 µm² (section 7.3).
 
 7.6 Checks
 ----------
@@ -878,12 +892,13 @@ same layout with its labels moved gave 0.076 Ω from the drain bus, and 7.1 to
 ==================
 
 The row cells are placed and routed by OpenROAD-flow-scripts on a platform
-overlay. ``scarpad overlay`` (``make overlay``) copies the kit's ihp-sg13g2
-platform from ``$FLOW_HOME/platforms`` to ``build/platform/``, puts the
-library's LEF, Liberty and GDS in place of the kit's cells, and rewrites every
-setting that names a cell. The overlay is written from the committed LEF and
-Liberty and the built GDS, and is not committed. A design selects it with
-``PLATFORM = ihp-sg13g2`` and ``PLATFORM_DIR`` set to the absolute path of
+overlay, and the block cells are placed among the rows as fixed macros.
+``scarpad overlay`` (``make overlay``) copies the kit's ihp-sg13g2 platform
+from ``$FLOW_HOME/platforms`` to ``build/platform/``, puts the library's LEF,
+Liberty and GDS in place of the kit's cells, and rewrites every setting that
+names a cell. The overlay is written from the committed LEF and Liberty and the
+built GDS, and is not committed. A design selects it with ``PLATFORM =
+ihp-sg13g2`` and ``PLATFORM_DIR`` set to the absolute path of
 ``build/platform``, and must fix ``OR_SEED``.
 
 8.1 Overlay Settings
@@ -893,13 +908,15 @@ The settings of the overlay are given in the following table. The platform sets
 several of them with ``=``, so that a design configuration cannot override
 them, and the overlay therefore rewrites the platform's own lines. The reasons
 are the findings of a trial route of a 20-stage ``hinv_x2`` chain on
-2026-12-19.
+2026-12-19 and of a second trial on 2026-12-20, in which ``odrv_dmin`` was
+fixed among the rows of ``chain``.
 
 =========================== ======================================== ==========================================
 setting                     value                                    reason
 =========================== ======================================== ==========================================
 ``PLACE_SITE``              ``scarpad_hv``                           the platform sets the kit's site with ``=``
-``SC_LEF``                  site and row macros in one LEF           the flow reads one cell LEF
+``SC_LEF``                  site, row macros and block macros in one the flow reads one cell LEF
+                            LEF
 ``TYP_LIB_FILES``           tt Liberty                               typical corner of section 2
 ``SLOW_LIB_FILES``          ss Liberty                               slow corner of section 2
 ``MIN_BUF_CELL_AND_PORTS``  ``hbuf_x4 A X``                          floorplan and placement stop with RSZ-0022
@@ -909,9 +926,13 @@ setting                     value                                    reason
 ``TIELO_CELL_AND_PORT``     ``htie LO``                              cell
 ``FILL_CELLS``              ``hfill_4 hfill_2 hfill_1``              filler placement fails on one-site gaps
                                                                      when the smallest fill is two sites wide
-``DONT_USE_CELLS``          ``odrv_dmin odrv_d1u odrv_d5u``          Liberty cells that are not row cells
+``DONT_USE_CELLS``          the ``odrv`` variants and ``rclamp``     Liberty cells that are not row cells
+``MACRO_PLACE_HALO``        ``0 0``                                  the platform's 40 µm halo made the macro
+                                                                     placer refuse the fixed driver of
+                                                                     ``chain`` (MPL-0006), and a block keeps the
+                                                                     margins of section 8.2 itself
 ``PWR_NETS_VOLTAGES``       ``VDD 3.3``                              library supply
-``GDS_FILES``, KLayout map  absolute paths                           KLayout's DEF-to-GDS step resolves relative
+``GDS_FILES``, KLayout map  absolute paths, row and block cells      KLayout's DEF-to-GDS step resolves relative
                                                                      paths against the results folder
 =========================== ======================================== ==========================================
 
@@ -923,11 +944,17 @@ script               content                                      reason
 ``make_tracks.tcl``  tracks at 0.48 µm in x and 0.42 µm in y on   the platform puts Metal1 at 0.48 µm and
                      the site grid, from the core corner          Metal2 at 0.42 µm, against the technology
                                                                   LEF and the pins of section 4
-``tapcell.tcl``      ``hend`` at both row ends, ``htap`` every    no row cell passes DRC without its end cap
-                     20 µm                                        (section 5)
+``tapcell.tcl``      rows cut at every block with no halo         in the second trial the rows ran on up to
+                     (``cut_rows -endcap_master hend``), then     the driver, and logic and fill cells
+                     ``hend`` at both ends of every row piece and touched it with no end cap (69 markers:
+                     ``htap`` every 20 µm                         NW.e1, TGO.a, pSD.c1, NW.c1, pSD.c, TGO.e)
 ``pdn.tcl``          Metal1 follow-pins 0.48 µm wide, Metal4      Metal5 runs along the rails, so Metal5
                      stripes 1.2 µm wide at 19.2 µm, which are    stripes never cross them
                      the block's VDD and VSS pins
+``pdn.tcl``, grid    every block cell's VDD and VSS pins joined   in the second trial the driver's supply
+``blocks``           to the Metal4 stripes that cross them, by    pins were left open (PSM-0069), and the
+                     Via3 from its Metal3 straps                  driver still passed signoff's LVS through
+                                                                  the NWell that it shared with a row
 ==================== ============================================ ==========================================
 
 Signal pins hold a Via1 with its end caps on a Metal2 column (section 4),
@@ -937,31 +964,152 @@ neighbours in LVS. Timing-driven global placement starts by removing every
 buffer of the netlist, so a structural design whose buffers must stay sets
 ``GPL_TIMING_DRIVEN = 0``, as ``chain`` does.
 
-8.2 The chain Block
+8.2 Blocks Among the Rows
+-------------------------
+
+Every block cell is a whole number of sites wide and of rows high, and its LEF
+size is that outline, so that a row cut by the block ends on the site grid and
+the end cap beside it abuts the block. The overlay refuses a block LEF with
+VDD and VSS pins whose size is off that grid, and leaves out the blocks with no
+supply pin, the bond pad and the seal ring, which belong to the die. Every block generator draws its devices first and then
+calls ``scarpad.blocks.outline``, which moves them onto the least outline of
+whole sites and rows that keeps the edge margins below, puts the slack of a
+rounded row at the top edge, and checks the finished block. The outlines of
+the delivered blocks are given in the following table, with the areas of
+``signoff run signoff/scarpad.toml --only drc,lvs,lef,pex,routed`` on
+2026-12-20.
+
+=========== ============== ================== ============
+block       sites × rows   size (µm)          area (µm²)
+=========== ============== ================== ============
+odrv_dmin   61 × 11        29.28 × 55.44      1,623.3
+odrv_d1u    84 × 11        40.32 × 55.44      2,235.3
+odrv_d5u    217 × 11       104.16 × 55.44     5,774.6
+rclamp      131 × 13       62.88 × 65.52      4,119.9
+igg         103 × 4        49.44 × 20.16      996.7
+=========== ============== ================== ============
+
+The top and bottom edges of a block meet a row edge, which may be a VSS rail
+with its ptap1 bar 0.15 µm beyond the edge or a VDD rail with its NWell 0.77 µm
+beyond it, depending on the row's parity and the block's orientation. The left
+and right edges meet the outer side of ``hend``, whose NWell, pSD and rails
+reach that side. Each margin is the distance that a layer keeps inside a block
+edge. It is an entry of the rule table, built from the row template and one
+rule, as the following table gives it.
+
+============================== ============ ==================================================
+layer inside the block         margin (µm)  built from
+============================== ============ ==================================================
+NWell nearest a top or bottom  0.77,        NW.f1 beyond a VSS row's ptap1 bar, and exactly where
+edge                           exactly      a VDD row's NWell ends, so that the two merge
+any other NWell edge facing a  1.39 or more NW.b beyond a VDD row's NWell
+top or bottom edge
+ptap1 Activ, top and bottom    1.39         NW.f1 beyond a VDD row's NWell
+n+ Activ outside NWell, top    1.39         NW.d1 beyond a VDD row's NWell
+and bottom
+Activ, top and bottom          0.36         Act.b beyond a tie bar
+pSD, top and bottom            0.49         pSD.b beyond the ptap1 bar's pSD
+GatPoly, top and bottom        0.22         Gat.d beyond a tie bar
+Metal1, top and bottom         0.46         M1.e beyond a rail
+NWell, sides                   0.62         NW.b beyond the end cap's NWell
+ptap1 Activ, sides             0.62         NW.f1 beyond the end cap's NWell
+n+ Activ outside NWell, sides  0.62         NW.d1 beyond the end cap's NWell
+pSD, sides                     0.31         pSD.b beyond the end cap's pSD
+Metal1, sides                  0.18         M1.b beyond the ends of the end cap's rails
+============================== ============ ==================================================
+
+An NWell edge between 0.77 and 1.39 µm from a top or bottom edge is refused,
+because beside a VDD row it would stand less than NW.b from that row's NWell.
+The NW.b margins hold only where the block's NWell and the rows' NWell are one
+supply, joined by metal as the overlay's grid joins them. A block on a supply
+of its own needs NW.b1 (1.80 µm) instead and is not provided for.
+
+``odrv_dmin`` was 30.41 × 55.46 µm, 0.02 µm over eleven rows, with its NWell
+0.38 µm inside its bottom edge and its ptap1 ring 1.00 µm inside its top edge,
+so it broke NW.f1 in one of the two row parities (design review rows 43 and
+46). On the grid its pre-driver stands NW.f1 (0.62 µm) from the NMOS NWell and
+its PMOS ring NW.f1 from the pre-driver's NWell, and every inner guard ring
+0.45 µm from its device, so that the driver stays at eleven rows with the
+margins kept. Its right edge lies beside the Metal2 supply straps, which no row
+cell meets, so the block became three sites narrower.
+
+The row-cut case (``tests/test_row_cut.py``, ``make row-cut``) places every
+block between full rows of ``hinv_x2``, upright and mirrored, with the rows
+that it spans cut at both sides by ``hend``, all VDD rails and the block's VDD
+joined by metal, and runs the kit's main and maximal decks on it. A block of
+an odd number of rows then meets a row edge of either rail at each of its
+edges; one of an even number is placed with its bottom on both rails. Every
+block passed with no marker on 2026-12-20. A design places a block with
+``place_macro -exact`` on a site column and a row boundary, as
+``flow/chain/macros.tcl`` does.
+
+8.3 The chain Block
 -------------------
 
 ``chain`` is a 16-bit shift register of ``hdff_x1`` with ``hinv_x2`` on the data
-input, its clock through ``hbuf_x4``, and a spare ``hinv_x2`` whose input
-``htie`` ties low, routed with a 20 ns clock by ``make chain`` (``flow/chain/``,
-``OR_SEED = 1``). Clock-tree synthesis adds three ``hbuf_x4`` below the
-netlist's clock buffer. The results of ``make chain`` and ``signoff run
-signoff/scarpad.toml --only routed`` on 2026-12-20 are given in the following
-table. The ``routed`` check found every row cell as now drawn in the block.
+input, its clock through ``hbuf_x4``, a spare ``hinv_x2`` whose input ``htie``
+ties low, and its own ``odrv_dmin``, routed with a 20 ns clock by ``make
+chain`` (``flow/chain/``, ``OR_SEED = 1``). The driver takes A from the last
+stage, OE from ``htie`` and brings PAD out as the block's pin ``pad``. It is
+fixed 50 sites from the core's left edge with its bottom on the VDD rail at
+the top of row 2, so that it cuts rows 3 to 13 and one full row runs above it
+and three below. Forty sites in, global routing overflowed on A and OE
+(GRT-0116) once PAD carried its stack to TopMetal2, whose Metal4 over the PAD
+link lies beside those pins (design review row 45). Clock-tree synthesis adds three ``hbuf_x4`` below the
+netlist's clock buffer, and repair adds two buffers, one of them on the
+driver's A, whose 0.16 pF the last flip-flop would drive otherwise. The flow
+also writes the block's abstract LEF (``generate_abstract``) and its final
+netlist, from which ``scarpad schematic`` writes the block's schematic. The
+results of ``make chain`` and of ``signoff run signoff/scarpad.toml`` in ``make
+test`` on 2026-12-20, with PAD on TopMetal2, are given in the following table.
 
 ============================== ===========================================
 item                           value
 ============================== ===========================================
-die                            67.20 × 55.44 µm
-core                           57.60 × 45.36 µm, nine rows
-cell area                      1657 µm², 63 % of the core, fill excluded
-instances                      173, fill included
-wire length                    538 µm (Metal2 288 µm, Metal3 250 µm)
-detailed routing               3 violations after the first iteration, 0
+die                            81.60 × 85.68 µm
+core                           72.00 × 75.60 µm, fifteen rows, eleven of
+                               them cut by the driver into 26 row pieces
+cell area                      3,556 µm², 65 % of the core, fill excluded,
+                               the driver's 1,623 µm² included
+instances                      312, fill and 52 end caps included
+wire length                    780 µm (Metal2 436 µm, Metal3 344 µm)
+detailed routing               6 violations after the first iteration, 0
                                after the second
-DRC (kit deck), LVS            no violation; 406 devices match
-routing time                   33.4 s wall, 41.4 s CPU
+``routed`` (kit DRC, LVS)      12 of 12 items passed, 482 devices match
+``chain`` as a block cell      drc, lvs, lef and pex passed; 590 fF of
+                               wiring
+routing time                   113 s wall, 124 s CPU (``route`` stage,
+                               NUM_CORES = 2, the abstract included)
 ============================== ===========================================
 
+``chain`` is also a block cell of ``signoff/scarpad.toml`` (``row = false``),
+with the flow's GDS and abstract LEF and the schematic written from its final
+netlist, and with ``joined = []``, so that LVS takes its VDD and VSS as one net
+each only where metal joins them. Its logic is judged by the pattern bench of
+the next step, which is not written yet (``signoff/pending``).
+
+8.4 Supply Trace
+----------------
+
+signoff's ``routed`` check takes ntap1 and ptap1 as wires, so a block cell
+whose supply pins are left open in a routed block passes it when the block's
+NWell meets a row's NWell. ``scarpad check pads`` (``make supplies``) therefore
+reads the routed GDS, the flow's DEF and the block cells' LEF, and requires
+every VDD and VSS pin shape of every block-cell component to reach the routed
+block's own VDD or VSS label over metal and vias alone. A component that the
+DEF places and the GDS lacks, a supply label on two metal nets, or an unreadable
+file fails it. On ``chain`` of 2026-12-20 all four supply pin shapes of the
+driver reach their nets.
+
+The planted fault ``strap_open`` removes the grid's Via3 arrays onto the
+driver's VDD pins after the grid is built. The plan named Via2 there, but the
+overlay's stripes land on the driver's Metal3 straps through Via3. The flow's
+IR drop step stops on such a driver (PSM-0069), so the patch also skips it.
+On 2026-12-20 the patched ``chain`` passed ``routed`` and failed the supply
+trace on both VDD pin shapes. signoff's ``lvs`` of ``chain`` as a block cell
+also failed it, because the PMOS sources of the driver were then fed only
+through the well, but a block whose VDD reaches taps alone, such as an input
+clamp, would pass that too.
 
 9. Input Clamp igg
 ==================
@@ -1016,9 +1164,10 @@ CORE clamp in its rings, all level with each other. The lower half of each
 clamp carries the VSS source bus, the upper half its drain bus, and the rppd
 lies in the gap at the height of the drain buses with a via stack beside each
 head. The gate bus of each clamp is joined in Metal1 to its inner ring. The
-block is 50.39 × 18.76 µm, 945.3 µm² (``igg.area_um2`` of ``signoff run
-signoff/scarpad.toml``, 2026-12-20). Its width and height are set in one place,
-``outline`` of ``scarpad/blocks/igg.py``.
+block is 49.44 × 20.16 µm, 103 sites by 4 rows, 996.7 µm² (``igg.area_um2`` of
+``signoff run signoff/scarpad.toml`` in ``make test``, 2026-12-20). Its outline
+is fitted to the row grid with the edge margins of section 8.2 by
+``scarpad.blocks.outline``, as for the other blocks.
 
 The plan's schematic run put a 200 µm and 20 µm pair at −1.09 V on CORE at tt,
 with the PAD clamp as one device of 20 gates. Magic extracts one device per
@@ -1081,7 +1230,9 @@ level shifter (a 590 Ω rppd with a diode to each supply), wired as in the pad
 and extracted by ``signoff extract signoff/kit_io.toml``. The figures of
 ``make study`` on 2026-12-20 are given in the following table. The kit's area
 is the sum of its three cells' bounding boxes in the kit's GDS, and in the pad
-the three lie within 47.60 × 143.89 µm.
+the three lie within 47.60 × 143.89 µm. The study ran on ``igg`` as drawn before
+the row grid (945.3 µm²) and was not run again (section 9.2 gives its area on
+the grid).
 
 ====== ================ ========== ========== ============ ========== ========
 corner protection       area (µm²) delay (ns) leakage (nA) CORE (V)   PAD (mA)

@@ -38,6 +38,12 @@ def draw_all(rules):
     return {name: draw(rules) for name, draw in ROW_CELLS.items()}
 
 
+def draw_blocks(rules):
+    """Every delivered block cell, each on the row grid."""
+    return {**draw_variants(rules), "rclamp": draw_rclamp(rules, "rclamp", **RCLAMP),
+            "igg": draw_igg(rules, "igg", **IGG)}
+
+
 # PAD reaches TopMetal2 through the metals between
 ODRV_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
@@ -88,18 +94,16 @@ def build(out="build", rule_table=None, kit=None):
         replace_atomically(out / "gds" / f"{name}.gds", lambda path, cell=cell: cell.write_gds(path, layers))
         replace_atomically(out / "lef" / f"{name}.lef", lambda path, cell=cell: write_cell_lef(cell, path))
     replace_atomically(out / "lef" / "scarpad_hv_site.lef", lambda path: write_site_lef(rules, path))
-    blocks = draw_variants(rules)
-    for name, cell in blocks.items():
+    blocks = draw_blocks(rules)
+    for name in VARIANTS:
         fingers, width, _ = VARIANTS[name]
-        write_odrv_views(cell, rules, fingers, width, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef",
-                         out / "schematics" / f"{name}.spice")
-    rclamp = draw_rclamp(rules, "rclamp", **RCLAMP)
-    write_rclamp_views(rclamp, rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
+        write_odrv_views(blocks[name], rules, fingers, width, layers, out / "gds" / f"{name}.gds",
+                         out / "lef" / f"{name}.lef", out / "schematics" / f"{name}.spice")
+    write_rclamp_views(blocks["rclamp"], rules, RCLAMP, layers, out / "gds" / "rclamp.gds", out / "lef" / "rclamp.lef",
                        out / "schematics" / "rclamp.spice")
-    igg = draw_igg(rules, "igg", **IGG)
-    write_igg_views(igg, rules, IGG, layers, out / "gds" / "igg.gds", out / "lef" / "igg.lef",
+    write_igg_views(blocks["igg"], rules, IGG, layers, out / "gds" / "igg.gds", out / "lef" / "igg.lef",
                     out / "schematics" / "igg.spice")
     pads = {"bondpad": draw_bondpad(rules), "sealring": draw_sealring(rules, "sealring", **SEALRING)}
     for name, cell in pads.items():
         write_pad_views(cell, layers, out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef")
-    return {**cells, **blocks, "rclamp": rclamp, "igg": igg, **pads}
+    return {**cells, **blocks, **pads}

@@ -117,6 +117,19 @@ class CellLayout:
                 self.add(layer, rect.moved(dx, dy))
         self.guarded.extend(device.moved(dx, dy) for device in other.guarded)
 
+    def move(self, dx, dy):
+        """Every shape, polygon, pin, obstruction and guarded device moved
+        by dx, dy."""
+        self.shapes = {layer: [rect.moved(dx, dy) for rect in rects] for layer, rects in self.shapes.items()}
+        self.polygons = {layer: [[(x + dx, y + dy) for x, y in points] for points in polygons]
+                         for layer, polygons in self.polygons.items()}
+        for pin in self.pins.values():
+            pin.shapes = [rect.moved(dx, dy) for rect in pin.shapes]
+            pin.other_layers = {layer: [rect.moved(dx, dy) for rect in rects]
+                                for layer, rects in pin.other_layers.items()}
+        self.obstructions = [rect.moved(dx, dy) for rect in self.obstructions]
+        self.guarded = [device.moved(dx, dy) for device in self.guarded]
+
     def add_wire(self, rect):
         """Metal1 of a net outside its pin, covered by an obstruction in LEF."""
         self.obstructions.append(rect)

@@ -13,8 +13,8 @@ module odrv_d1u (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.082, 1.052);
-    (OE => PAD) = (1.045, 1.178, 0.678, 1.045, 0.533, 1.178);
+    (A => PAD) = (1.074, 1.052);
+    (OE => PAD) = (1.037, 1.178, 0.678, 1.037, 0.532, 1.178);
   endspecify
 endmodule
 `endcelldefine

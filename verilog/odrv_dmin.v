@@ -13,8 +13,8 @@ module odrv_dmin (A, OE, PAD);
   bufif1 (PAD, A, OE);
 
   specify
-    (A => PAD) = (1.066, 1.038);
-    (OE => PAD) = (1.030, 1.165, 0.672, 1.030, 0.529, 1.165);
+    (A => PAD) = (1.059, 1.038);
+    (OE => PAD) = (1.023, 1.165, 0.672, 1.023, 0.527, 1.165);
   endspecify
 endmodule
 `endcelldefine

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import moved_anchors, output_device
+from scarpad.blocks.outline import check_outline, fit_outline
 from scarpad.blocks.primitives import GRID, Dimensions, finish_block, grown, snap_down, spread, via_stack
 from scarpad.geometry import CellLayout, Rect, centred
 from scarpad.rules import on_grid
@@ -138,13 +139,6 @@ def clamp(dim, rules, fingers, finger, drain_net, name):
     return part, anchors
 
 
-def outline(rules, parts):
-    """Width and height of the block around the bounding box of its parts.
-    Every block edge is set here and nowhere else."""
-    edge = rules["block_edge_space"]
-    return max(part.x1 for part in parts) + edge, max(part.y1 for part in parts) + edge
-
-
 def draw_igg(rules, name="igg", pad_width=300.0, core_width=40.0, resistance=200.0):
     parameters = igg_parameters(rules, pad_width, core_width, resistance)
     dim = Dimensions(rules)
@@ -171,25 +165,32 @@ def draw_igg(rules, name="igg", pad_width=300.0, core_width=40.0, resistance=200
     core = moved_anchors(core, dx, dy)
     if core["buses"] != {"VSS": pad["buses"]["VSS"], "CORE": pad["buses"]["PAD"]}:
         raise ScarpadError("igg: the two clamps' buses are not level")
-    width, height = outline(rules, [pad["extent"], core["extent"], series.outline])
 
-    # supplies: the VDD strap under both outer rings, one VSS bus over both
-    # source halves, so that every pin shape lies over the devices it feeds
-    vdd_strap = Rect(0, 0, width, pad["outer"].y0 + dim.ring_width)
+    # one VSS bus over both source halves, so that every pin shape lies over
+    # the devices it feeds
     source_low, source_high = pad["buses"]["VSS"]
     vss_pad = Rect(pad["inner"].x0, source_low, pad["inner"].x1, source_high)
     vss_core = Rect(pad["inner"].x1 - dim.ring_width, source_low, core["inner"].x1, source_high)
 
-    # PAD on Metal3, CORE on Metal2 from its head up to the top edge
+    # PAD on Metal3, CORE on Metal2 from its head
     pad_bus = Rect(pad["activ"].x0, low, pad["activ"].x1, high)
     pad_link = Rect(pad["activ"].x1 - dim.via_pitch, series.pad_side.y0, series.pad_side.x1, series.pad_side.y1)
     core_bus = Rect(core["activ"].x0, low, core["activ"].x1, high)
     cell.add("Metal3.drawing", Rect(series.core_side.x0, series.core_side.y0, core["activ"].x0 + dim.via_pitch,
                                     series.core_side.y1))
     cell.add("Metal3.drawing", core_bus)
-    core_pin = Rect(series.core_side.x0, series.core_side.y0, series.core_side.x1, height)
-
     cell.add_pin("PAD", "INOUT", pad_bus, layer="Metal3")
     cell.add_pin("PAD", "INOUT", pad_link, layer="Metal3")
-    cell.add_pin("CORE", "OUTPUT", core_pin, layer="Metal2")
-    return finish_block(cell, (vdd_strap,), (vss_pad, vss_core), width, height)
+
+    # outline on the row grid; the VDD strap under both outer rings and CORE
+    # up to the top edge reach its edges
+    outline = fit_outline(cell, rules)
+    cell.move(outline.dx, outline.dy)
+    width, height = outline.width, outline.height
+    vss_pad, vss_core = vss_pad.moved(outline.dx, outline.dy), vss_core.moved(outline.dx, outline.dy)
+    core_side = series.core_side.moved(outline.dx, outline.dy)
+    vdd_strap = Rect(0, 0, width, pad["outer"].y0 + outline.dy + dim.ring_width)
+    cell.add_pin("CORE", "OUTPUT", Rect(core_side.x0, core_side.y0, core_side.x1, height), layer="Metal2")
+    finish_block(cell, (vdd_strap,), (vss_pad, vss_core), width, height)
+    check_outline(cell, rules)
+    return cell

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 from scarpad import ScarpadError
 from scarpad.blocks.odrv import moved_anchors, output_device
+from scarpad.blocks.outline import check_outline, fit_outline
 from scarpad.blocks.primitives import (GRID, Dimensions, bounding, draw_fingers, finish_block, grown, join_straps,
                                        snap_down, spread, via_field)
 from scarpad.geometry import CellLayout, Rect, centred
@@ -437,13 +438,26 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
     for trigger_wire in trigger_wires:
         cell.add("Metal4.drawing", trigger_wire)
 
+    # outline on the row grid, holding the bottom and top buses where they
+    # would lie without it; the buses and straps then reach its edges
+    drain, source = clamp["buses"]["VDD"], clamp["buses"]["VSS"]
+    widest = rules["metal_slit_free_width"]
+    keep_out = grown(bounding(trigger_wires), dim.wide_space)
+    outline = fit_outline(cell, rules, holds=(Rect(0, 0, right, drain[1]),
+                                              Rect(0, max(keep_out.y1, top - widest), right, top)))
+    dx, dy = outline.dx, outline.dy
+    cell.move(dx, dy)
+    right, top = outline.width, outline.height
+    drain, source = (drain[0] + dy, drain[1] + dy), (source[0] + dy, source[1] + dy)
+    keep_out = keep_out.moved(dx, dy)
+    vdd_x, vss_x = vdd_x + dx, vss_x + dx
+    vss_rail, vdd_rail = inverter.vss_rail.moved(dx, dy), inverter.vdd_rail.moved(dx, dy)
+    plates = [plate.moved(dx, dy) for plate in capacitor.plates.values()]
+
     # Supply buses in Metal3 under Metal4, none of them narrow: VDD over the
     # drain half down to the bottom edge, and VSS over the source half, up
     # the block in columns clear of the trigger wiring, and along the top
     # edge.  Every piece of either pin can feed the clamp.
-    drain, source = clamp["buses"]["VDD"], clamp["buses"]["VSS"]
-    widest = rules["metal_slit_free_width"]
-    keep_out = grown(bounding(trigger_wires), dim.wide_space)
     vdd_bus = Rect(0, 0, right, drain[1])
     vss_bus = Rect(0, source[0], right, source[1])
     top_bus = Rect(0, max(keep_out.y1, top - widest), right, top)
@@ -455,15 +469,15 @@ def draw_rclamp(rules, name="rclamp", resistance_kohm=100, capacitance_pf=5, fin
         metal4_over(cell, dim, rules, bus)
 
     # VSS plates tied to the VSS Metal4 wherever it lies under them
-    plates = list(capacitor.plates.values())
     if not sum(plate_ties(cell, dim, rules, plates, bus) for bus in vss_buses):
         raise ScarpadError("rclamp: no Metal5 plate covers a VSS bus for its tie")
 
     # Metal2 straps at the right, for the inverter rails
-    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, vdd_bus.y0 + dim.via_endcap, vdd_x + strap,
-                                                inverter.vdd_rail.y1))
+    vdd_strap = cell.add("Metal2.drawing", Rect(vdd_x, vdd_bus.y0 + dim.via_endcap, vdd_x + strap, vdd_rail.y1))
     vss_strap = cell.add("Metal2.drawing", Rect(vss_x, vss_bus.y0, vss_x + strap, top_bus.y1 - dim.via_endcap))
     join_straps(cell, dim, ((vdd_strap, vdd_bus), (vss_strap, vss_bus), (vss_strap, top_bus)),
-                ((inverter.vss_rail, vss_strap), (inverter.vdd_rail, vdd_strap)))
+                ((vss_rail, vss_strap), (vdd_rail, vdd_strap)))
 
-    return finish_block(cell, (vdd_bus,), vss_buses, right, top)
+    finish_block(cell, (vdd_bus,), vss_buses, right, top)
+    check_outline(cell, rules)
+    return cell

@@ -53,14 +53,19 @@ def read_report(path):
 
 
 def run_commands(gds, run_dir, commands):
-    """Run each deck command in run_dir: violation counts merged by rule."""
-    counts = {}
+    """Run the deck commands in run_dir, all at once with one thread each:
+    violation counts merged by rule."""
+    runs = {}
     for deck, command in commands.items():
         log = run_dir / f"{deck}.log"
         with open(log, "w") as handle:
-            result = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise ScarpadError(f"{deck} deck exited with {result.returncode} on {gds.name}, see {log}")
+            runs[deck] = (subprocess.Popen(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT), log)
+    statuses = {deck: (process.wait(), log) for deck, (process, log) in runs.items()}
+
+    counts = {}
+    for deck, (status, log) in statuses.items():
+        if status != 0:
+            raise ScarpadError(f"{deck} deck exited with {status} on {gds.name}, see {log}")
         for rule, count in read_report(run_dir / f"{deck}.lyrdb").items():
             counts[rule] = counts.get(rule, 0) + count
     return counts
