@@ -64,7 +64,7 @@ def test_stage_without_a_share_is_named(tmp_path):
 def complete_log(tmp_path, leave_out=None):
     stages = ["install", "venv", "pip", "draw", "verilog", "overlay", "route", "pytest", "rings", "hand",
               "extract-dc", "extract", "char-rows", "char-odrv", "liberty", "signoff", "disable-sim",
-              "io-xor", "signoff-die", "pad-cells"]
+              "io-xor", "signoff-die", "pad-cells", "supplies"]
     log = tmp_path / "times.txt"
     log.write_text("".join(f"{stage} fixed 1.0 1.0 0 0\n" for stage in stages if stage != leave_out))
     return log
