@@ -454,10 +454,12 @@ extraction, because at a few picoamperes it moved by up to 11 % with the node
 order of the resistance extraction (design review row 22). The Verilog models carry the delays of
 the middle of the tables, with OE to PAD as six delays (0 to 1, 1 to 0, 0 to Z,
 Z to 1, 1 to Z, Z to 0), each moved into the range that both corners' tables
-share. Characterising the three variants at both corners took 7.0 core-minutes,
-2.3 to 2.4 for each, in the run of ``scarpad characterise --jobs 2`` on
-2026-12-20 beside that of d02ebe5, whose Liberty groups equal those of the
-committed files (design review row 49).
+share. Characterising the three variants at both corners took 7.5 core-minutes,
+2.3 to 2.7 for each, in the run of ``scarpad characterise --jobs 2`` on
+2026-12-20 that wrote the committed files after the drivers were redrawn on the
+row grid (section 8.2), with a 15-minute load average of 15 on 8 cores at its
+end; the run beside that of d02ebe5 took 7.0 on the drivers drawn before
+(design review row 49).
 
 The disable was first timed from OE at 50 % to the gate of the output device at
 50 %. With the threshold of the thick-oxide devices near 0.7 V, a device whose
